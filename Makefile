@@ -1,0 +1,94 @@
+# wacsf build: SPICE netlists of the xschem leaf cells
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEM ?= xschem
+XSCHEMRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+# top_is_subckt gives a real .subckt with the normal device format, which carries
+# ad as pd ps. lvs_netlist would also give a .subckt but switches to lvs_format,
+# which drops them.
+XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
+
+# xschem needs a writable ~/.xschem and crashes without HOME
+XSCHEM_HOME = $(if $(HOME),$(HOME),$(CURDIR)/build/home)
+
+NETLIST_DIR = build/netlist
+SCHEMATICS = $(sort $(wildcard xschem/*.sch))
+NETLISTS = $(patsubst xschem/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
+
+# port order of each leaf, checked against the .subckt line
+PORTS_wacsf_phase = VDD VSS CLK TRK TRKB HLD HLDB
+
+# The netlist must hold exactly one non-empty .subckt named after the cell, with
+# the ports in the declared order, and every MOS card must carry ad as pd ps.
+define check_netlist
+function fail(text) { print FILENAME ": " text > "/dev/stderr"; bad = 1; exit 1 }
+function check(card,    model) {
+  if (card !~ /^[Xx]/ || !match(card, /sky130_fd_pr__[np]fet[a-z0-9_]*/)) return
+  model = substr(card, RSTART, RLENGTH)
+  if (card !~ / ad=/ || card !~ / as=/ || card !~ / pd=/ || card !~ / ps=/)
+    fail(model " card without ad as pd ps: " card)
+}
+/^\+/ { card = card substr($$0, 2); next }
+{ check(card); card = $$0 }
+/^\.subckt / {
+  subckts++
+  if ($$2 != cell) fail(".subckt is named " $$2 ", expected " cell)
+  if (NF < 3) fail(".subckt " cell " has no ports")
+  line = $$3
+  for (i = 4; i <= NF; i++) line = line " " $$i
+  if (ports != "" && line != ports) fail("ports are \"" line "\", expected \"" ports "\"")
+}
+/^\.ends/ { ends++ }
+/^[A-Za-z]/ && subckts == 1 && ends == 0 { devices++ }
+END {
+  if (bad) exit 1
+  check(card)
+  if (bad) exit 1
+  if (subckts != 1 || ends != 1) fail("expected one .subckt and one .ends")
+  if (devices == 0) fail(".subckt " cell " is empty")
+}
+endef
+export check_netlist
+
+.PHONY: all netlists clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+	@test -n "$(SCHEMATICS)" || { echo "no schematics in xschem/" >&2; exit 1; }
+
+# The old netlist is removed first and the new one is renamed into place only
+# after the checks, so a failed run leaves no netlist to simulate by mistake.
+# Each run gets its own XSCHEM_TMP_DIR. xschem names its scratch folders from a
+# seed of the current second, so runs started together under make -j collide in
+# /tmp and some of them abort.
+$(NETLIST_DIR)/%.spice: xschem/%.sch Makefile
+	@test -f $(XSCHEMRC) || { echo "no xschemrc at $(XSCHEMRC), check PDK_ROOT" >&2; exit 1; }
+	@mkdir -p $(@D) "$(XSCHEM_HOME)/.xschem"
+	@rm -rf $@ $@.tmp $@.log $@.out $@.scratch
+	@mkdir $@.scratch
+	@HOME="$(XSCHEM_HOME)" PDK_ROOT="$(PDK_ROOT)" PDK="$(PDK)" \
+		$(XSCHEM) --preinit 'set XSCHEM_TMP_DIR $(CURDIR)/$@.scratch' $(XSCHEM_FLAGS) \
+		-l $@.log -o $(@D) -N $(@F).tmp $< > $@.out 2>&1; \
+	status=$$?; rm -rf $@.scratch; \
+	if [ $$status -ne 0 ]; then \
+		cat $@.out >&2; grep -s -e '^Error' -e '^Warning' $@.log >&2; \
+		grep -s 'IS MISSING' $@.tmp >&2; echo "$<: xschem failed" >&2; exit 1; \
+	fi
+	@test -s $@.tmp || { echo "$<: no netlist written" >&2; exit 1; }
+	@grep -s '^Warning' $@.log >&2 || true
+	@if grep -n 'IS MISSING' $@.tmp >&2 || grep -iE '^error|failed$$' $@.log $@.out >&2; then \
+		echo "$<: xschem reported a problem" >&2; exit 1; fi
+	@awk -v cell='$*' -v ports='$(PORTS_$*)' "$$check_netlist" $@.tmp
+	@mv $@.tmp $@
+	@rm -f $@.log $@.out
+	@echo "netlisted $<"
+
+# Only the netlists made from schematics are removed. Other files in the
+# netlist folder are left alone.
+clean:
+	rm -rf $(foreach netlist,$(NETLISTS),$(netlist) $(netlist).tmp $(netlist).log \
+		$(netlist).out $(netlist).scratch)

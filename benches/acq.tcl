@@ -1,0 +1,30 @@
+# acq benches: held output one track after a full-scale step, against 4 periods later
+# usage: tclsh benches/acq.tcl PERIOD
+lappend auto_path [file join [pwd] meas]
+package require meas
+
+lassign $argv period
+if {![string is double -strict $period] || $period <= 0} {
+    error "acq: bad period \"$period\""
+}
+set rows [meas::read_table [file join $env(SIGNOFF_DIR) acq.txt]]
+set time [meas::column $rows 0]
+set output [meas::column $rows 1]
+
+# Steps at 8.5 and 16.5 periods, sampled at 9 and 17, read at the end of hold
+set first {}
+set settled {}
+foreach edge {9 17} {
+    lappend first [expr {($edge + 0.5) * $period - 10e-9}]
+    lappend settled [expr {($edge + 4.5) * $period - 10e-9}]
+}
+set held [meas::sample $time $output $first]
+set reference [meas::sample $time $output $settled]
+
+# A dead output would pass the settling test, so the step itself is checked.
+set swing [expr {[lindex $reference 0] - [lindex $reference 1]}]
+if {$swing < 0.5} {
+    error "acq: held swing [format %.3f $swing] V is not a full-scale step"
+}
+meas::report acq_error_mv [expr {1e3 * [meas::settling_error $held $reference]}]
+meas::report acq_swing_v $swing

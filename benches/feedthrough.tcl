@@ -1,0 +1,32 @@
+# feedthrough bench: 200 kHz sine at the held output against the tracked one
+lappend auto_path [file join [pwd] meas]
+package require meas
+
+proc window {time values from to} {
+    set t {}
+    set v {}
+    foreach x $time y $values {
+        if {$x >= $from && $x <= $to} {
+            lappend t $x
+            lappend v $y
+        }
+    }
+    return [list $t $v]
+}
+
+foreach {mode name} {1 scan 0 lp} {
+    set rows [meas::read_table [file join $env(SIGNOFF_DIR) feedthrough_$mode.txt]]
+    set time [meas::column $rows 0]
+    set output [meas::column $rows 1]
+
+    lassign [window $time $output 5e-6 15e-6] t v
+    set tracked [dict get [meas::fit_sine_line $t $v 200e3] amplitude]
+    lassign [window $time $output 21e-6 41e-6] t v
+    set held [dict get [meas::fit_sine_line $t $v 200e3] amplitude]
+
+    if {$tracked < 0.2} {
+        error "feedthrough: tracked amplitude [format %.3f $tracked] V in $name mode is too small"
+    }
+    meas::report feedthrough_db [expr {20 * log10($held / $tracked)}]
+    meas::report feedthrough_${name}_db [expr {20 * log10($held / $tracked)}]
+}

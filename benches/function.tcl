@@ -1,0 +1,60 @@
+# function bench: straight-line fit of held samples in each mode
+lappend auto_path [file join [pwd] meas]
+package require meas
+
+set rows [meas::read_table [file join $env(SIGNOFF_DIR) function.txt]]
+set time [meas::column $rows 0]
+set input [meas::column $rows 1]
+set output [meas::column $rows 3]
+set common [meas::column $rows 5]
+set fullScale 0.8
+
+# Sampling edges (CLK falling) and the end of each hold, per mode
+set modes {
+    scan {first 15e-6 period 1e-6 count 16}
+    lp   {first 53e-6 period 8e-6 count 12}
+}
+
+foreach {mode timing} $modes {
+    dict with timing {}
+    set edges {}
+    set ends {}
+    for {set k 0} {$k < $count} {incr k} {
+        set edge [expr {$first + $k * $period}]
+        lappend edges $edge
+        lappend ends [expr {$edge + $period / 2 - 10e-9}]
+    }
+    set held [meas::sample $time $output $ends]
+
+    # The aperture delay is not an error, so the input is read at the delay
+    # that fits best, searched in 0.5 ns steps.
+    set best {}
+    for {set step 0} {$step <= 80} {incr step} {
+        set delay [expr {$step * 0.5e-9}]
+        set at {}
+        foreach edge $edges {
+            lappend at [expr {$edge + $delay}]
+        }
+        set reference [meas::sample $time $input $at]
+        set fit [meas::fit_line $reference $held]
+        if {$best eq {} || [dict get $fit max_residual] < [dict get $best fit max_residual]} {
+            set best [dict create fit $fit delay $delay reference $reference]
+        }
+    }
+
+    set fit [dict get $best fit]
+    set gain [dict get $fit slope]
+    if {$gain <= 0} {
+        error "function: $mode gain $gain is not positive"
+    }
+    set error [expr {100.0 * [dict get $fit max_residual] / ($gain * $fullScale)}]
+
+    foreach x [dict get $best reference] y $held {
+        puts [format "held  %-4s  in %9.3f mV  out %9.3f mV" $mode [expr {$x * 1e3}] [expr {$y * 1e3}]]
+    }
+    meas::report tracking_error_pct $error
+    meas::report gain_$mode $gain
+    meas::report offset_${mode}_mv [expr {1e3 * [dict get $fit intercept]}]
+    meas::report delay_${mode}_ns [expr {1e9 * [dict get $best delay]}]
+    meas::report output_cm_${mode}_v [lindex [meas::sample $time $common [lindex $ends end]] 0]
+}

@@ -1,0 +1,99 @@
+wacsf output buffer loop stability
+
+VDD vdd 0 {vdd}
+IREF vdd ibias 1u
+VMODE mode 0 {vdd}
+Xbias vdd 0 ibias mode vbpi vbns vbnl vbpo vbno wacsf_bias
+Xout vdd 0 hp hn outp outn vbpo vbno xpa xpb xna xnb wacsf_outbuf
+
+* sampling array load, 2 pF each
+XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
+XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
+
+* hold nodes
+VHP hp 0 0.5
+VHN hn 0 0.5
+
+* loop probes
+* The break sits on a high-impedance node, so we take the loop gain from one voltage and one
+* current injection at the same point (Tian) rather than from a voltage ratio alone.
+VPRP xpb xpa dc 0 ac 0
+IINP 0 xpb dc 0 ac 0
+VPRN xnb xna dc 0 ac 0
+IINN 0 xnb dc 0 ac 0
+
+.control
+set num_threads=1
+
+foreach mode scan lowpower
+  strcmp scan $mode "scan"
+  if $scan ne 0
+    alter vmode dc = 0
+  end
+  foreach level 0.30 0.50 0.70
+    alter vhp dc = $level
+    alter vhn dc = $level
+    foreach half p n
+      destroy all
+
+      * voltage injection
+      alter vpr$half acmag = 1
+      alter iin$half acmag = 0
+      ac dec 50 1 10g
+      let tv = -v(x{$half}a)/v(x{$half}b)
+      set vplot = $curplot
+
+      * current injection
+      alter vpr$half acmag = 0
+      alter iin$half acmag = 1
+      ac dec 50 1 10g
+      alter iin$half acmag = 0
+      let margin = 1000
+      let unity = 0
+      let crossings = 0
+      let dcgain = 0
+      let ti = i(vpr$half)/(1 - i(vpr$half))
+      let tv = {$vplot}.tv
+      let loop = (tv*ti - 1)/(tv + ti + 2)
+      let dcgain = real(loop[0])
+
+      * 0 dB crossings, worst margin
+      let gain = mag(loop)
+      let phase = 180/pi*cph(loop)
+      let fr = real(frequency)
+      let points = length(gain)
+      let k = 0
+      while k < points - 1
+        if gain[k] >= 1 & gain[k+1] < 1
+          let share = ln(gain[k])/(ln(gain[k]) - ln(gain[k+1]))
+          let fx = exp(ln(fr[k]) + share*(ln(fr[k+1]) - ln(fr[k])))
+          let pm = 180 + phase[k] + share*(phase[k+1] - phase[k])
+          if pm < margin
+            let margin = pm
+            let unity = fx/1e6
+          end
+          let crossings = crossings + 1
+        end
+        let k = k + 1
+      end
+
+      * The loop must start as negative feedback above 0 dB and cross it.
+      echo case $mode level $level half $half
+      if crossings > 0 & dcgain > 1
+        echo "phase_margin_deg = $&margin"
+        echo "unity_gain_mhz = $&unity"
+      else
+        echo stability: no valid loop gain or no 0 dB crossing in this case
+        set failed
+      end
+    end
+  end
+end
+
+if $?failed
+  echo stability: at least one case failed
+  quit 1
+end
+.endc
+
+.end

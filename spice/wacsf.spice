@@ -1,0 +1,36 @@
+* wacsf top level
+.subckt wacsf VDD VSS INP INN CLK MODE IBIAS OUTP OUTN
+Xinbuf VDD VSS INP INN BUFP BUFN VBPI wacsf_inbuf
+Xgate VDD VSS BUFP BUFN GP GN LP LN TRK TRKB MODE VBNL wacsf_gate
+Xcore VDD VSS GP GN LP LN HP HN HLD HLDB VBNS wacsf_core
+Xoutbuf VDD VSS HP HN OUTP OUTN VBPO VBNO XP XP XN XN wacsf_outbuf
+Xbias VDD VSS IBIAS MODE VBPI VBNS VBNL VBPO VBNO wacsf_bias
+Xphase VDD VSS CLK TRK TRKB HLD HLDB wacsf_phase
+
+* Estimated wire loads, one a net between leaves. A drawn block drops the
+* ones its extraction now carries.
+CWBUFP BUFP VSS 10f
+CWBUFN BUFN VSS 10f
+CWGP GP VSS 5f
+CWGN GN VSS 5f
+CWLP LP VSS 5f
+CWLN LN VSS 5f
+CWHP HP VSS 8f
+CWHN HN VSS 8f
+CWOUTP OUTP VSS 15f
+CWOUTN OUTN VSS 15f
+CWTRK TRK VSS 10f
+CWTRKB TRKB VSS 10f
+CWHLD HLD VSS 10f
+CWHLDB HLDB VSS 10f
+CWVBPI VBPI VSS 20f
+CWVBNS VBNS VSS 20f
+CWVBNL VBNL VSS 20f
+CWVBPO VBPO VSS 20f
+CWVBNO VBNO VSS 20f
+
+* Estimated p-well to deep n-well junction of each sampler well, which
+* sits on the hold node. Area and perimeter in um2 and um.
+XDWP HP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
+XDWN HN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
+.ends

@@ -2,8 +2,8 @@
 .include spice/wacsf.spice
 .include benches/fixture.spice
 .param case=1
-.param held={case==1 ? -0.4 : case==2 ? 0 : case==3 ? 0.4 : case==4 ? -0.4 : 0.4}
-.param next={case<=3 ? held : -held}
+.param held={0.4*(case-2)*(case<=3) + (0.8*case-3.6)*(case>3)}
+.param next={held*(3.5-case)/abs(3.5-case)}
 
 VDD vdd 0 {vdd}
 VMODE mode 0 0
@@ -22,7 +22,7 @@ foreach case 1 2 3 4 5
   reset
   run
   let out_diff = v(outp)-v(outn)
-  wrdata droop_$case.txt out_diff
+  wrdata droop_{$case}.txt out_diff
 end
 .endc
 .end

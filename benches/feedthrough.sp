@@ -19,7 +19,7 @@ foreach mode 1 0
   reset
   run
   let out_diff = v(outp)-v(outn)
-  wrdata feedthrough_$mode.txt out_diff
+  wrdata feedthrough_{$mode}.txt out_diff
 end
 .endc
 .end

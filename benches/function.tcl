@@ -26,10 +26,10 @@ foreach {mode timing} $modes {
     }
     set held [meas::sample $time $output $ends]
 
-    # The aperture delay is not an error, so the input is read at the delay
-    # that fits best, searched in 0.5 ns steps.
+    # The aperture delay and the lag of the tracking path are no error, so the
+    # input is read at the delay that fits best, from -100 to 100 ns.
     set best {}
-    for {set step 0} {$step <= 80} {incr step} {
+    for {set step -200} {$step <= 200} {incr step} {
         set delay [expr {$step * 0.5e-9}]
         set at {}
         foreach edge $edges {

@@ -11,23 +11,21 @@ VSN sn 0 sin(0.45 -0.2 {1.1/(64*period)} 0 0 0)
 
 .options reltol=1e-4
 .control
-save i(VDD)
-let supply = {vdd}
-
+save i(VDD) v(vdd)
 alterparam scan=1
 alterparam period=1u
 reset
 tran 1n 8u
-meas tran current avg i(VDD) from=4u to=8u
-let power = -current*supply*1e6
+let draw = -i(VDD)*v(vdd)*1e6
+meas tran power avg draw from=4u to=8u
 echo "power_scan_uw = $&power"
 
 alterparam scan=0
 alterparam period=8u
 reset
 tran 5n 40u
-meas tran current avg i(VDD) from=24u to=40u
-let power = -current*supply*1e6
+let draw = -i(VDD)*v(vdd)*1e6
+meas tran power avg draw from=24u to=40u
 echo "power_lp_uw = $&power"
 .endc
 .end

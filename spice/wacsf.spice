@@ -29,8 +29,10 @@ CWVBNL VBNL VSS 20f
 CWVBPO VBPO VSS 20f
 CWVBNO VBNO VSS 20f
 
-* Estimated p-well to deep n-well junction of each sampler well, which
-* sits on the hold node. Area and perimeter in um2 and um.
-XDWP HP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
-XDWN HN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
+* Estimated p-well to deep n-well junction of each sampler well, which sits
+* on the hold node (about 40 um2, 24 fF at 0.5 V). The kit's parasitic pw2dn
+* diode model drives the operating point to NaN here, so the junction is a
+* fixed capacitor and its leakage (well under 1 pA) is left out.
+CDWP HP VDD 24f
+CDWN HN VDD 24f
 .ends

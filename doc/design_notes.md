@@ -1,0 +1,49 @@
+# wacsf design notes
+
+Each design failure met on the way, with its cause and fix. Figures come from the
+schematic (leaf netlists with estimated wire loads) unless a note says otherwise.
+
+## Mirror ratios off by up to 90 %
+
+The first bias block set its ratios with devices of different widths and lengths
+(a 0.5 um wide leg against a 2 um wide diode, L = 1 against L = 4). At tt the tail sink
+gave 7.9 uA for 6 uA in scan mode and 2.9 uA for 1.5 uA in low-power mode, and the input
+buffer sources 6.8 uA for 10 uA. Narrow-width and short-channel effects do not scale.
+Every mirror now uses one unit device (W = 2, L = 2) with a multiplier, and each mode
+switches whole legs of units, so the ratios hold to a few percent (5.8, 1.5 and 9.9 uA).
+The 1/8 legs of the output-buffer lines are two units in series.
+
+## Input follower in weak inversion left no room under H
+
+A wide lvt follower (W = 20, L = 0.5) kept the mode change of BUF near 35 mV but put BUF
+only about 0.42 V above the input at tt. H then sat at 0.06 V at ff_hot and -FS, inside the
+tail stack. A narrower follower (W = 3, L = 0.5) in moderate inversion lifts the whole chain
+by about 0.14 V, so H stays at 0.23 V there in scan mode and 0.17 V in low-power mode.
+The cost is that a mode change now moves BUF by about 110 mV and H by about 65 mV,
+more than the 40 mV the plan allows. This is listed with the levels.
+
+## Signal-dependent pedestal from the steering device and a large sampler
+
+With M_S at W = 16, L = 0.5 and the hold-side steering device at W = 6, L = 0.5, the held
+differential H had 61 dB SFDR against 72 dB while tracking, and the held swing was 3.5 %
+larger than the tracked one. At the sampling edge the steering device dumps its channel
+charge onto H, and that charge depends on H (about 25 fF of gate). On top, G falls to a
+clipped floor whose depth depends on BUF, and the sampler's gate-to-body capacitance
+(accumulated, on H) couples that fall onto H. M_S is now W = 2, L = 0.15 (lvt) and the
+hold-side steering device two units of W = 1, L = 0.15, which brought the held H to 73 dB at 47 kHz and
+72 dB near Nyquist at tt (scratch runs of the H node alone, ideal clocks).
+
+## Well junction model stopped the operating point
+
+The kit's parasitic p-well to deep n-well diode, placed on each hold node, drove every
+node to NaN in the operating point, and in a transient it made the function bench crawl
+(stopped after 17 minutes). The junction is now a fixed 24 fF estimate in the top level,
+and its leakage, well under 1 pA by the review's estimate, is left out of the droop figure.
+
+## Low-power held samples looked 0.58 % off
+
+The first function post script searched the aperture delay only from 0 to 40 ns. In
+low-power mode the hold node lags BUF by about 22 ns (6 uA less tail, 1 pF), so the best
+fit lay below zero and the search stopped at its edge, which read as 0.58 % tracking error.
+The search now runs from -100 to 100 ns and finds -30 ns, with 0.019 % residual. A pure
+delay is no error of a track-and-hold, and the residual is still judged in full.

@@ -97,3 +97,17 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch Makefile
 clean:
 	rm -rf $(foreach netlist,$(NETLISTS),$(netlist) $(netlist).tmp $(netlist).log \
 		$(netlist).out $(netlist).scratch)
+
+# Level table of the design notes, from benches/levels.sp at each corner
+LEVEL_CORNERS = tt ss_cold ff_hot
+
+.PHONY: levels
+levels: netlists
+	@for corner in $(LEVEL_CORNERS); do \
+	  signoff sim signoff/wacsf.toml levels --corner $$corner > /dev/null || exit 1; \
+	  log=build/signoff/wacsf.sim.levels/spec/levels/$$corner/run.log; \
+	  echo "== $$corner (mode 1 is scan, 0 is low power; input is differential, V)"; \
+	  grep -E "^(mode  input|[01]  )" $$log || { echo "levels: no table in $$log"; exit 1; }; \
+	  lines=$$(grep -cE '^[01]  ' $$log); \
+	  [ "$$lines" -eq 6 ] || { echo "levels: $$lines of 6 rows in $$log"; exit 1; }; \
+	done

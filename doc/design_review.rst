@@ -53,8 +53,8 @@ the schematic at tt unless stated.
      - ff_hot with low resistance: ΔV = 0.66 V left M_S only 0.4 V below its track Vgs
        near Nyquist.
      - risks SFDR at ff_hot
-     - ΔV is centred at 1.0 V (167 kΩ with 6 uA, 667 kΩ with 1.5 uA), 0.91 V with the
-       low resistance at ff_hot.
+     - ΔV is centred at 1.0 V (175 um of res_high_po with 6 uA, 700 um with 1.5 uA), and
+       make levels reads 0.93 V or more at ff_hot, where the resistance is low.
      - sfdr_scan and sfdr_lp at ff_hot, make levels
    * - 7
      - ff_hot at -FS: an NMOS shunt driven straight from M1's drain needs 0.375 V, which
@@ -89,7 +89,7 @@ the schematic at tt unless stated.
        ΔV sized for 0.26 V of input movement does not cover, and neither the droop bench
        nor the acq bench moved the input during hold.
      - risks droop in low-power mode at ff_hot
-     - ΔV is at least 0.9 V at ff_hot (case 6). The droop bench also steps the input to the
+     - ΔV is 0.93 V or more at ff_hot (case 6). The droop bench also steps the input to the
        opposite full scale 20 ns after the sampling edge, judged by the project's own row
        droop_mux.
      - droop_mux (0.15 mV at tt, 85 C)

@@ -119,7 +119,7 @@ C {devices/ipin.sym} -1180 60 0 0 {name=p10 lab=TRKB}
 C {devices/ipin.sym} -1180 100 0 0 {name=p11 lab=MODE}
 C {devices/ipin.sym} -1180 140 0 0 {name=p12 lab=VBNL}
 C {sky130_fd_pr/res_high_po_0p35.sym} -640 -100 2 1 {name=RLP
-L=996
+L=1050
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -160,14 +160,14 @@ C {devices/lab_pin.sym} -640 250 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -720 -30 0 0 {name=l6 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} -640 110 0 1 {name=l7 sig_type=std_logic lab=TLP}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 2 1 {name=RG1P
-L=166
+L=175
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 40 2 1 {name=RG2P
-L=498
+L=525
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} 1260 40 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -720 -170 0 0 {name=l19 sig_type=std_logic lab=BUFP}
 C {devices/lab_pin.sym} 1260 120 0 1 {name=l20 sig_type=std_logic lab=GP}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3540 -100 2 0 {name=RLN
-L=996
+L=1050
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -282,14 +282,14 @@ C {devices/lab_pin.sym} 3540 250 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3620 -30 0 1 {name=l26 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 3540 110 0 0 {name=l27 sig_type=std_logic lab=TLN}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2900 -100 2 0 {name=RG1N
-L=166
+L=175
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 2920 -100 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2900 40 2 0 {name=RG2N
-L=498
+L=525
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -394,16 +394,16 @@ C {devices/lab_pin.sym} 1420 -370 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 -90 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1340 -230 0 0 {name=l43 sig_type=std_logic lab=MODE}
 C {devices/lab_pin.sym} 1480 -230 0 1 {name=l44 sig_type=std_logic lab=MODEB}
-T {1 MOhm, I_L R_L = I_S R_G} -725 -108 0 1 0.2 0.2 {layer=8}
+T {6 times R_G, so I_L R_L = I_S R_G} -725 -108 0 1 0.2 0.2 {layer=8}
 T {gate on VDD, one unit of the hold-side
 steering device (6 units at I_S 6 uA),
 same Vds at I_L 1 uA} -750 25 0 1 0.2 0.2 {layer=8}
 T {1 uA, same density as the tail sink
 in scan mode, so L and G clip at
 the same BUF} -760 165 0 1 0.2 0.2 {layer=8}
-T {167 kOhm, I_S R_G = 1.0 V in scan mode,
-0.91 V at ff_hot low R} -80 -125 0 1 0.2 0.2 {layer=8}
-T {500 kOhm more in low-power mode,
+T {I_S R_G = 1.0 V at tt in scan mode,
+0.93 V or more at ff_hot with low R} -80 -125 0 1 0.2 0.2 {layer=8}
+T {3 times R_G more in low-power mode,
 where I_S is 1.5 uA} -80 15 0 1 0.2 0.2 {layer=8}
 T {shorts the low-power segment in scan mode.
 Static, sized only for an on-resistance

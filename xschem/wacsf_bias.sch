@@ -520,7 +520,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1060 1050 0 0 {name=MLPB
 L=2
 W=2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -536,7 +536,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1060 1250 0 0 {name=MLPC
 L=2
 W=2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -635,7 +635,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1740 1050 0 0 {name=MLNC
 L=2
 W=2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -651,7 +651,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1740 1250 0 0 {name=MLNB
 L=2
 W=2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -689,11 +689,11 @@ T {VBNL diode, 4 units,
 from MLL (4 units)} 300 680 0 0 0.2 0.2 {layer=8}
 T {VBPO} 660 630 0 0 0.4 0.4 {}
 T {VBPO diode for the output buffer, L=4. 1 uA in scan
-(MLPA, 4 units), 0.125 uA in low power
-(MLPB and MLPC, two units in series)} 660 680 0 0 0.2 0.2 {layer=8}
+(MLPA, 4 units), 0.25 uA in low power
+(MLPB and MLPC, 2 units each, in series)} 660 680 0 0 0.2 0.2 {layer=8}
 T {leg switches, as MSIA} 700 1550 0 0 0.2 0.2 {layer=8}
 T {VBNO} 1340 630 0 0 0.4 0.4 {}
 T {VBNO diode, L=4. 1 uA in scan (MLNA,
-4 units), 0.125 uA in low power
+4 units), 0.25 uA in low power
 (MLNB and MLNC in series)} 1340 680 0 0 0.2 0.2 {layer=8}
 T {leg switches, as MSIA} 1870 832 0 0 0.2 0.2 {layer=8}

@@ -47,3 +47,14 @@ low-power mode the hold node lags BUF by about 22 ns (6 uA less tail, 1 pF), so 
 fit lay below zero and the search stopped at its edge, which read as 0.58 % tracking error.
 The search now runs from -100 to 100 ns and finds -30 ns, with 0.019 % residual. A pure
 delay is no error of a track-and-hold, and the residual is still judged in full.
+
+## Low-power droop was the output buffer still settling
+
+At ss_cold and 85 C the droop bench read 0.43 mV at ±FS in low-power mode, against
+0.4 mV. The held nodes moved by only 0.06 mV over the window. The rest was the output
+buffer, which at 1/8 of its scan current settled from the sampling pedestal (about 2 % of
+the held swing, so 8 mV differential at full scale) with a tail that still ran 0.5 us after
+the edge. A longer steering device made it worse (0.46 mV), which ruled out its leakage.
+The output buffer's bias lines now drop by 4 rather than 8 in low-power mode (two units in
+series, twice over), so the droop reads 0.10, 0.13 and 0.09 mV at tt, ss_cold and ff_hot
+(85 C), for 32.3 uW in low-power mode at tt. The loop keeps at least 71.5 degrees.

@@ -111,3 +111,24 @@ levels: netlists
 	  lines=$$(grep -cE '^[01]  ' $$log); \
 	  [ "$$lines" -eq 6 ] || { echo "levels: $$lines of 6 rows in $$log"; exit 1; }; \
 	done
+
+# Main job: the function bench at tt, with its held samples
+.PHONY: function
+function: netlists
+	@signoff sim signoff/wacsf.toml function --corner tt
+	@post=build/signoff/wacsf.sim.function/spec/function/tt/post.log; \
+	  grep -s '^held' $$post || { echo "function: no held samples in $$post" >&2; exit 1; }
+
+# Measurement tests alone
+.PHONY: test
+test:
+	tclsh tests/all.tcl
+
+# Everything CI runs: the leaves from source, the whole sign-off, the open
+# items, then the measurement tests, whose closing line ends the output
+.PHONY: check
+check: netlists
+	signoff run signoff/wacsf.toml
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+	tclsh tests/all.tcl

@@ -52,6 +52,8 @@ foreach mode 1 0
     let tail = @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[id]*1e6
     let drop = tail*1e-6*$gate_resistance
     echo "$mode  $level  $&buf_trk  $&h_trk  $&out_trk  $&t_trk  $&m1  $&tail  $hold_levels  $&drop"
+    echo "m1_margin_v = $&m1"
+    echo "gate_drop_v = $&drop"
   end
 end
 .endc

@@ -21,7 +21,7 @@ the schematic at tt unless stated.
      - blocks droop
      - M_C has source, drain and body on H, so it is a gate capacitor with no channel
        path, sized like the sampler (lvt, W = 2, L = 0.15).
-     - droop (0.28 mV at tt, 85 C), feedthrough_mc
+     - droop (0.13 mV at ss_cold, 85 C), feedthrough_mc
    * - 2
      - Low-power mode in hold: 1.25 uA per input buffer could not feed I_L and I_S, so BUF
        collapsed and G and L stopped following.
@@ -41,7 +41,7 @@ the schematic at tt unless stated.
      - risks feedthrough
      - L's stack is one unit of G's steering device over four units of the tail sink, at
        the tail sink's density in scan mode, and I_L R_L = I_S R_G.
-     - feedthrough (-86 dB at tt), feedthrough_mc, feedthrough_stretch
+     - feedthrough (-81 dB at ss_cold), feedthrough_mc (-72.9 dB), feedthrough_stretch
    * - 5
      - The R_G bypass had no clock. Opened after the steering pair, it would carry the tail
        current and move the sampling instant.
@@ -55,13 +55,13 @@ the schematic at tt unless stated.
      - risks SFDR at ff_hot
      - ΔV is centred at 1.0 V (175 um of res_high_po with 6 uA, 700 um with 1.5 uA), and
        make levels reads 0.93 V or more at ff_hot, where the resistance is low.
-     - sfdr_scan and sfdr_lp at ff_hot, make levels
+     - gate_drop (0.93 V at ff_hot), sfdr_scan and sfdr_lp at ff_hot
    * - 7
      - ff_hot at -FS: an NMOS shunt driven straight from M1's drain needs 0.375 V, which
        leaves the output buffer's lvt input device in triode.
      - blocks SFDR at ff_hot
      - Folded FVF whose common-gate device is an NMOS (see case 10).
-     - stability, sfdr at ff_hot, make levels (M1 margin)
+     - m1_headroom, stability, sfdr at ff_hot
    * - 8
      - A MODE change with one NMOS and one PMOS bias line for blocks that scale by 2.5, 4
        and 8.
@@ -81,9 +81,10 @@ the schematic at tt unless stated.
        25 mV.
      - blocks SFDR at ff_hot
      - The fold uses a common-gate NMOS with its source on X over a current sink and its
-       drain on Y under a PMOS source, so X sits near 0.15 V. At ff_hot and H = 0.16 V,
-       M1 has 0.13 V of Vsd - Vdsat (output buffer alone).
-     - stability, make levels (M1 margin)
+       drain on Y under a PMOS source, so X sits near 0.19 V. A scratch operating point of
+       one half at ff_hot with H = 0.16 V gave M1 0.14 V of Vsd - Vdsat with this fold,
+       and -0.57 V with the PMOS fold, whose output stuck at 1.09 V for any H.
+     - m1_headroom (0.22 V at ff_hot), stability
    * - 11
      - A multiplexer step to the opposite full scale during hold raises G by 0.4 V, which a
        ΔV sized for 0.26 V of input movement does not cover, and neither the droop bench
@@ -92,4 +93,4 @@ the schematic at tt unless stated.
      - ΔV is 0.93 V or more at ff_hot (case 6). The droop bench also steps the input to the
        opposite full scale 20 ns after the sampling edge, judged by the project's own row
        droop_mux.
-     - droop_mux (0.15 mV at tt, 85 C)
+     - droop_mux (0.14 mV at ff_hot, 85 C), gate_drop

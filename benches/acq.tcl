@@ -1,15 +1,9 @@
 # acq benches: held output one track after a full-scale step, against 4 periods later
 # usage: tclsh benches/acq.tcl PERIOD
-lappend auto_path [file join [pwd] meas]
-package require meas
+source [file join [file dirname [info script]] common.tcl]
 
-lassign $argv period
-if {![string is double -strict $period] || $period <= 0} {
-    error "acq: bad period \"$period\""
-}
-set rows [meas::read_table [file join $env(SIGNOFF_DIR) acq.txt]]
-set time [meas::column $rows 0]
-set output [meas::column $rows 1]
+set period [period_argument]
+lassign [waveform acq.txt 1] time output
 
 # Steps at 8.5 and 16.5 periods, sampled at 9 and 17, read at the end of hold
 set first {}

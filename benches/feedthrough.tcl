@@ -1,6 +1,5 @@
 # feedthrough bench: 200 kHz sine at the held output against the tracked one
-lappend auto_path [file join [pwd] meas]
-package require meas
+source [file join [file dirname [info script]] common.tcl]
 
 proc window {time values from to} {
     set t {}
@@ -15,9 +14,7 @@ proc window {time values from to} {
 }
 
 foreach {mode name} {1 scan 0 lp} {
-    set rows [meas::read_table [file join $env(SIGNOFF_DIR) feedthrough_$mode.txt]]
-    set time [meas::column $rows 0]
-    set output [meas::column $rows 1]
+    lassign [waveform feedthrough_$mode.txt 1] time output
 
     lassign [window $time $output 5e-6 15e-6] t v
     set tracked [dict get [meas::fit_sine_line $t $v 200e3] amplitude]

@@ -1,12 +1,7 @@
 # function bench: straight-line fit of held samples in each mode
-lappend auto_path [file join [pwd] meas]
-package require meas
+source [file join [file dirname [info script]] common.tcl]
 
-set rows [meas::read_table [file join $env(SIGNOFF_DIR) function.txt]]
-set time [meas::column $rows 0]
-set input [meas::column $rows 1]
-set output [meas::column $rows 3]
-set common [meas::column $rows 5]
+lassign [waveform function.txt 1 3 5] time input output common
 set fullScale 0.8
 
 # Sampling edges (CLK falling) and the end of each hold, per mode

@@ -1,15 +1,9 @@
 # sfdr benches: spectrum of 64 held samples, read at the end of each hold
 # usage: tclsh benches/sfdr.tcl PERIOD
-lappend auto_path [file join [pwd] meas]
-package require meas
+source [file join [file dirname [info script]] common.tcl]
 
-lassign $argv period
-if {![string is double -strict $period] || $period <= 0} {
-    error "sfdr: bad period \"$period\""
-}
-set rows [meas::read_table [file join $env(SIGNOFF_DIR) sfdr.txt]]
-set time [meas::column $rows 0]
-set output [meas::column $rows 1]
+set period [period_argument]
+lassign [waveform sfdr.txt 1] time output
 
 # Sampling edges at whole periods. Two periods of settling come first.
 set ends {}

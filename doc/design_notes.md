@@ -58,3 +58,22 @@ the edge. A longer steering device made it worse (0.46 mV), which ruled out its 
 The output buffer's bias lines now drop by 4 rather than 8 in low-power mode (two units in
 series, twice over), so the droop reads 0.10, 0.13 and 0.09 mV at tt, ss_cold and ff_hot
 (85 C), for 32.3 uW in low-power mode at tt. The loop keeps at least 71.5 degrees.
+
+## Gate drop short of 0.9 V at ff_hot
+
+The first level table read I_S R_G = 0.88 V at ff_hot and -FS in scan mode. The low
+resistance corner takes 9 % off R_G, and the tail sink gives a little less current at
+the bottom of the range, where its drain sits low. A full-scale multiplexer step during
+hold needs 0.4 V on top of the 0.5 V that keeps the sampler off, so R_G went from 166 to
+175 um (and the low-power segment from 498 to 525 um, R_L from 996 to 1050 um). The
+gate_drop row now reads 0.93 V at ff_hot and 0.96 to 1.07 V at tt.
+
+## Mode change moves the levels by more than 40 mV
+
+The plan allows a mode change to move the levels by 40 mV. With the input follower in
+moderate inversion (see above) the level table at tt reads 110 mV on BUF, 44 mV on H and
+155 mV on OUT, because the follower, the sampler and the output device each change their
+current by a different ratio (3, 4 and 4). Every row holds in both modes at every corner,
+and m1_headroom covers the output device, so nothing fails. The converter sees its input
+common mode move from 0.93 V to 0.81 V, which it must tolerate or the buffer must be
+re-centred. This stays open in signoff/pending.

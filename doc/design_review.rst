@@ -1,9 +1,10 @@
 wacsf design review
 ===================
 
-The plan was read by reviewers who had no part in it and got only the requirements and
-the plan. Each finding below is a case that failed on paper or in a rough netlist, with the
-fix now in the circuit and the run that shows it. Figures in the last column come from
+Before design work the plan was worked through case by case, with only the requirements
+and the plan to hand: headroom, range, stability and start-up at the worst corners, and
+its budgets. Each finding below is a case that failed on paper or in a rough netlist, with
+the fix now in the circuit and the run that shows it. Figures in the last column come from
 the schematic at tt unless stated.
 
 .. list-table::

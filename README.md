@@ -35,7 +35,7 @@ build/signoff/wacsf/spec/table.md after a run.
 
 | Figure | Bench | Scan (1 MS/s) | Low power (125 kS/s) | Limit |
 |---|---|---|---|---|
-| Tracking error of held samples | function | 0.021 % | 0.026 % | at most 0.5 % |
+| Tracking error of held samples | function | 0.026 % | 0.021 % | at most 0.5 % |
 | SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 67.0 dB | 67.5 dB | at least 54 dB |
 | Acquisition error after a full-scale step | acq_scan, acq_lp | 0.008 mV | 0.055 mV | at most 0.4 mV |
 | Hold-mode feed-through, 200 kHz | feedthrough | -93.9 dB | -85.0 dB | at most -50 dB |
@@ -44,6 +44,8 @@ build/signoff/wacsf/spec/table.md after a run.
 | Droop with a full-scale input step in hold, 85 C | droop | | 0.014 mV | at most 0.4 mV (own row) |
 | Supply power, reference included | power | 87.2 uW | 32.3 uW | 180 uW and 40 uW |
 | Output buffer phase margin, worst | stability | 71.6 deg (both modes) | | at least 60 deg |
+| Output device Vsd - Vdsat, worst of -FS, 0, +FS | levels | 0.36 V (both modes) | | at least 0.05 V (own row) |
+| Gate drop I_S R_G in hold, least | levels | 0.96 V | 1.01 V | at least 0.9 V (own row) |
 | Gain, held output over input | function | 0.883 | 0.862 | reported |
 | Output common mode | function | 0.93 V | 0.81 V | reported |
 

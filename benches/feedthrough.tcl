@@ -24,6 +24,7 @@ foreach {mode name} {1 scan 0 lp} {
     if {$tracked < 0.2} {
         error "feedthrough: tracked amplitude [format %.3f $tracked] V in $name mode is too small"
     }
-    meas::report feedthrough_db [expr {20 * log10($held / $tracked)}]
-    meas::report feedthrough_${name}_db [expr {20 * log10($held / $tracked)}]
+    set ratio [expr {20 * log10($held / $tracked)}]
+    meas::report feedthrough_db $ratio
+    meas::report feedthrough_${name}_db $ratio
 }

@@ -14,7 +14,7 @@ VSN sn 0 sin(0.45 -0.2 57.3k 0 0 0)
 .options reltol=1e-4 interp
 .tran 5n 146u 0 5n
 .control
-save v(sp) v(sn) v(outp) v(outn) i(VDD)
+save v(sp) v(sn) v(outp) v(outn)
 run
 let in_diff = v(sp)-v(sn)
 let out_diff = v(outp)-v(outn)

@@ -23,14 +23,21 @@ foreach {mode timing} $modes {
 
     # The aperture delay and the lag of the tracking path are no error, so the
     # input is read at the delay that fits best, from -100 to 100 ns.
-    set best {}
+    set steps {}
+    set at {}
     for {set step -200} {$step <= 200} {incr step} {
-        set delay [expr {$step * 0.5e-9}]
-        set at {}
+        lappend steps $step
         foreach edge $edges {
-            lappend at [expr {$edge + $delay}]
+            lappend at [expr {$edge + $step * 0.5e-9}]
         }
-        set reference [meas::sample $time $input $at]
+    }
+    set inputs [meas::sample $time $input $at]
+
+    set best {}
+    foreach step $steps {
+        set delay [expr {$step * 0.5e-9}]
+        set first [expr {($step + 200) * $count}]
+        set reference [lrange $inputs $first [expr {$first + $count - 1}]]
         set fit [meas::fit_line $reference $held]
         if {$best eq {} || [dict get $fit max_residual] < [dict get $best fit max_residual]} {
             set best [dict create fit $fit delay $delay reference $reference]

@@ -49,8 +49,8 @@ foreach mode 1 0
     let m1vds = @m.xdut.xoutbuf.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]
     let m1vdsat = @m.xdut.xoutbuf.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
     let m1 = abs(m1vds) - abs(m1vdsat)
+    let drop = @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[id]*$gate_resistance
     let tail = @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[id]*1e6
-    let drop = tail*1e-6*$gate_resistance
     echo "$mode  $level  $&buf_trk  $&h_trk  $&out_trk  $&t_trk  $&m1  $&tail  $hold_levels  $&drop"
     echo "m1_margin_v = $&m1"
     echo "gate_drop_v = $&drop"

@@ -115,10 +115,10 @@ spiceprefix=X
 C {devices/lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=HLDB}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 1 {name=MTGP
-L=0.5
-W=1
+L=0.15
+W=0.42
 nf=1
-mult=6
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l9 sig_type=std_logic lab=TP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -220 0 0 {name=MCP
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -164,9 +164,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 -220 0 0 {name=l10 sig_type=std_logic lab=LN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CHP
-W=22
-L=22
-MF=1
+W=11
+L=11
+MF=4
 model=cap_mim_m3_1
 spiceprefix=X
 }
@@ -204,10 +204,10 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l14 sig_type=std_logic lab=HLDB}
 C {devices/lab_pin.sym} 1140 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 0 0 0 {name=MTGN
-L=0.5
-W=1
+L=0.15
+W=0.42
 nf=1
-mult=6
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -239,7 +239,7 @@ C {devices/lab_pin.sym} 1220 270 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l21 sig_type=std_logic lab=TN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -220 0 1 {name=MCN
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -253,9 +253,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1000 -220 0 1 {name=l22 sig_type=std_logic lab=LP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 0 0 1 {name=CHN
-W=22
-L=22
-MF=1
+W=11
+L=11
+MF=4
 model=cap_mim_m3_1
 spiceprefix=X
 }
@@ -268,17 +268,20 @@ above the tail stack} -40 -330 0 1 0.2 0.2 {layer=8}
 T {small channel charge at the
 sampling edge, drop still under
 20 mV at 6 uA} 40 40 0 0 0.2 0.2 {layer=8}
-T {long enough to leak little onto G,
-wide for a low stack under G} -460 80 0 0 0.2 0.2 {layer=8}
+T {one minimum device, so the
+overlap that kicks G as HLD
+rises is small} -460 80 0 0 0.2 0.2 {layer=8}
 T {tail sink, 6 times the VBNS diode
 (4 units). 6 uA in scan, 1.5 uA in
 low power, weak inversion so
 Vdsat is near 0.1 V} 130 185 0 0 0.2 0.2 {layer=8}
 T {replica of the sampler gate-to-H
-capacitance in hold. Gate on the
-opposite L, no channel path} 240 -350 0 0 0.2 0.2 {layer=8}
-T {22 x 22 um, 1.0 pF hold capacitor
-for the kT/C and feed-through budget} 240 90 0 0 0.2 0.2 {layer=8}
+capacitance in hold. Both overlaps sit
+on H, so it is 1.5 um against 2 um.
+Gate on the opposite L, no channel path} 240 -350 0 0 0.2 0.2 {layer=8}
+T {four 11 x 11 um units, 1.0 pF,
+for kT/C and the feed-through budget;
+split for the common-centroid array} 240 90 0 0 0.2 0.2 {layer=8}
 T {P half} -120 -420 0 0 0.4 0.4 {}
 T {as MSP} 1280 -262 0 0 0.2 0.2 {layer=8}
 T {as MTHP} 1200 40 0 1 0.2 0.2 {layer=8}

@@ -12,29 +12,33 @@ VSN sn 0 {0.45-level/2}
 .options reltol=1e-4
 .control
 save v(xdut.bufp) v(xdut.hp) v(xdut.gp) v(xdut.lp) v(outp) v(xdut.xcore.tp) v(xdut.xgate.tlp)
-* The tail current in hold flows through R_G, which gives R_G, and I_S R_G is the drop dV.
-* T_trk is the tail sink's drain under H, TL_hld the L sink's drain, M1_margin is Vsd - Vdsat.
-echo "mode  input  BUF_trk  H_trk  OUT_trk  T_trk  M1_margin  I_S_uA  BUF_hld  G_hld  L_hld  TL_hld  dV"
+* T_trk is the tail sink's drain under H, TL_hld the L sink's drain, M1 and sink margins
+* are Vsd - Vdsat of the output device and Vds - Vdsat of the output buffer's sink,
+* and dV is I_S R_G with R_G taken from the tail current in hold.
+echo "mode  input  BUF_trk  H_trk  OUT_trk  T_trk  M1_margin  sink_margin  I_S_uA  BUF_hld  G_hld  L_hld  TL_hld  dV"
 foreach mode 1 0
   foreach level -0.4 0 0.4
     alterparam scan=$mode
     alterparam level=$level
     reset
 
-    * Each run ends where the level is read: 3.5 periods is the end of a hold, 4 the end of a track
+    * each run ends where the level is read: 3.5 periods is the end of a hold, 4 the end of a track
     if $mode = 1
       tran 2n 3.49u
     else
       tran 10n 27.9u
     end
     let last = length(time) - 1
-    let buf_hld = v(xdut.bufp)[last]
-    let g_hld = v(xdut.gp)[last]
-    let l_hld = v(xdut.lp)[last]
-    let tl_hld = v(xdut.xgate.tlp)[last]
-    let resistance = (buf_hld - g_hld)/@m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[id]
-    set hold_levels = "$&buf_hld  $&g_hld  $&l_hld  $&tl_hld"
+    let buffer_hold = v(xdut.bufp)[last]
+    let gate_hold = v(xdut.gp)[last]
+    let replica_hold = v(xdut.lp)[last]
+    let replica_sink = v(xdut.xgate.tlp)[last]
+    let resistance = (buffer_hold - gate_hold)/@m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[id]
+    set hold_levels = "$&buffer_hold  $&gate_hold  $&replica_hold  $&replica_sink"
     set gate_resistance = "$&resistance"
+    set buffer_$level = "$&buffer_hold"
+    set gate_$level = "$&gate_hold"
+    set replica_$level = "$&replica_hold"
 
     if $mode = 1
       tran 2n 3.99u
@@ -42,19 +46,30 @@ foreach mode 1 0
       tran 10n 31.9u
     end
     let last = length(time) - 1
-    let buf_trk = v(xdut.bufp)[last]
-    let h_trk = v(xdut.hp)[last]
-    let out_trk = v(outp)[last]
-    let t_trk = v(xdut.xcore.tp)[last]
-    let m1vds = @m.xdut.xoutbuf.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]
-    let m1vdsat = @m.xdut.xoutbuf.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    let m1 = abs(m1vds) - abs(m1vdsat)
+    let buffer_track = v(xdut.bufp)[last]
+    let hold_track = v(xdut.hp)[last]
+    let output_track = v(outp)[last]
+    let tail_track = v(xdut.xcore.tp)[last]
+    let m1_margin = abs(@m.xdut.xoutbuf.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xoutbuf.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let sink_margin = @m.xdut.xoutbuf.xmskp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xoutbuf.xmskp.msky130_fd_pr__nfet_01v8[vdsat]
     let drop = @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[id]*$gate_resistance
     let tail = @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[id]*1e6
-    echo "$mode  $level  $&buf_trk  $&h_trk  $&out_trk  $&t_trk  $&m1  $&tail  $hold_levels  $&drop"
-    echo "m1_margin_v = $&m1"
-    echo "gate_drop_v = $&drop"
+    echo "$mode  $level  $&buffer_track  $&hold_track  $&output_track  $&tail_track  $&m1_margin  $&sink_margin  $&tail  $hold_levels  $&drop"
+    echo "m1_margin_v = $&m1_margin"
+    echo "sink_margin_v = $&sink_margin"
   end
+
+  * G and L against BUF in hold, lower and upper half of the range; the replica
+  * cancels only while the two slopes agree
+  let gate_lower = ($gate_0 - $gate_-0.4)/($buffer_0 - $buffer_-0.4)
+  let gate_upper = ($gate_0.4 - $gate_0)/($buffer_0.4 - $buffer_0)
+  let replica_lower = ($replica_0 - $replica_-0.4)/($buffer_0 - $buffer_-0.4)
+  let replica_upper = ($replica_0.4 - $replica_0)/($buffer_0.4 - $buffer_0)
+  echo "mode $mode slopes in hold: G $&gate_lower $&gate_upper, L $&replica_lower $&replica_upper"
+  echo "gate_slope_lower = $&gate_lower"
+  echo "gate_slope_upper = $&gate_upper"
+  echo "replica_slope_lower = $&replica_lower"
+  echo "replica_slope_upper = $&replica_upper"
 end
 .endc
 .end

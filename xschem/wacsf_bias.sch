@@ -103,7 +103,6 @@ N -20 1150 -40 1150 {lab=MODE}
 N 20 1080 20 1220 {lab=MODEB}
 N 20 1150 80 1150 {lab=MODEB}
 N 360 850 340 850 {lab=VPR}
-N 400 820 400 810 {lab=VDD}
 N 400 850 480 850 {lab=VDD}
 N 480 850 480 810 {lab=VDD}
 N 480 810 400 810 {lab=VDD}
@@ -244,7 +243,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 680 -300 0 0 {name=MDI
 L=2
 W=2
 nf=1
-mult=5
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -259,7 +258,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 680 100 0 0 {name=MLIA
 L=2
 W=2
 nf=1
-mult=5
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -292,7 +291,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MLIB
 L=2
 W=2
 nf=1
-mult=2
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -672,9 +671,9 @@ T {reference diode, 1 uA,
 T {1 uA into the PMOS
 reference diode (4 units)} 250 -470 0 0 0.2 0.2 {layer=8}
 T {VBPI} 600 -520 0 0 0.4 0.4 {}
-T {VBPI diode, 5 units. MLIA (5 units) is on in scan,
-1.25 uA, MLIB (2 units) in low power, 0.5 uA.
-Ratio 2.5} 600 -470 0 0 0.2 0.2 {layer=8}
+T {VBPI diode, 10 units. MLIA (10 units) is on in scan,
+2.5 uA, MLIB (3 units) in low power, 0.75 uA.
+Ratio 3.33} 600 -470 0 0 0.2 0.2 {layer=8}
 T {leg switches in the sources} 640 400 0 0 0.2 0.2 {layer=8}
 T {VBNS} 1280 -520 0 0 0.4 0.4 {}
 T {VBNS diode, 4 units. MLSA (4 units) is on in scan,
@@ -684,9 +683,9 @@ T {leg switches, as MSIA} 1810 -318 0 0 0.2 0.2 {layer=8}
 T {mode inverter} -80 630 0 0 0.4 0.4 {}
 T {minimum size, static} 60 1360 0 0 0.2 0.2 {layer=8}
 T {VBNL} 300 630 0 0 0.4 0.4 {}
-T {VBNL diode, 4 units,
-1 uA in both modes
-from MLL (4 units)} 300 680 0 0 0.2 0.2 {layer=8}
+T {VBNL diode, 4 units, a copy of VBNS.
+MLL (4 units) is on in scan, 1 uA,
+MLLB (1 unit) in low power, 0.25 uA} 300 680 0 0 0.2 0.2 {layer=8}
 T {VBPO} 660 630 0 0 0.4 0.4 {}
 T {VBPO diode for the output buffer, L=4. 1 uA in scan
 (MLPA, 4 units), 0.25 uA in low power
@@ -697,3 +696,59 @@ T {VBNO diode, L=4. 1 uA in scan (MLNA,
 4 units), 0.25 uA in low power
 (MLNB and MLNC in series)} 1340 680 0 0 0.2 0.2 {layer=8}
 T {leg switches, as MSIA} 1870 832 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 400 820 0 1 {name=l901 sig_type=std_logic lab=SLA}
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=MSLA
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l902 sig_type=std_logic lab=MODEB}
+C {devices/lab_pin.sym} 620 870 0 1 {name=l903 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 930 0 1 {name=l904 sig_type=std_logic lab=SLA}
+C {devices/lab_pin.sym} 620 900 0 1 {name=l905 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MLLB
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 1100 0 0 {name=l906 sig_type=std_logic lab=VPR}
+C {devices/lab_pin.sym} 620 1070 0 1 {name=l907 sig_type=std_logic lab=SLB}
+C {devices/lab_pin.sym} 620 1130 0 1 {name=l908 sig_type=std_logic lab=VBNL}
+C {devices/lab_pin.sym} 620 1100 0 1 {name=l909 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1250 0 0 {name=MSLB
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 1250 0 0 {name=l910 sig_type=std_logic lab=MODE}
+C {devices/lab_pin.sym} 620 1220 0 1 {name=l911 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 1280 0 1 {name=l912 sig_type=std_logic lab=SLB}
+C {devices/lab_pin.sym} 620 1250 0 1 {name=l913 sig_type=std_logic lab=VDD}
+T {leg switches, as MSIA} 640 1300 0 0 0.2 0.2 {layer=8}

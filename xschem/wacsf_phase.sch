@@ -623,7 +623,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 760 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1340 640 0 0 {name=l51 sig_type=std_logic lab=HLDB}
+C {devices/lab_pin.sym} 1340 640 0 0 {name=l51 sig_type=std_logic lab=hld_p}
 C {devices/lab_pin.sym} 1460 640 0 1 {name=l52 sig_type=std_logic lab=HLD}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 580 0 0 {name=MP13
 L=3
@@ -715,9 +715,9 @@ T {twice the n width,
 symmetric edges} 1050 -200 0 0 0.2 0.2 {layer=8}
 T {20 fF with edges of
 0.15 to 0.3 ns} 1050 140 0 0 0.2 0.2 {layer=8}
-T {as the stage before, so
-the complements cross
-within 0.21 ns} 1330 -200 0 0 0.2 0.2 {layer=8}
+T {as the HLDB driver, both
+driven from hld_n through
+equal stages} 1330 -200 0 0 0.2 0.2 {layer=8}
 T {same as its driver} 1330 140 0 0 0.2 0.2 {layer=8}
 T {track to hold delay} 1580 -380 0 0 0.4 0.4 {}
 T {long and narrow, its slow
@@ -747,9 +747,9 @@ T {twice the n width,
 symmetric edges} 1050 440 0 0 0.2 0.2 {layer=8}
 T {20 fF with edges of
 0.15 to 0.3 ns} 1050 780 0 0 0.2 0.2 {layer=8}
-T {as the stage before, so
-the complements cross
-within 0.21 ns} 1330 440 0 0 0.2 0.2 {layer=8}
+T {as the HLDB driver, both
+driven from hld_n through
+equal stages} 1330 440 0 0 0.2 0.2 {layer=8}
 T {same as its driver} 1330 780 0 0 0.2 0.2 {layer=8}
 T {hold to track delay} 1580 260 0 0 0.4 0.4 {}
 T {long and narrow, its slow
@@ -763,3 +763,103 @@ the gap} 1890 440 0 0 0.2 0.2 {layer=8}
 T {long gate is the load
 of the first stage and
 slows the fall here} 1890 780 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MP15
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l901 sig_type=std_logic lab=hld_n}
+C {devices/lab_pin.sym} 1420 970 0 1 {name=l902 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 1030 0 1 {name=l903 sig_type=std_logic lab=hld_p}
+C {devices/lab_pin.sym} 1420 1000 0 1 {name=l904 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1120 0 0 {name=MN15
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 1120 0 0 {name=l905 sig_type=std_logic lab=hld_n}
+C {devices/lab_pin.sym} 1420 1090 0 1 {name=l906 sig_type=std_logic lab=hld_p}
+C {devices/lab_pin.sym} 1420 1150 0 1 {name=l907 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 1120 0 1 {name=l908 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1000 0 0 {name=MDL1
+L=0.15
+W=1.05
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1660 1000 0 0 {name=l909 sig_type=std_logic lab=HLD}
+C {devices/lab_pin.sym} 1700 970 0 1 {name=l910 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 1030 0 1 {name=l911 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 1000 0 1 {name=l912 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 1000 0 0 {name=MDL2
+L=3
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1940 1000 0 0 {name=l913 sig_type=std_logic lab=HLDB}
+C {devices/lab_pin.sym} 1980 970 0 1 {name=l914 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 1030 0 1 {name=l915 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 1000 0 1 {name=l916 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 1120 0 0 {name=MDL3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1940 1120 0 0 {name=l917 sig_type=std_logic lab=HLDB}
+C {devices/lab_pin.sym} 1980 1090 0 1 {name=l918 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1980 1150 0 1 {name=l919 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1980 1120 0 1 {name=l920 sig_type=std_logic lab=VSS}
+T {hold skew} 1330 900 0 0 0.4 0.4 {}
+T {slow fall of hld_p delays HLD
+so HLDB breaks the tail first} 1430 1150 0 0 0.2 0.2 {layer=8}
+T {HLD load match} 1610 900 0 0 0.4 0.4 {}
+T {gates of the track-side
+steering devices less the
+hold-side ones} 1710 1030 0 0 0.2 0.2 {layer=8}
+T {HLDB load match} 1890 900 0 0 0.4 0.4 {}
+T {as the hold to track
+delay stage on HLD} 1990 1150 0 0 0.2 0.2 {layer=8}

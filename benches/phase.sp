@@ -1,0 +1,59 @@
+* wacsf phase: clock phases and the break of the tail current at the sampling edge, each mode
+.include spice/wacsf.spice
+.include benches/fixture.spice
+.param scan=1 period={scan*1u + (1-scan)*8u}
+
+VDD vdd 0 {vdd}
+VMODE mode 0 {scan*vdd}
+VCLK clksrc 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
+* +FS on the P half and -FS on the N half
+VSP sp 0 0.65
+VSN sn 0 0.25
+
+.options reltol=1e-5
+.control
+foreach mode 1 0
+  alterparam scan=$mode
+  reset
+
+  * device currents are saved again after each reset
+  save v(vdd) v(xdut.trk) v(xdut.hld) v(xdut.hldb)
+  save @m.xdut.xcore.xmthp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmtgp.msky130_fd_pr__nfet_01v8[id]
+  save @m.xdut.xcore.xmthn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmtgn.msky130_fd_pr__nfet_01v8[id]
+
+  * the first sampling edge, after one whole track phase
+  if $mode = 1
+    let edge = 1u
+    tran 0.2n 1.02u 0.9u
+  else
+    let edge = 8u
+    tran 0.2n 8.02u 7.9u
+  end
+  let stop = edge + 20n
+  let half = v(vdd)[0]/2
+  let trk = v(xdut.trk)
+  let hld = v(xdut.hld)
+  let hldb = v(xdut.hldb)
+  meas tran trk_fall when trk=$&half fall=1 from=$&edge to=$&stop
+  meas tran hldb_fall when hldb=$&half fall=1 from=$&edge to=$&stop
+  meas tran hld_rise when hld=$&half rise=1 from=$&edge to=$&stop
+  let gap = (hld_rise - trk_fall)*1e9
+  let skew = (hld_rise - hldb_fall)*1e9
+  echo "gap_ns = $&gap"
+  echo "hold_skew_ns = $&skew"
+
+  * The steering devices swing rail to rail, so the break is judged by their currents: the
+  * track side below 1 % of the tail before the hold side rises above it, at +FS (P) and -FS (N).
+  foreach side p n
+    let track = @m.xdut.xcore.xmth{$side}.msky130_fd_pr__nfet_01v8[id]
+    let hold = @m.xdut.xcore.xmtg{$side}.msky130_fd_pr__nfet_01v8[id]
+    meas tran tail find track at=$&edge
+    let threshold = 0.01*tail
+    meas tran track_off when track=$&threshold fall=1 from=$&edge to=$&stop
+    meas tran hold_on when hold=$&threshold rise=1 from=$&edge to=$&stop
+    let break = (hold_on - track_off)*1e9
+    echo "break_ns = $&break"
+  end
+end
+.endc
+.end

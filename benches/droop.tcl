@@ -1,18 +1,90 @@
-# droop bench: held output from 0.5 us after the sampling edge to the end of hold, scaled to 4 us
+# droop bench: held output and the sampler's gate in hold, with and without a multiplexer step
 source [file join [file dirname [info script]] common.tcl]
 
-set edge 24e-6
-set from [expr {$edge + 0.5e-6}]
-set to [expr {$edge + 4e-6 - 10e-9}]
-set scale [expr {4e-6 / ($to - $from)}]
+# The step cases are read against the run without the step from the step itself, 20 ns
+# after the sampling edge, to the end of hold. Both runs are the same up to the step, so
+# an earlier start reads the same figure, while a later one would miss the first 0.5 us.
+set modes {
+    0 {edge 24e-6 period 8e-6}
+    1 {edge 8e-6 period 1e-6}
+}
+set stepDelay 20e-9
+set steps {4 1 5 3}
 
-foreach case {1 2 3 4 5} {
-    lassign [waveform droop_$case.txt 1] time output
-    lassign [meas::sample $time $output [list $from $to]] start end
-    set droop [expr {1e3 * abs($end - $start) * $scale}]
-    if {$case <= 3} {
-        meas::report droop_mv $droop
-    } else {
-        meas::report droop_mux_mv $droop
+# threshold of the lone sampler device against its drain voltage
+set rows [meas::read_table [file join $env(SIGNOFF_DIR) threshold.txt]]
+set thresholdVds [meas::column $rows 0]
+set threshold [meas::column $rows 1]
+
+set gateDrops {}
+set overdrives {}
+foreach {scan timing} $modes {
+    dict with timing {}
+    set from [expr {$edge + $stepDelay}]
+    set to [expr {$edge + $period / 2 - 10e-9}]
+
+    foreach case {1 2 3 4 5} {
+        lassign [waveform droop_${scan}_$case.txt 1 3 5 7 9 11 13] \
+            time output vgsP vgsN vdsP vdsN dropP dropN
+        set run($case) [list $time $output]
+
+        # gate drop BUF - G at the end of hold, both halves
+        foreach drop [list $dropP $dropN] {
+            lappend gateDrops {*}[meas::sample $time $drop $to]
+        }
+
+        # sampler Vgs - Vth over the hold, step cases only
+        if {$case < 4} {
+            continue
+        }
+        set worst {}
+        foreach t $time vgs1 $vgsP vgs2 $vgsN vds1 $vdsP vds2 $vdsN {
+            if {$t < $from || $t > $to} {
+                continue
+            }
+            lassign [meas::sample $thresholdVds $threshold [list $vds1 $vds2]] vth1 vth2
+            set margin [expr {max($vgs1 - $vth1, $vgs2 - $vth2)}]
+            if {$worst eq {} || $margin > [lindex $worst 0]} {
+                set worst [list $margin $t]
+            }
+        }
+        if {$worst eq {}} {
+            error "droop: no hold samples in case $case, mode $scan"
+        }
+        lassign $worst margin at
+        puts [format "sampler  mode %d  case %d  Vgs - Vth %.4f V at %.1f ns after the edge" \
+            $scan $case $margin [expr {1e9 * ($at - $edge)}]]
+        lappend overdrives $margin
+    }
+
+    if {$scan != 0} {
+        continue
+    }
+
+    # droop of the held levels, low-power mode, from 0.5 us after the edge, scaled to 4 us
+    set settled [expr {$edge + 0.5e-6}]
+    set scale [expr {4e-6 / ($to - $settled)}]
+    foreach case {1 2 3} {
+        lassign $run($case) time output
+        lassign [meas::sample $time $output [list $settled $to]] start end
+        meas::report droop_mv [expr {1e3 * abs($end - $start) * $scale}]
+    }
+
+    # step against no step at the same instants over the hold
+    foreach {stepped still} $steps {
+        lassign $run($stepped) time output
+        set at {}
+        foreach t $time {
+            if {$t >= $from && $t <= $to} {
+                lappend at $t
+            }
+        }
+        set moved [meas::sample $time $output $at]
+        lassign $run($still) time output
+        set reference [meas::sample $time $output $at]
+        meas::report droop_mux_mv [expr {1e3 * [meas::settling_error $moved $reference]}]
     }
 }
+
+meas::report gate_drop_v [tcl::mathfunc::min {*}$gateDrops]
+meas::report sampler_vgs_vth_v [tcl::mathfunc::max {*}$overdrives]

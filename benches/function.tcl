@@ -56,6 +56,7 @@ foreach {mode timing} $modes {
     }
     meas::report tracking_error_pct $error
     meas::report gain_$mode $gain
+    meas::report gain_error_${mode}_pct [expr {100.0 * ($gain - 1.0)}]
     meas::report offset_${mode}_mv [expr {1e3 * [dict get $fit intercept]}]
     meas::report delay_${mode}_ns [expr {1e9 * [dict get $best delay]}]
     meas::report output_cm_${mode}_v [lindex [meas::sample $time $common [lindex $ends end]] 0]

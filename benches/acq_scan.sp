@@ -10,7 +10,9 @@ VCLK clksrc 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 VSP sp 0 pulse(0.25 0.65 {8.5*period} 1n 1n {8*period-1n} {100*period})
 VSN sn 0 pulse(0.65 0.25 {8.5*period} 1n 1n {8*period-1n} {100*period})
 
-.options reltol=1e-4 interp
+* At reltol = 1e-4 the held output of a settled chain read 0.03 mV off, so reltol is 1e-5,
+* which agrees with 1e-6 within 1 uV.
+.options reltol=1e-5 interp
 .tran 5n {22*period} 0 5n
 .control
 save v(outp) v(outn)

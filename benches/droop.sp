@@ -19,8 +19,8 @@ VLONEG lone_g 0 0
 XLONE lone_d lone_g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58
 + pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
-* At reltol = 1e-4 the held output of a settled chain read 0.03 mV off, so reltol is 1e-5,
-* which agrees with 1e-6 within 1 uV.
+* reltol is 1e-5 as in the acq benches, where 1e-4 left a settled chain 0.03 mV off.
+* Here it agrees with 1e-6 within 1 uV.
 .options reltol=1e-5 interp
 .control
 save v(outp) v(outn) v(vdd) v(xdut.bufp) v(xdut.bufn) v(xdut.gp) v(xdut.gn) v(xdut.hp) v(xdut.hn)

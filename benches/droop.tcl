@@ -23,6 +23,7 @@ foreach {scan timing} $modes {
     set from [expr {$edge + $stepDelay}]
     set to [expr {$edge + $period / 2 - 10e-9}]
 
+    set modeDrops {}
     foreach case {1 2 3 4 5} {
         lassign [waveform droop_${scan}_$case.txt 1 3 5 7 9 11 13] \
             time output vgsP vgsN vdsP vdsN dropP dropN
@@ -30,7 +31,7 @@ foreach {scan timing} $modes {
 
         # gate drop BUF - G at the end of hold, both halves
         foreach drop [list $dropP $dropN] {
-            lappend gateDrops {*}[meas::sample $time $drop $to]
+            lappend modeDrops {*}[meas::sample $time $drop $to]
         }
 
         # sampler Vgs - Vth over the hold, step cases only
@@ -56,6 +57,10 @@ foreach {scan timing} $modes {
             $scan $case $margin [expr {1e9 * ($at - $edge)}]]
         lappend overdrives $margin
     }
+
+    puts [format "gate drop  mode %d  least %.4f V  most %.4f V" $scan \
+        [tcl::mathfunc::min {*}$modeDrops] [tcl::mathfunc::max {*}$modeDrops]]
+    lappend gateDrops {*}$modeDrops
 
     if {$scan != 0} {
         continue

@@ -4,6 +4,8 @@ source [file join [file dirname [info script]] common.tcl]
 # The step cases are read against the run without the step from the step itself, 20 ns
 # after the sampling edge, to the end of hold. Both runs are the same up to the step, so
 # an earlier start reads the same figure, while a later one would miss the first 0.5 us.
+# The sampler's Vgs - Vth uses the same window. In low-power mode G is still falling at
+# the step, so a worst value at 20 ns comes from the edge and not from the step.
 set modes {
     0 {edge 24e-6 period 8e-6}
     1 {edge 8e-6 period 1e-6}

@@ -26,11 +26,11 @@ IINN 0 xnb dc 0 ac 0
 set num_threads=1
 
 foreach mode scan lowpower
-  strcmp scan $mode "scan"
-  if $scan ne 0
+  strcmp lowpower $mode "scan"
+  if $lowpower ne 0
     alter vmode dc = 0
   end
-  foreach level 0.30 0.50 0.70
+  foreach level 0.15 0.20 0.30 0.50 0.70
     alter vhp dc = $level
     alter vhn dc = $level
     foreach half p n
@@ -40,8 +40,8 @@ foreach mode scan lowpower
       alter vpr$half acmag = 1
       alter iin$half acmag = 0
       ac dec 50 1 10g
-      let tv = -v(x{$half}a)/v(x{$half}b)
-      set vplot = $curplot
+      let voltage_ratio = -v(x{$half}a)/v(x{$half}b)
+      set voltage_plot = $curplot
 
       * current injection
       alter vpr$half acmag = 0
@@ -51,26 +51,26 @@ foreach mode scan lowpower
       let margin = 1000
       let unity = 0
       let crossings = 0
-      let dcgain = 0
-      let ti = i(vpr$half)/(1 - i(vpr$half))
-      let tv = {$vplot}.tv
-      let loop = (tv*ti - 1)/(tv + ti + 2)
-      let dcgain = real(loop[0])
+      let dc_gain = 0
+      let current_ratio = i(vpr$half)/(1 - i(vpr$half))
+      let voltage_ratio = {$voltage_plot}.voltage_ratio
+      let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+      let dc_gain = real(loop[0])
 
       * 0 dB crossings, worst margin
       let gain = mag(loop)
       let phase = 180/pi*cph(loop)
-      let fr = real(frequency)
+      let hertz = real(frequency)
       let points = length(gain)
       let k = 0
       while k < points - 1
         if gain[k] >= 1 & gain[k+1] < 1
           let share = ln(gain[k])/(ln(gain[k]) - ln(gain[k+1]))
-          let fx = exp(ln(fr[k]) + share*(ln(fr[k+1]) - ln(fr[k])))
-          let pm = 180 + phase[k] + share*(phase[k+1] - phase[k])
-          if pm < margin
-            let margin = pm
-            let unity = fx/1e6
+          let crossing_hz = exp(ln(hertz[k]) + share*(ln(hertz[k+1]) - ln(hertz[k])))
+          let crossing_margin = 180 + phase[k] + share*(phase[k+1] - phase[k])
+          if crossing_margin < margin
+            let margin = crossing_margin
+            let unity = crossing_hz/1e6
           end
           let crossings = crossings + 1
         end
@@ -79,7 +79,7 @@ foreach mode scan lowpower
 
       * The loop must start as negative feedback above 0 dB and cross it.
       echo case $mode level $level half $half
-      if crossings > 0 & dcgain > 1
+      if crossings > 0 & dc_gain > 1
         echo "phase_margin_deg = $&margin"
         echo "unity_gain_mhz = $&unity"
       else

@@ -132,3 +132,65 @@ check: netlists
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	tclsh tests/all.tcl
+
+# Crossings: each block's shortest bench once at every crossing of process, supply,
+# temperature and passives that the three locked corners leave out. The sink margin
+# deck is read at each of them too. phase joins the list once its bench exists.
+CROSSING_BENCHES = levels acq_scan stability
+CROSSING_EXTRAS = sink_margin
+CROSSINGS = ss_cold_rc_low ff_hot_1v71 ff_hot_rc_high sf_cold sf_hot fs_cold fs_hot
+
+# process, supply (V), temperature (C), passives
+CROSSING_ss_cold_rc_low = ss 1.71 -20 low
+CROSSING_ff_hot_1v71 = ff 1.71 85 low
+CROSSING_ff_hot_rc_high = ff 1.89 85 high
+CROSSING_sf_cold = sf 1.71 -20 nominal
+CROSSING_sf_hot = sf 1.71 85 nominal
+CROSSING_fs_cold = fs 1.71 -20 nominal
+CROSSING_fs_hot = fs 1.71 85 nominal
+
+CROSSING_DIR = build/crossings
+CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),\
+	$(foreach bench,$(CROSSING_BENCHES) $(CROSSING_EXTRAS),$(CROSSING_DIR)/$(crossing)/$(bench).log))
+
+# A scratch configuration for each crossing, since signoff/ holds only what CI runs.
+# It includes the project's own configuration, so every row is judged as in CI.
+define crossing_config
+set -- $(CROSSING_$(1)); \
+test $$# -eq 4 || { echo "crossings: $(1) needs process, supply, temperature and passives" >&2; exit 1; }; \
+{ echo '# scratch configuration of make crossings'; \
+  echo 'include = "signoff/wacsf.toml"'; \
+  echo 'name = "crossing_$(1)"'; \
+  echo; \
+  echo '[[corner]]'; \
+  echo 'name = "$(1)"'; \
+  echo "process = \"$$1\""; \
+  echo "vdd = $$2"; \
+  echo "temp = $$3"; \
+  if [ "$$4" != nominal ]; then echo "res = \"$$4\""; echo "cap = \"$$4\""; fi; \
+  echo; \
+  $(foreach extra,$(CROSSING_EXTRAS),echo '[[bench]]'; echo 'name = "$(extra)"'; \
+    echo 'deck = "benches/$(extra).sp"';) \
+} > $(CROSSING_DIR)/$(1).toml && signoff validate $(CROSSING_DIR)/$(1).toml > /dev/null
+endef
+
+.PHONY: crossings crossing-runs
+
+# Two runs at a time. doc/crossings.md is written even when a row is missed, and the
+# target then fails with the list of misses.
+crossings: netlists
+	@rm -rf $(CROSSING_DIR) $(foreach crossing,$(CROSSINGS),build/signoff/crossing_$(crossing).*)
+	@mkdir -p $(foreach crossing,$(CROSSINGS),$(CROSSING_DIR)/$(crossing))
+	@$(foreach crossing,$(CROSSINGS),$(call crossing_config,$(crossing)) || exit 1;)
+	@$(MAKE) --no-print-directory -j2 crossing-runs
+	tclsh doc/crossings.tcl $(CROSSING_DIR) doc/crossings.md \
+		"$(CROSSINGS)" "$(CROSSING_BENCHES) $(CROSSING_EXTRAS)"
+
+crossing-runs: $(CROSSING_RUNS)
+
+# A run that misses a row or stops still leaves its log, with the exit status on the
+# last line, so the other runs go on and the table records the miss.
+$(CROSSING_DIR)/%.log:
+	@echo "crossing $(*D): $(*F)"
+	@signoff sim $(CROSSING_DIR)/$(*D).toml $(*F) --corner $(*D) > $@ 2>&1; \
+	  echo "exit $$?" >> $@

@@ -132,3 +132,24 @@ check: netlists
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	tclsh tests/all.tcl
+
+# Drawn core, from its Magic script. Magic exits 0 after a Tcl error, so the
+# log is searched and the GDS must be new.
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_DIR = build/layout
+
+.PHONY: layout
+layout: $(LAYOUT_DIR)/wacsf_core.gds
+
+$(LAYOUT_DIR)/wacsf_core.gds: layout/wacsf_core.tcl Makefile
+	@test -f $(MAGICRC) || { echo "no magicrc at $(MAGICRC), check PDK_ROOT" >&2; exit 1; }
+	@rm -rf $(LAYOUT_DIR) build/layout.log
+	@mkdir -p build
+	@PDK_ROOT="$(PDK_ROOT)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/wacsf_core.tcl \
+		> build/layout.log 2>&1 < /dev/null; \
+	status=$$?; \
+	if [ $$status -ne 0 ] || grep -n -i -E "error|can't|couldn't be written" build/layout.log >&2; then \
+		echo "layout/wacsf_core.tcl: magic failed, see build/layout.log" >&2; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "layout/wacsf_core.tcl: no GDS written" >&2; exit 1; }
+	@echo "drew $@"

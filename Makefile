@@ -153,3 +153,16 @@ $(LAYOUT_DIR)/wacsf_core.gds: layout/wacsf_core.tcl Makefile
 		echo "layout/wacsf_core.tcl: magic failed, see build/layout.log" >&2; rm -f $@; exit 1; fi
 	@test -s $@ || { echo "layout/wacsf_core.tcl: no GDS written" >&2; exit 1; }
 	@echo "drew $@"
+
+# Picture of the core for the documents, from a fresh build
+PYTHON_EXE ?= python3
+LAYOUT_PNG = doc/wacsf_core_layout.png
+
+.PHONY: layout-png
+layout-png:
+	@rm -rf $(LAYOUT_DIR)
+	@$(MAKE) --no-print-directory layout
+	$(PYTHON_EXE) layout/wacsf_core_png.py $(LAYOUT_DIR)/wacsf_core.gds \
+		$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp $(LAYOUT_DIR)/wacsf_core.png
+	convert $(LAYOUT_DIR)/wacsf_core.png -trim -resize 700x -colors 64 -strip $(LAYOUT_PNG)
+	@ls -l $(LAYOUT_PNG)

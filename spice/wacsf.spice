@@ -15,8 +15,6 @@ CWGP GP VSS 5f
 CWGN GN VSS 5f
 CWLP LP VSS 5f
 CWLN LN VSS 5f
-CWHP HP VSS 8f
-CWHN HN VSS 8f
 CWOUTP OUTP VSS 15f
 CWOUTN OUTN VSS 15f
 CWTRK TRK VSS 10f
@@ -29,10 +27,7 @@ CWVBNL VBNL VSS 20f
 CWVBPO VBPO VSS 20f
 CWVBNO VBNO VSS 20f
 
-* Estimated p-well to deep n-well junction of each sampler well, which sits
-* on the hold node (about 40 um2, 24 fF at 0.5 V). The kit's parasitic pw2dn
-* diode model drives the operating point to NaN here, so the junction is a
-* fixed capacitor and its leakage (well under 1 pA) is left out.
-CDWP HP VDD 24f
-CDWN HN VDD 24f
+* The hold nodes carry no estimate. The drawn core's extraction brings their
+* wiring and the p-well to deep n-well junction of each sampler well (as a
+* fixed capacitance to VDD, without the kit's pw2dn diode model).
 .ends

@@ -1,0 +1,32 @@
+* wacsf core_feedthrough: extracted core in hold, 200 kHz full-scale input, each mode
+* The drawn core is the only listed cell of its configuration, so the leaves that
+* feed and load it come from their schematics here.
+.include build/netlist/wacsf_inbuf.spice
+.include build/netlist/wacsf_gate.spice
+.include build/netlist/wacsf_outbuf.spice
+.include build/netlist/wacsf_bias.spice
+.include build/netlist/wacsf_phase.spice
+.include spice/wacsf.spice
+.include benches/fixture.spice
+.param scan=1
+
+VDD vdd 0 {vdd}
+VMODE mode 0 {scan*vdd}
+* track until 20 us, then hold to the end
+VCLK clksrc 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
+VSP sp 0 sin(0.45 0.2 200k 0 0 0)
+VSN sn 0 sin(0.45 -0.2 200k 0 0 0)
+
+.options reltol=1e-4 interp
+.tran 5n 41u 0 5n
+.control
+save v(xdut.hp) v(xdut.hn)
+foreach mode 1 0
+  alterparam scan=$mode
+  reset
+  run
+  let hold_diff = v(xdut.hp)-v(xdut.hn)
+  wrdata core_feedthrough_{$mode}.txt hold_diff
+end
+.endc
+.end

@@ -1,0 +1,91 @@
+# core_feedthrough bench: held against tracked 200 kHz sine at the hold nodes
+source [file join [file dirname [info script]] common.tcl]
+
+proc window {time values from to} {
+    set t {}
+    set v {}
+    foreach x $time y $values {
+        if {$x >= $from && $x <= $to} {
+            lappend t $x
+            lappend v $y
+        }
+    }
+    return [list $t $v]
+}
+
+# Lines of the run's deck and of every file it includes from the run folder
+proc deck_lines {path} {
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+    set result {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            set included [file join [file dirname $path] $name]
+            if {[file pathtype $name] eq "relative" && [file exists $included]} {
+                lappend result {*}[deck_lines $included]
+                continue
+            }
+        }
+        lappend result $line
+    }
+    return $result
+}
+
+# Capacitance in F between two ports of the core, summed over its C cards.
+# The core must be the extracted one: a schematic core has no wiring
+# capacitors, so finding none is an error.
+proc coupling {lines first second} {
+    set inside 0
+    set found 0
+    set total 0.0
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+wacsf_core\s} $line]} {
+            set inside 1
+            incr found
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp -nocase {^\.ends} $line]} break
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> node_a node_b value]} continue
+        set nodes [lsort [list [string toupper $node_a] [string toupper $node_b]]]
+        if {$nodes ne [lsort [list $first $second]]} continue
+        if {![string is double -strict $value]} {
+            error "core_feedthrough: unread capacitor \"$line\""
+        }
+        set total [expr {$total + $value}]
+    }
+    if {$found != 1} {
+        error "core_feedthrough: $found definitions of wacsf_core in the run's deck, expected one"
+    }
+    if {$total <= 0} {
+        error "core_feedthrough: no capacitor between $first and $second in wacsf_core, so the core is not the extracted one"
+    }
+    return $total
+}
+
+# Couplings that cancel in pairs
+set lines [deck_lines [file join $env(SIGNOFF_DIR) run.sp]]
+foreach {gate hold cross} {GP HP LN GN HN LP} {
+    meas::report c_[string tolower $gate]_[string tolower $hold]_ff \
+        [expr {[coupling $lines $gate $hold] * 1e15}]
+    meas::report c_[string tolower $cross]_[string tolower $hold]_ff \
+        [expr {[coupling $lines $cross $hold] * 1e15}]
+}
+
+# Held against tracked amplitude in each mode
+foreach {mode name} {1 scan 0 lp} {
+    lassign [waveform core_feedthrough_$mode.txt 1] time hold
+
+    lassign [window $time $hold 5e-6 15e-6] t v
+    set tracked [dict get [meas::fit_sine_line $t $v 200e3] amplitude]
+    lassign [window $time $hold 21e-6 41e-6] t v
+    set held [dict get [meas::fit_sine_line $t $v 200e3] amplitude]
+
+    if {$tracked < 0.2} {
+        error "core_feedthrough: tracked amplitude [format %.3f $tracked] V in $name mode is too small"
+    }
+    set ratio [expr {20 * log10($held / $tracked)}]
+    meas::report feedthrough_db $ratio
+    meas::report feedthrough_${name}_db $ratio
+}

@@ -8,6 +8,7 @@ set replica_l 0.15
 set track_w 1
 set track_units 2
 set hold_w 0.42
+set hold_units 1
 set steer_l 0.15
 set tail_w 2
 set tail_l 2
@@ -15,6 +16,7 @@ set tail_units 24
 set tail_columns 12
 set cap_w 11
 set cap_l 11
+set cap_units 4
 
 # Placement
 set out_dir build/layout
@@ -22,6 +24,10 @@ set tail_pitch 3.5
 set tail_row_pitch 7
 set steer_pitch 3
 set cap_gap 3.5
+
+if {$tail_columns % 2 != 0 || (2 * $tail_units) % $tail_columns != 0} {
+    error "tail_columns must be even and divide both halves' tail units"
+}
 
 file mkdir $out_dir
 cd $out_dir
@@ -269,7 +275,7 @@ proc short_dummy {device x y} {
 # outer channels carry the HP straps and the middle one the HN strap.
 set cap_pitch_x [expr {$cap_right - $cap_left + $cap_gap}]
 set cap_pitch_y [expr {$cap_high - $cap_low + $cap_gap}]
-set cap_columns 4
+set cap_columns $cap_units
 set cap_rows 2
 set sheet_margin 1.5
 set array_left [expr {-$cap_columns * $cap_pitch_x / 2.0}]
@@ -315,9 +321,7 @@ set port_y [expr {$well_y + 10}]
 set vdd_y [expr {$port_y - 2}]
 set sampler_u [expr {$island_u + 1.5}]
 set replica_u [expr {$island_u - 1.5}]
-set replica_shift [expr {[dict get $sampler gate] eq "" ? 0 : \
-    [lindex [dict get $sampler gate] 1] - [lindex [dict get $replica gate] 1]}]
-set gate_x_offset 0
+set replica_shift [expr {[lindex [dict get $sampler gate] 1] - [lindex [dict get $replica gate] 1]}]
 set outer_edge [expr {$array_right + $sheet_margin + 2.5}]
 set vss_edge [expr {$outer_edge + 3}]
 
@@ -354,7 +358,6 @@ foreach {sign gate_net cross_net} {-1 GP LN 1 GN LP} {
     set drain_side [expr {$sign < 0 ? "left" : "right"}]
     set source_side [expr {$sign < 0 ? "right" : "left"}]
     lassign [strip_via $sampler $drain_side $sampler_x $well_y] drain_x drain_y
-    set ring_vdd_x [expr {$sign * ($outer + 1.6 + 0.5 - 0.1 - 0.35 + 0.1)}]
     set ring_vdd_x [expr {$sign > 0 ? $well_x2 + 0.1 - 0.35 : $well_x1 - 0.1 + 0.35}]
     wire met2 0.32 $drain_x $drain_y $ring_vdd_x $drain_y
     via via1 $ring_vdd_x $drain_y
@@ -401,11 +404,19 @@ label_port VDD met3 [expr {-$island_u}] [expr {$vdd_y - 0.3}] $island_u [expr {$
 
 # Steering row
 
-# Mirror-interdigitated: D THP THN TGP TGN THP THN D. The drains of the
-# track-side devices go up to the H tracks, every source and the hold-side
-# drains go down, so no H wire crosses a G wire.
+# Mirror-interdigitated, D THP THN TGP TGN THP THN D for the present sizes.
+# The drains of the track-side devices go up to the H tracks, every source and
+# the hold-side drains go down, so no H wire crosses a G wire.
 set steer_y [expr {$array_bottom - 8}]
-set steer_order {dummy THP THN TGP TGN THP THN dummy}
+set steer_left {}
+for {set unit 0} {$unit < $track_units} {incr unit} {
+    lappend steer_left [expr {$unit % 2 == 0 ? "THP" : "THN"}]
+}
+for {set unit 0} {$unit < $hold_units} {incr unit} {
+    lappend steer_left [expr {$unit % 2 == 0 ? "TGP" : "TGN"}]
+}
+set steer_order [concat dummy $steer_left \
+    [lreverse [string map {P N N P} $steer_left]] dummy]
 set steer_count [llength $steer_order]
 set track_hp_y [expr {$steer_y + 3.0}]
 set track_hn_y [expr {$steer_y + 4.2}]

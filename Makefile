@@ -164,5 +164,6 @@ layout-png:
 	@$(MAKE) --no-print-directory layout
 	$(PYTHON_EXE) layout/wacsf_core_png.py $(LAYOUT_DIR)/wacsf_core.gds \
 		$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp $(LAYOUT_DIR)/wacsf_core.png
-	convert $(LAYOUT_DIR)/wacsf_core.png -trim -resize 700x -colors 64 -strip $(LAYOUT_PNG)
+	convert $(LAYOUT_DIR)/wacsf_core.png -trim -resize 700x -colors 64 -define png:exclude-chunks=date,time \
+		-set comment "made by make layout-png from layout/wacsf_core.tcl" $(LAYOUT_PNG)
 	@ls -l $(LAYOUT_PNG)

@@ -28,6 +28,7 @@ CWVBPO VBPO VSS 20f
 CWVBNO VBNO VSS 20f
 
 * The hold nodes carry no estimate. The drawn core's extraction brings their
-* wiring and the p-well to deep n-well junction of each sampler well (as a
-* fixed capacitance to VDD, without the kit's pw2dn diode model).
+* wiring, and the p-well to deep n-well junction of each sampler well as a
+* fixed capacitance to VDD (about 7 fF at Magic's 0.12 fF/um2). The kit's pw2dn
+* diode is not extracted, and its leakage (well under 1 pA) is left out.
 .ends

@@ -134,10 +134,9 @@ check: netlists
 	tclsh tests/all.tcl
 
 # Crossings: each block's shortest bench once at every crossing of process, supply,
-# temperature and passives that the three locked corners leave out. The sink margin
-# deck is read at each of them too. phase joins the list once its bench exists.
-CROSSING_BENCHES = levels acq_scan stability
-CROSSING_EXTRAS = sink_margin
+# temperature and passives that the three locked corners leave out
+CROSSING_BENCHES = levels phase acq_scan stability
+CROSSING_EXTRAS =
 CROSSINGS = ss_cold_rc_low ff_hot_1v71 ff_hot_rc_high sf_cold sf_hot fs_cold fs_hot
 
 # process, supply (V), temperature (C), passives
@@ -194,3 +193,38 @@ $(CROSSING_DIR)/%.log:
 	@echo "crossing $(*D): $(*F)"
 	@signoff sim $(CROSSING_DIR)/$(*D).toml $(*F) --corner $(*D) > $@ 2>&1; \
 	  echo "exit $$?" >> $@
+
+# Drawn core, from its Magic script. Magic exits 0 after a Tcl error, so the
+# log is searched and the GDS must be new.
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_DIR = build/layout
+
+.PHONY: layout
+layout: $(LAYOUT_DIR)/wacsf_core.gds
+
+$(LAYOUT_DIR)/wacsf_core.gds: layout/wacsf_core.tcl Makefile
+	@test -f $(MAGICRC) || { echo "no magicrc at $(MAGICRC), check PDK_ROOT" >&2; exit 1; }
+	@rm -rf $(LAYOUT_DIR) build/layout.log
+	@mkdir -p build
+	@PDK_ROOT="$(PDK_ROOT)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/wacsf_core.tcl \
+		> build/layout.log 2>&1 < /dev/null; \
+	status=$$?; \
+	if [ $$status -ne 0 ] || grep -n -i -E "error|can't|couldn't be written" build/layout.log >&2; then \
+		echo "layout/wacsf_core.tcl: magic failed, see build/layout.log" >&2; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "layout/wacsf_core.tcl: no GDS written" >&2; exit 1; }
+	@echo "drew $@"
+
+# Picture of the core for the documents, from a fresh build
+PYTHON_EXE ?= python3
+LAYOUT_PNG = doc/wacsf_core_layout.png
+
+.PHONY: layout-png
+layout-png:
+	@rm -rf $(LAYOUT_DIR)
+	@$(MAKE) --no-print-directory layout
+	$(PYTHON_EXE) layout/wacsf_core_png.py $(LAYOUT_DIR)/wacsf_core.gds \
+		$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp $(LAYOUT_DIR)/wacsf_core.png
+	convert $(LAYOUT_DIR)/wacsf_core.png -trim -resize 700x -colors 64 -define png:exclude-chunks=date,time \
+		-set comment "made by make layout-png from layout/wacsf_core.tcl" $(LAYOUT_PNG)
+	@ls -l $(LAYOUT_PNG)

@@ -253,7 +253,7 @@ lappend text "specification's ranges allow other pairings as well, so before the
 lappend text "as closed we run the shortest bench of each block once at each of them. Every"
 lappend text "crossing is a corner of its own in a scratch configuration that includes the"
 lappend text "sign-off configuration, so the benches, the cells and the rows are the ones CI"
-lappend text "uses. The figures come from the schematic with estimated wire loads. Note that"
+lappend text "uses, with the core extracted from its layout. Note that"
 lappend text "the kit's fs corner pairs a slow NMOS with a fast PMOS, and sf the reverse, so fs"
 lappend text "gives the lowest levels of the chain and sf the highest."
 lappend text ""

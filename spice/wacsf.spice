@@ -15,8 +15,6 @@ CWGP GP VSS 5f
 CWGN GN VSS 5f
 CWLP LP VSS 5f
 CWLN LN VSS 5f
-CWHP HP VSS 8f
-CWHN HN VSS 8f
 CWOUTP OUTP VSS 15f
 CWOUTN OUTN VSS 15f
 CWTRK TRK VSS 10f
@@ -29,10 +27,10 @@ CWVBNL VBNL VSS 20f
 CWVBPO VBPO VSS 20f
 CWVBNO VBNO VSS 20f
 
-* Estimated p-well to deep n-well junction of each sampler well, which sits
-* on the hold node (about 40 um2, 24 fF at 0.5 V). The kit's parasitic pw2dn
-* diode model drives the operating point to NaN here, so the junction is a
-* fixed capacitor and its leakage (well under 1 pA) is left out.
-CDWP HP VDD 24f
-CDWN HN VDD 24f
+* The drawn core's extraction brings the hold nodes' wiring, and the p-well to
+* deep n-well junction of each sampler well as a fixed 7 fF or so to VDD (Magic's
+* 0.12 fF/um2). The kit's pw2dn model gives about 24 fF at this bias, so the rest
+* is added here. Its leakage (well under 1 pA) is left out.
+CDWP HP VDD 17f
+CDWN HN VDD 17f
 .ends

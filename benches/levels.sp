@@ -9,6 +9,12 @@ VCLK clksrc 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 VSP sp 0 {0.45+level/2}
 VSN sn 0 {0.45-level/2}
 
+* Lone copy of the tail sink at the sink's own voltages, for its current. The drawn
+* core's devices are renumbered by the extraction, so the sink itself can't be probed.
+BTAILD taild 0 v=v(xdut.xcore.tp)
+BTAILG tailg 0 v=v(xdut.vbns)
+XTAIL taild tailg 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=24 m=24
+
 .options reltol=1e-4
 .control
 save v(xdut.bufp) v(xdut.hp) v(xdut.gp) v(xdut.lp) v(outp) v(xdut.xcore.tp) v(xdut.xgate.tlp)
@@ -33,7 +39,7 @@ foreach mode 1 0
     let gate_hold = v(xdut.gp)[last]
     let replica_hold = v(xdut.lp)[last]
     let replica_sink = v(xdut.xgate.tlp)[last]
-    let resistance = (buffer_hold - gate_hold)/@m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[id]
+    let resistance = (buffer_hold - gate_hold)/@m.xtail.msky130_fd_pr__nfet_01v8[id]
     set hold_levels = "$&buffer_hold  $&gate_hold  $&replica_hold  $&replica_sink"
     set gate_resistance = "$&resistance"
     set buffer_$level = "$&buffer_hold"
@@ -52,8 +58,8 @@ foreach mode 1 0
     let tail_track = v(xdut.xcore.tp)[last]
     let m1_margin = abs(@m.xdut.xoutbuf.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xoutbuf.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let sink_margin = @m.xdut.xoutbuf.xmskp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xoutbuf.xmskp.msky130_fd_pr__nfet_01v8[vdsat]
-    let drop = @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[id]*$gate_resistance
-    let tail = @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[id]*1e6
+    let drop = @m.xtail.msky130_fd_pr__nfet_01v8[id]*$gate_resistance
+    let tail = @m.xtail.msky130_fd_pr__nfet_01v8[id]*1e6
     echo "$mode  $level  $&buffer_track  $&hold_track  $&output_track  $&tail_track  $&m1_margin  $&sink_margin  $&tail  $hold_levels  $&drop"
     echo "m1_margin_v = $&m1_margin"
     echo "sink_margin_v = $&sink_margin"

@@ -10,6 +10,21 @@ VCLK clksrc 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 VSP sp 0 0.65
 VSN sn 0 0.25
 
+* Lone copies of the steering devices at their own voltages, for their channel currents.
+* The drawn core's devices are renumbered by the extraction, so they can't be probed.
+BTRKP trkpd 0 v=v(xdut.hp)
+BHLDP hldpd 0 v=v(xdut.gp)
+BTAILP tailp 0 v=v(xdut.xcore.tp)
+BTRKN trknd 0 v=v(xdut.hn)
+BHLDN hldnd 0 v=v(xdut.gn)
+BTAILN tailn 0 v=v(xdut.xcore.tn)
+BHLDB hldbg 0 v=v(xdut.hldb)
+BHLD hldg 0 v=v(xdut.hld)
+XTRACKP trkpd hldbg tailp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
+XHOLDP hldpd hldg tailp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+XTRACKN trknd hldbg tailn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
+XHOLDN hldnd hldg tailn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+
 .options reltol=1e-5
 .control
 foreach mode 1 0
@@ -18,8 +33,8 @@ foreach mode 1 0
 
   * device currents are saved again after each reset
   save v(vdd) v(xdut.trk) v(xdut.hld) v(xdut.hldb)
-  save @m.xdut.xcore.xmthp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmtgp.msky130_fd_pr__nfet_01v8[id]
-  save @m.xdut.xcore.xmthn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmtgn.msky130_fd_pr__nfet_01v8[id]
+  save @m.xtrackp.msky130_fd_pr__nfet_01v8[id] @m.xholdp.msky130_fd_pr__nfet_01v8[id]
+  save @m.xtrackn.msky130_fd_pr__nfet_01v8[id] @m.xholdn.msky130_fd_pr__nfet_01v8[id]
 
   * the first sampling edge, after one whole track phase
   if $mode = 1
@@ -45,8 +60,8 @@ foreach mode 1 0
   * The steering devices swing rail to rail, so the break is judged by their currents: the
   * track side below 1 % of the tail before the hold side rises above it, at +FS (P) and -FS (N).
   foreach side p n
-    let track = @m.xdut.xcore.xmth{$side}.msky130_fd_pr__nfet_01v8[id]
-    let hold = @m.xdut.xcore.xmtg{$side}.msky130_fd_pr__nfet_01v8[id]
+    let track = @m.xtrack{$side}.msky130_fd_pr__nfet_01v8[id]
+    let hold = @m.xhold{$side}.msky130_fd_pr__nfet_01v8[id]
     meas tran tail find track at=$&edge
     let threshold = 0.01*tail
     meas tran track_off when track=$&threshold fall=1 from=$&edge to=$&stop

@@ -243,7 +243,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 680 -300 0 0 {name=MDI
 L=2
 W=2
 nf=1
-mult=10
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -258,7 +258,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 680 100 0 0 {name=MLIA
 L=2
 W=2
 nf=1
-mult=10
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -291,7 +291,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MLIB
 L=2
 W=2
 nf=1
-mult=3
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -671,9 +671,9 @@ T {reference diode, 1 uA,
 T {1 uA into the PMOS
 reference diode (4 units)} 250 -470 0 0 0.2 0.2 {layer=8}
 T {VBPI} 600 -520 0 0 0.4 0.4 {}
-T {VBPI diode, 10 units. MLIA (10 units) is on in scan,
-2.5 uA, MLIB (3 units) in low power, 0.75 uA.
-Ratio 3.33} 600 -470 0 0 0.2 0.2 {layer=8}
+T {VBPI diode, 5 units. MLIA (5 units) is on in scan,
+1.25 uA, MLIB (2 units) in low power, 0.5 uA.
+Ratio 2.5} 600 -470 0 0 0.2 0.2 {layer=8}
 T {leg switches in the sources} 640 400 0 0 0.2 0.2 {layer=8}
 T {VBNS} 1280 -520 0 0 0.4 0.4 {}
 T {VBNS diode, 4 units. MLSA (4 units) is on in scan,

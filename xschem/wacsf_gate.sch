@@ -12,6 +12,8 @@ N -640 180 -560 180 {lab=VSS}
 N -560 180 -560 220 {lab=VSS}
 N -560 220 -640 220 {lab=VSS}
 N -640 220 -640 250 {lab=VSS}
+N -640 -70 -640 10 {lab=LP}
+N -640 -30 -720 -30 {lab=LP}
 N -640 70 -640 150 {lab=TLP}
 N 0 -70 0 10 {lab=AP}
 N 260 40 240 40 {lab=MODE}
@@ -52,6 +54,8 @@ N 3540 180 3460 180 {lab=VSS}
 N 3460 180 3460 220 {lab=VSS}
 N 3460 220 3540 220 {lab=VSS}
 N 3540 220 3540 250 {lab=VSS}
+N 3540 -70 3540 10 {lab=LN}
+N 3540 -30 3620 -30 {lab=LN}
 N 3540 70 3540 150 {lab=TLN}
 N 2900 -70 2900 10 {lab=AN}
 N 2640 40 2660 40 {lab=MODE}
@@ -115,7 +119,7 @@ C {devices/ipin.sym} -1180 60 0 0 {name=p10 lab=TRKB}
 C {devices/ipin.sym} -1180 100 0 0 {name=p11 lab=MODE}
 C {devices/ipin.sym} -1180 140 0 0 {name=p12 lab=VBNL}
 C {sky130_fd_pr/res_high_po_0p35.sym} -640 -100 2 1 {name=RLP
-L=175
+L=1050
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -141,7 +145,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -660 180 0 0 {name=MKP
 L=2
 W=2
 nf=1
-mult=24
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -153,6 +157,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -700 180 0 0 {name=l4 sig_type=std_logic lab=VBNL}
 C {devices/lab_pin.sym} -640 250 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -720 -30 0 0 {name=l6 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} -640 110 0 1 {name=l7 sig_type=std_logic lab=TLP}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 2 1 {name=RG1P
 L=175
@@ -236,7 +241,7 @@ C {devices/lab_pin.sym} 1260 40 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -720 -170 0 0 {name=l19 sig_type=std_logic lab=BUFP}
 C {devices/lab_pin.sym} 1260 120 0 1 {name=l20 sig_type=std_logic lab=GP}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3540 -100 2 0 {name=RLN
-L=175
+L=1050
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -262,7 +267,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3560 180 0 1 {name=MKN
 L=2
 W=2
 nf=1
-mult=24
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -274,6 +279,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3600 180 0 1 {name=l24 sig_type=std_logic lab=VBNL}
 C {devices/lab_pin.sym} 3540 250 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 -30 0 1 {name=l26 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 3540 110 0 0 {name=l27 sig_type=std_logic lab=TLN}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2900 -100 2 0 {name=RG1N
 L=175
@@ -388,12 +394,13 @@ C {devices/lab_pin.sym} 1420 -370 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 -90 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1340 -230 0 0 {name=l43 sig_type=std_logic lab=MODE}
 C {devices/lab_pin.sym} 1480 -230 0 1 {name=l44 sig_type=std_logic lab=MODEB}
-T {as RG1P} -725 -108 0 1 0.2 0.2 {layer=8}
+T {6 times R_G, so I_L R_L = I_S R_G} -725 -108 0 1 0.2 0.2 {layer=8}
 T {gate on VDD, a copy of the
 hold-side steering device} -750 25 0 1 0.2 0.2 {layer=8}
-T {a copy of the tail sink on a
-copy of its bias line, so L and G
-clip at the same BUF in both modes} -760 165 0 1 0.2 0.2 {layer=8}
+T {1 uA on a copy of VBNS, the tail sink's
+density in scan mode. MKLP joins in
+low-power mode, so L and G clip at the
+same BUF in both modes} -760 165 0 1 0.2 0.2 {layer=8}
 T {I_S R_G = 1.0 V at tt in scan mode,
 0.93 V or more at ff_hot with low R} -80 -125 0 1 0.2 0.2 {layer=8}
 T {3 times R_G more in low-power mode,
@@ -423,18 +430,25 @@ T {segment short} 2660 -260 0 1 0.4 0.4 {}
 T {track bypass} 2080 -260 0 1 0.4 0.4 {}
 T {minimum size, static} 1340 -60 0 0 0.2 0.2 {layer=8}
 T {mode inverter} 1290 -450 0 0 0.4 0.4 {}
-C {devices/lab_pin.sym} -640 -70 0 1 {name=l901 sig_type=std_logic lab=ALP}
-C {devices/lab_pin.sym} -640 10 0 1 {name=l902 sig_type=std_logic lab=LP}
-C {sky130_fd_pr/res_high_po_0p35.sym} -1500 40 0 0 {name=RL2P
-L=525
-model=res_high_po_0p35
+C {sky130_fd_pr/nfet_01v8.sym} -1500 0 0 0 {name=MKLP
+L=2
+W=2
+nf=1
+mult=12
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1
 }
-C {devices/lab_pin.sym} -1500 10 0 1 {name=l903 sig_type=std_logic lab=ALP}
-C {devices/lab_pin.sym} -1500 70 0 1 {name=l904 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} -1520 40 0 0 {name=l905 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -1300 0 0 0 {name=MLNP
+C {devices/lab_pin.sym} -1520 0 0 0 {name=l901 sig_type=std_logic lab=VBNL}
+C {devices/lab_pin.sym} -1480 -30 0 1 {name=l902 sig_type=std_logic lab=TLP}
+C {devices/lab_pin.sym} -1480 30 0 1 {name=l903 sig_type=std_logic lab=SKP}
+C {devices/lab_pin.sym} -1480 0 0 1 {name=l904 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1500 140 0 0 {name=MSKP
 L=0.15
 W=1
 nf=1
@@ -448,29 +462,30 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1320 0 0 0 {name=l906 sig_type=std_logic lab=MODE}
-C {devices/lab_pin.sym} -1280 -30 0 1 {name=l907 sig_type=std_logic lab=ALP}
-C {devices/lab_pin.sym} -1280 30 0 1 {name=l908 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} -1280 0 0 1 {name=l909 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -1300 120 0 0 {name=MLPP
-L=0.15
+C {devices/lab_pin.sym} -1520 140 0 0 {name=l905 sig_type=std_logic lab=MODEB}
+C {devices/lab_pin.sym} -1480 110 0 1 {name=l906 sig_type=std_logic lab=SKP}
+C {devices/lab_pin.sym} -1480 170 0 1 {name=l907 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1480 140 0 1 {name=l908 sig_type=std_logic lab=VSS}
+T {P half, low-power sink units} -1540 -80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=MKLN
+L=2
 W=2
 nf=1
-mult=1
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1320 120 0 0 {name=l910 sig_type=std_logic lab=MODEB}
-C {devices/lab_pin.sym} -1280 90 0 1 {name=l911 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} -1280 150 0 1 {name=l912 sig_type=std_logic lab=ALP}
-C {devices/lab_pin.sym} -1280 120 0 1 {name=l913 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -1100 0 0 0 {name=MDNP
+C {devices/lab_pin.sym} 4180 0 0 0 {name=l909 sig_type=std_logic lab=VBNL}
+C {devices/lab_pin.sym} 4220 -30 0 1 {name=l910 sig_type=std_logic lab=TLN}
+C {devices/lab_pin.sym} 4220 30 0 1 {name=l911 sig_type=std_logic lab=SKN}
+C {devices/lab_pin.sym} 4220 0 0 1 {name=l912 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 140 0 0 {name=MSKN
 L=0.15
 W=1
 nf=1
@@ -484,115 +499,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1120 0 0 0 {name=l914 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -1080 -30 0 1 {name=l915 sig_type=std_logic lab=BUFP}
-C {devices/lab_pin.sym} -1080 30 0 1 {name=l916 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} -1080 0 0 1 {name=l917 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -1100 120 0 0 {name=MDPP
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -1120 120 0 0 {name=l918 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1080 90 0 1 {name=l919 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} -1080 150 0 1 {name=l920 sig_type=std_logic lab=BUFP}
-C {devices/lab_pin.sym} -1080 120 0 1 {name=l921 sig_type=std_logic lab=VDD}
-T {P half, L segment and loads} -1540 -60 0 0 0.4 0.4 {}
-C {devices/lab_pin.sym} 3540 -70 0 1 {name=l922 sig_type=std_logic lab=ALN}
-C {devices/lab_pin.sym} 3540 10 0 1 {name=l923 sig_type=std_logic lab=LN}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4200 40 0 0 {name=RL2N
-L=525
-model=res_high_po_0p35
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 4200 10 0 1 {name=l924 sig_type=std_logic lab=ALN}
-C {devices/lab_pin.sym} 4200 70 0 1 {name=l925 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 4180 40 0 0 {name=l926 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 0 0 0 {name=MLNN
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4380 0 0 0 {name=l927 sig_type=std_logic lab=MODE}
-C {devices/lab_pin.sym} 4420 -30 0 1 {name=l928 sig_type=std_logic lab=ALN}
-C {devices/lab_pin.sym} 4420 30 0 1 {name=l929 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 4420 0 0 1 {name=l930 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 120 0 0 {name=MLPN
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4380 120 0 0 {name=l931 sig_type=std_logic lab=MODEB}
-C {devices/lab_pin.sym} 4420 90 0 1 {name=l932 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 4420 150 0 1 {name=l933 sig_type=std_logic lab=ALN}
-C {devices/lab_pin.sym} 4420 120 0 1 {name=l934 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 0 0 0 {name=MDNN
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4580 0 0 0 {name=l935 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4620 -30 0 1 {name=l936 sig_type=std_logic lab=BUFN}
-C {devices/lab_pin.sym} 4620 30 0 1 {name=l937 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 4620 0 0 1 {name=l938 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 120 0 0 {name=MDPN
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4580 120 0 0 {name=l939 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4620 90 0 1 {name=l940 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 4620 150 0 1 {name=l941 sig_type=std_logic lab=BUFN}
-C {devices/lab_pin.sym} 4620 120 0 1 {name=l942 sig_type=std_logic lab=VDD}
-T {N half, L segment and loads} 4160 -60 0 0 0.4 0.4 {}
-T {as RG2P, so R_L equals R_G in both modes} -1530 100 0 0 0.2 0.2 {layer=8}
-T {as MMNP and MMPP} -1320 170 0 0 0.2 0.2 {layer=8}
-T {as the track bypass, held off,
-so L carries G's load} -1120 170 0 0 0.2 0.2 {layer=8}
-T {as the P half} 4160 100 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 4180 140 0 0 {name=l913 sig_type=std_logic lab=MODEB}
+C {devices/lab_pin.sym} 4220 110 0 1 {name=l914 sig_type=std_logic lab=SKN}
+C {devices/lab_pin.sym} 4220 170 0 1 {name=l915 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4220 140 0 1 {name=l916 sig_type=std_logic lab=VSS}
+T {N half, low-power sink units} 4160 -80 0 0 0.4 0.4 {}
+T {12 more units of the L sink, switched in
+for low-power mode, so the 1 uA of I_L runs
+at the tail sink's density in both modes} -1440 -40 0 0 0.2 0.2 {layer=8}
+T {leg switch, on in low-power mode} -1440 170 0 0 0.2 0.2 {layer=8}
+T {as the P half} 4260 -40 0 0 0.2 0.2 {layer=8}

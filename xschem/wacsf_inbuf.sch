@@ -43,7 +43,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MSP
 L=2
 W=2
 nf=1
-mult=60
+mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -76,7 +76,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 -80 0 1 {name=MSN
 L=2
 W=2
 nf=1
-mult=60
+mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -107,8 +107,8 @@ C {devices/lab_pin.sym} 640 0 0 0 {name=l9 sig_type=std_logic lab=BUFN}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {P half} -60 -260 0 0 0.4 0.4 {}
 T {N half} 860 -260 0 1 0.4 0.4 {}
-T {60 units of the VBPI diode (10 units),
-15 uA in scan and 4.5 uA in low power,
+T {40 units of the VBPI diode (5 units),
+10 uA in scan and 4 uA in low power,
 covers I_S + I_L + the follower} 240 -125 0 0 0.2 0.2 {layer=8}
 T {lvt, body on source, moderate inversion.
 BUF sits about 0.6 V above the input

@@ -124,11 +124,18 @@ function: netlists
 test:
 	tclsh tests/all.tcl
 
-# Everything CI runs: the leaves from source, the whole sign-off, the open
-# items, then the measurement tests, whose closing line ends the output
+# Everything CI runs: the leaves and the core's layout from source, the whole
+# sign-off of every configuration in signoff/, the open items, then the
+# measurement tests, whose closing line ends the output
+CONFIGURATIONS = $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
 .PHONY: check
-check: netlists
-	signoff run signoff/wacsf.toml
+check: netlists layout
+	@test -n "$(CONFIGURATIONS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	@for configuration in $(CONFIGURATIONS); do \
+	  echo "== signoff run $$configuration"; \
+	  signoff run $$configuration || exit 1; \
+	done
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	tclsh tests/all.tcl

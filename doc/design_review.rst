@@ -21,7 +21,7 @@ the schematic at tt unless stated.
        ΔV - 0.4 V below the sampler's track Vgs and leaked up to 1 nA onto H.
      - blocks droop
      - M_C has source, drain and body on H, so it is a gate capacitor with no channel
-       path, sized like the sampler (lvt, W = 2, L = 0.15).
+       path (lvt, W = 1.5, L = 0.15, see case 14).
      - droop (0.13 mV at ss_cold, 85 C), feedthrough_mc
    * - 2
      - Low-power mode in hold: 1.25 uA per input buffer could not feed I_L and I_S, so BUF
@@ -40,8 +40,8 @@ the schematic at tt unless stated.
      - 200 kHz full-scale feed-through at the bottom of the range: G and L clipped at
        different BUF levels, so only M_C coupled.
      - risks feedthrough
-     - L's stack is one unit of G's steering device over four units of the tail sink, at
-       the tail sink's density in scan mode, and I_L R_L = I_S R_G.
+     - L's stack is a copy of G's hold-side steering device over a sink at the tail
+       sink's density in both modes, and I_L R_L = I_S R_G (see case 24).
      - feedthrough (-81 dB at ss_cold), feedthrough_mc (-72.9 dB), feedthrough_stretch
    * - 5
      - The R_G bypass had no clock. Opened after the steering pair, it would carry the tail
@@ -95,3 +95,121 @@ the schematic at tt unless stated.
        opposite full scale 20 ns after the sampling edge, judged by the project's own row
        droop_mux.
      - droop_mux (0.14 mV at ff_hot, 85 C), gate_drop
+
+Review of the first circuit
+---------------------------
+
+The first circuit was then read as at a design review: its netlists, its waveforms at the
+sampling edge, .noise in track, the stability bench, start-up, and cases its own benches
+did not run. Every row held. Findings 21 to 25 came from reading the amended plan against
+the first circuit with scratch benches of the gate, core and bias blocks. Figures in the
+last column come from `signoff run signoff/wacsf.toml` with the core extracted, worst
+corner, unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The sampling edge at every corner: HLDB fell 0.15 to 0.22 ns before HLD rose, and
+       HLD's edge lifted G 68 to 149 mV through the large hold-side device, so the
+       unloaded M_S charged H by up to 11 mV per side, with a square-law part.
+     - risks SFDR under mismatch and the gain match between modes
+     - Break before make with the shortest gap that holds, HLD and HLDB from equal final
+       stages with equal loads, and one W = 0.42 hold-side device.
+     - pedestal_departure ({PED}), phase_break ({BRK})
+   * - 13
+     - The phase timing quoted in the schematics was measured by no bench.
+     - risks every row at corners
+     - The phase bench prints the TRK to HLD gap and the break of the tail current.
+     - phase_gap ({GAP}), phase_break, make crossings
+   * - 14
+     - At equal bias M_C showed 1.21 to 1.6 times the sampler's gate-to-H capacitance, and
+       G and L moved with different slopes in hold, so the cancellation rested on two
+       errors offsetting.
+     - risks feedthrough once the core's wiring adds coupling
+     - M_C is W = 1.5 um from an AC run at the hold bias, and L's sink runs at the tail's
+       density in both modes. make levels prints both slopes.
+     - feedthrough ({FT}), feedthrough_mc ({FTMC}), core_feedthrough ({CFT}); with M_C
+       removed {NOMC}
+   * - 15
+     - A multiplexer step 20 ns after the edge moved the held output by about 0.25 mV
+       before the droop window opened, and droop_mux did not see it.
+     - hides a droop error
+     - droop_mux compares the step run with the run without it, at the same instants,
+       from the step to the end of hold, in both modes.
+     - droop_mux ({DMUX})
+   * - 16
+     - gate_drop printed I_S R_G from the track current, while BUF - G in hold is smaller,
+       because G clips at its tail stack's floor.
+     - a row that measured the wrong figure
+     - The droop bench measures BUF - G at the end of hold with the step cases, and the
+       sampler's worst Vgs - Vth. The row's 0.9 V can't be met at -FS, where BUF itself
+       is below it, and stands open with its attempts.
+     - gate_drop ({GD}, open), sampler_vgs_vth_v ({VTH})
+   * - 17
+     - Held values jumped by about 0.075 mV between periods at reltol = 1e-4.
+     - risks droop and acquisition figures
+     - droop, acq_scan, acq_lp, pedestal and phase run at reltol = 1e-5, which agrees
+       with 1e-6 within 0.01 mV at tt.
+     - droop, droop_mux, acq_scan, acq_lp, pedestal
+   * - 18
+     - The stability bench stopped at H = 0.3 V, above the bottom of the range at ff_hot,
+       and the output buffer's sink had 43 mV of Vds - Vdsat there.
+     - minor
+     - The bench covers H from 0.15 V, and make levels prints the sink's margin.
+     - stability ({PM}), sink_margin_v in make levels and make crossings
+   * - 19
+     - Noise in track is about three times kT/C, and kT/C added to the whole .noise would
+       count the sampler twice.
+     - risks the model's SNDR rows
+     - The model's noise term will count kT/C of C_H and the buffers' .noise once each.
+       Not built yet.
+     - open in signoff/pending (model_noise)
+   * - 20
+     - ngspice settles the phase generator at a false operating point with CLK high, and
+       benches that start in hold begin with H at a leakage-set value.
+     - minor
+     - Every bench discards its first periods, and idle figures come from transients.
+     - power, function
+   * - 21
+     - Make-before-break steering with rail-to-rail switches joins G (about 90 fF) to H
+       through the tail node, -4 to -55 mV of pedestal in scratch runs.
+     - blocks the pedestal target
+     - Break before make kept.
+     - phase_break, pedestal_departure
+   * - 22
+     - ss_cold at +FS: the track-side device is in weak inversion and the hold-side one
+       conducts only above about 1.6 V, so a voltage crossing says nothing of the break.
+       HLD drove about 77 fF against 20 fF on HLDB.
+     - risks SFDR at ss_cold
+     - The phase bench judges the break by the two devices' currents at -FS and +FS, and
+       HLD and HLDB see matched loads.
+     - phase_break
+   * - 23
+     - A dummy on G acts one gap too late and adds its own channel charge.
+     - risks the pedestal
+     - No dummy. One minimum hold-side device.
+     - pedestal_departure
+   * - 24
+     - VBNL was not switched by MODE, so L's sink ran at four times G's density in
+       low-power mode, and R_L C_L was about five times R_G C_G in scan mode.
+     - minor
+     - VBNL is a mode-scaled copy of VBNS, and L's sink switches in twelve more units in
+       low-power mode. A full copy of G's network matched the time constants too, but
+       cost 7 to 20 dB of SFDR (design notes), so R_L C_L is still about five times
+       R_G C_G in scan mode.
+     - feedthrough, core_feedthrough, make levels (slopes)
+   * - 25
+     - Layout: mirror-image L wires leave the residual as it is, and 1 fF of G wire onto
+       its own H couples about as much as M_S.
+     - risks the stretch row
+     - Each L wire is drawn as a copy of the G wire that it cancels, and core_feedthrough
+       prints the four couplings.
+     - core_feedthrough ({COUP})
+

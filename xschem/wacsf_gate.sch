@@ -445,8 +445,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -1520 0 0 0 {name=l901 sig_type=std_logic lab=VBNL}
-C {devices/lab_pin.sym} -1480 -30 0 1 {name=l902 sig_type=std_logic lab=TLP}
-C {devices/lab_pin.sym} -1480 30 0 1 {name=l903 sig_type=std_logic lab=SKP}
+C {devices/lab_pin.sym} -1480 -30 0 1 {name=l902 sig_type=std_logic lab=DKP}
+C {devices/lab_pin.sym} -1480 30 0 1 {name=l903 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1480 0 0 1 {name=l904 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1500 140 0 0 {name=MSKP
 L=0.15
@@ -463,8 +463,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -1520 140 0 0 {name=l905 sig_type=std_logic lab=MODEB}
-C {devices/lab_pin.sym} -1480 110 0 1 {name=l906 sig_type=std_logic lab=SKP}
-C {devices/lab_pin.sym} -1480 170 0 1 {name=l907 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1480 110 0 1 {name=l906 sig_type=std_logic lab=TLP}
+C {devices/lab_pin.sym} -1480 170 0 1 {name=l907 sig_type=std_logic lab=DKP}
 C {devices/lab_pin.sym} -1480 140 0 1 {name=l908 sig_type=std_logic lab=VSS}
 T {P half, low-power sink units} -1540 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=MKLN
@@ -482,8 +482,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4180 0 0 0 {name=l909 sig_type=std_logic lab=VBNL}
-C {devices/lab_pin.sym} 4220 -30 0 1 {name=l910 sig_type=std_logic lab=TLN}
-C {devices/lab_pin.sym} 4220 30 0 1 {name=l911 sig_type=std_logic lab=SKN}
+C {devices/lab_pin.sym} 4220 -30 0 1 {name=l910 sig_type=std_logic lab=DKN}
+C {devices/lab_pin.sym} 4220 30 0 1 {name=l911 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4220 0 0 1 {name=l912 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 140 0 0 {name=MSKN
 L=0.15
@@ -500,12 +500,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4180 140 0 0 {name=l913 sig_type=std_logic lab=MODEB}
-C {devices/lab_pin.sym} 4220 110 0 1 {name=l914 sig_type=std_logic lab=SKN}
-C {devices/lab_pin.sym} 4220 170 0 1 {name=l915 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4220 110 0 1 {name=l914 sig_type=std_logic lab=TLN}
+C {devices/lab_pin.sym} 4220 170 0 1 {name=l915 sig_type=std_logic lab=DKN}
 C {devices/lab_pin.sym} 4220 140 0 1 {name=l916 sig_type=std_logic lab=VSS}
 T {N half, low-power sink units} 4160 -80 0 0 0.4 0.4 {}
 T {12 more units of the L sink, switched in
 for low-power mode, so the 1 uA of I_L runs
 at the tail sink's density in both modes} -1440 -40 0 0 0.2 0.2 {layer=8}
-T {leg switch, on in low-power mode} -1440 170 0 0 0.2 0.2 {layer=8}
+T {leg switch on the drain side, so no
+node of the idle units floats} -1440 170 0 0 0.2 0.2 {layer=8}
 T {as the P half} 4260 -40 0 0 0.2 0.2 {layer=8}

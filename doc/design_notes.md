@@ -29,9 +29,9 @@ differential H had 61 dB SFDR against 72 dB while tracking, and the held swing w
 larger than the tracked one. At the sampling edge the steering device dumps its channel
 charge onto H, and that charge depends on H (about 25 fF of gate). On top, G falls to a
 clipped floor whose depth depends on BUF, and the sampler's gate-to-body capacitance
-(accumulated, on H) couples that fall onto H. M_S is now W = 2, L = 0.15 (lvt) and the
-hold-side steering device two units of W = 1, L = 0.15, which brought the held H to 73 dB at 47 kHz and
-72 dB near Nyquist at tt (scratch runs of the H node alone, ideal clocks).
+(accumulated, on H) couples that fall onto H. M_S became W = 2, L = 0.15 (lvt) and the
+hold-side steering device six units of W = 1, L = 0.5, which brought the held H to 73 dB
+at 47 kHz and 72 dB near Nyquist at tt (scratch runs of the H node alone, ideal clocks).
 
 ## Well junction model stopped the operating point
 
@@ -77,3 +77,99 @@ current by a different ratio (3, 4 and 4). Every row holds in both modes at ever
 and m1_headroom covers the output device, so nothing fails. The converter sees its input
 common mode move from 0.93 V to 0.81 V, which it must tolerate or the buffer must be
 re-centred. This stays open in signoff/pending.
+
+## HLD's edge kicked G through a large hold-side device
+
+The hold-side steering device was six units of W = 1, L = 0.5, and HLD was made by
+inverting HLDB. HLDB fell 0.15 to 0.22 ns before HLD rose, so M_S had no tail for a
+moment, and HLD's edge lifted G by 68 to 149 mV through the device's overlap. M_S, still
+unloaded, followed and charged H by up to 11 mV per side, with a square-law part. The
+hold-side device is now one W = 0.42, L = 0.15 device, which is enough for 6 uA and lifts G
+by about 5 mV (tt, +FS). HLD and HLDB now come from equal final stages driven from hld_n,
+HLD through one more stage whose slow NMOS (L = 0.5) keeps the break first, and dummy
+gates in the phase generator give both the same load. The phase bench reads a break of
+0.047 to 0.21 ns (1 % of the tail current, ±FS, both modes) and a TRK to HLD gap of 3.0 to
+4.4 ns over the three corners. With the old L network still in place the pedestal bench
+read a departure of 0.088 mV at tt, 0.067 mV at ss_cold and 0.047 mV at ff_hot
+(`signoff sim ... pedestal`, schematic core).
+
+## A replica the size of the sampler was one overlap too large
+
+M_C has both overlaps on H while M_S has one, so an equal device shows 1.3 to 1.5 times the
+sampler's gate-to-H capacitance. An AC run of the two devices alone at tt (H at 0.5 V,
+gate 0.8 V to 0 V below H) gave 1.36 fF for M_S and 1.85 fF for an equal M_C at the hold
+bias of -0.5 V. M_C is now W = 1.5 um, which matches within 2 % there and within 9 %
+from -0.8 to 0 V.
+
+## A full copy of G's network for L cost 20 dB of SFDR
+
+To match L's time constant and clipping to G's in both modes, L was first built as an
+exact copy of G's hold network: R_L switched with MODE like R_G, a 24-unit sink on a
+mode-scaled VBNL, I_L = I_S, and the input buffers raised to 15 and 4.5 uA. The slopes of
+G and L in hold then agreed within 0.013 (levels, tt), but L sits on its sink's floor over
+most of the range, so in track its current, drawn from BUF, changed with the signal by
+several microamperes. sfdr_scan fell to 59.6 dB at tt and 56.2 dB at ff_hot, and the scan
+power rose to 105 uW. L is back to 1 uA through 1050 um of R_L, and its sink runs at the
+tail sink's density in both modes instead, with four units on a mode-scaled copy of VBNS in
+scan mode and twelve more switched in for low-power mode. sfdr_scan reads 66.0 dB at tt
+again with the core extracted. The cost is that R_L C_L stays about five times R_G C_G
+in scan mode, and the slopes differ by up to 0.05 (levels, tt: G 0.243 and 0.637, L 0.291
+and 0.661 in scan mode).
+
+## Core devices can't be probed after extraction
+
+The phase and levels benches read the steering and tail currents as @m vectors of the
+core's devices. With the core extracted, the devices are renumbered, and the runs stopped
+with "no such device". Both benches now drive lone copies of those devices from the
+core's own node voltages (the internal nets tp and tn keep their names) and read the
+copies' channel currents.
+
+## T wiring coupled onto H in the drawn core
+
+In hold, T follows G through the hold-side steering device, so wiring capacitance from T
+to its own H acts as direct feed-through that no replica cancels. The first extraction had
+0.63 fF from TP to HP and 0.36 fF from TN to HN, from the track-side devices' strips and
+the steering tracks. The extracted core read -70.3 dB (scan) and -77.7 dB (low power) at
+tt in core_feedthrough, against -78.3 and -89.6 dB for the schematic core at the same
+nodes, and -76.7 and -88.2 dB with those capacitors removed from the extracted netlist.
+Every corner still met -50 dB.
+
+## Well junction in the extraction
+
+Magic extracts no pw2dn diode, so the operating point is no longer at risk. It carries the
+p-well to deep n-well junction as a fixed 0.12 fF/um2, about 7 fF for each 60 um2 sampler
+well. The kit's junction model gives roughly 24 fF at this bias, so the top level adds the
+other 17 fF to each hold node.
+
+## The multiplexer step moved the output before the droop window
+
+The droop bench stepped the input to the opposite full scale 20 ns after the sampling
+edge, but droop_mux read the held output only from 0.5 us after the edge. The held output
+moves by up to 0.27 mV (tt, 85 C, schematic) in the first 0.2 us after the step, so the
+figure read 0.026 mV. Each step run is now compared with the same run without the step, at
+the same 5 ns instants, from the step to the end of hold, in both modes. Both runs are the
+same deck up to the step, so an earlier start reads the same figure.
+
+## Gate drop in hold is smaller than I_S R_G
+
+The gate_drop row took I_S R_G from the track current (0.93 to 1.12 V). Near -FS, G
+clips at its tail stack's floor in hold, so the real drop BUF - G is smaller. The droop
+bench now reads BUF - G at the end of hold in both halves, with -FS, 0 and +FS held and
+both full-scale steps, in both modes, and the sampler's worst Vgs - Vth from the step to
+the end of hold, with Vth from a lone device at the same drain voltage (ngspice keeps the
+operating-point [vth] through a transient). The drop can't exceed BUF itself, and BUF in
+hold at -FS is 0.73 V in low-power mode at tt (levels), so the row's 0.9 V is out of reach
+there whatever R_G is. Raising R_G and R_L by 30 % in a scratch copy moved the least drop
+at tt from about 0.70 to 0.72 V. M_S stays at least 0.38 V below its threshold with the
+step (droop, ff_hot, 85 C).
+
+## Held values moved with the simulator's tolerance
+
+At reltol = 1e-4 acq_scan read 0.029 mV, which was the simulator and not the circuit,
+because reltol = 1e-5 gives 0.0006 mV. droop, acq_scan, acq_lp, pedestal and phase now run
+at reltol = 1e-5, with abstol, vntol, the step limit and the method left as they were.
+Against reltol = 1e-6 at tt every figure agrees within 1 uV (droop 0.08404 and 0.08406 mV,
+droop_mux 0.27144 and 0.27152 mV, acq_scan 0.00063 and 0.00005 mV, acq_lp 0.00023 and
+0.00004 mV, schematic core). The pedestal departure reads 0.0152 mV at reltol = 1e-6 and
+the same within 0.01 mV at 1e-5 (tt, extracted core). A droop run takes 103 s instead of
+71 s, and acq_scan 31 s instead of 21 s.

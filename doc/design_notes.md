@@ -173,3 +173,13 @@ droop_mux 0.27144 and 0.27152 mV, acq_scan 0.00063 and 0.00005 mV, acq_lp 0.0002
 0.00004 mV, schematic core). The pedestal departure reads 0.0152 mV at reltol = 1e-6 and
 the same within 0.01 mV at 1e-5 (tt, extracted core). A droop run takes 103 s instead of
 71 s, and acq_scan 31 s instead of 21 s.
+
+## A floating source node slowed acquisition
+
+L's sink first had its twelve low-power units switched at their sources. In scan mode the
+switch is off, so the units' common source floated, and through their channels it followed
+the L sink's drain with a long time constant. The L current, and with it BUF, kept a memory
+of the previous level, and acq_scan read 0.14 mV at tt and 0.35 mV at ss_cold (against
+0.4 mV) where it had read microvolts. The switch now sits on the drain side, with the units'
+sources on VSS, and acq_scan reads 0.00002 mV at tt (schematic core), while sfdr_scan went
+from 66.0 to 69.0 dB at tt (extracted core).

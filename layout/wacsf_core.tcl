@@ -421,8 +421,9 @@ set steer_count [llength $steer_order]
 set track_hp_y [expr {$steer_y + 3.0}]
 set track_hn_y [expr {$steer_y + 4.2}]
 set tail_tp_y [expr {$steer_y - 3.0}]
-set tail_tn_y [expr {$steer_y - 4.2}]
-set gate_track_y [expr {$steer_y - 5.4}]
+set tail_tn_y [expr {$steer_y - 5.0}]
+set steer_shields [list [expr {$steer_y - 4.0}] [expr {$steer_y - 6.0}]]
+set gate_track_y [expr {$steer_y - 7.0}]
 set steer_ring_x [expr {($steer_count / 2.0) * $steer_pitch + 0.8}]
 
 set hldb_y [expr {$steer_y + [lindex [dict get $track gate] 3] - 0.115}]
@@ -491,6 +492,12 @@ wire met4 1.4 [expr {-$spine_x}] [expr {$array_bottom - 4}] [expr {-$spine_x}] $
 wire met4 1.4 $spine_x [expr {$array_bottom - 4}] $spine_x $track_hn_y
 via via3 [expr {-$spine_x}] $track_hp_y
 via via3 $spine_x $track_hn_y
+
+# VSS shields between the two tail tracks and the gate tracks
+foreach shield_y $steer_shields {
+    wire met3 0.4 [expr {-$vss_edge}] $shield_y $vss_edge $shield_y
+}
+
 wire met3 0.4 [expr {-$outer_edge}] $gate_track_y $gate_end(TGP) $gate_track_y
 wire met3 0.4 $gate_end(TGN) $gate_track_y $outer_edge $gate_track_y
 foreach sign {-1 1} {
@@ -502,7 +509,10 @@ foreach sign {-1 1} {
 # Tail sinks
 
 # Columns alternate between the halves and every row starts with the other
-# half (A B A B over B A B A), with one dummy at each end of every row.
+# half (A B A B over B A B A), with one dummy at each end of every row. One tail
+# track runs above a row and the other below it, and they swap from row to row.
+# Each row is then the next one with the halves exchanged, and facing tracks of
+# neighbouring rows belong to the same half, so tp and tn never run side by side.
 set tail_rows [expr {2 * $tail_units / $tail_columns}]
 set tail_top [expr {$gate_track_y - 4}]
 set tail_half_width [expr {($tail_columns + 1) / 2.0 * $tail_pitch}]
@@ -514,8 +524,15 @@ set tn_x [expr {$tail_ring_x + 2.6}]
 set tail_bottom 0
 for {set row 0} {$row < $tail_rows} {incr row} {
     set y [expr {$tail_top - 4 - $row * $tail_row_pitch}]
-    set row_tp [expr {$y + $tail_gate_top + 0.8}]
-    set row_tn [expr {$row_tp + 1.0}]
+    set row_above [expr {$y + $tail_gate_top + 0.8}]
+    set row_below [expr {$y + [dict get $tail bottom] - 2.05}]
+    if {$row % 2 == 0} {
+        set row_tp $row_above
+        set row_tn $row_below
+    } else {
+        set row_tp $row_below
+        set row_tn $row_above
+    }
     set row_vss [expr {$y + [dict get $tail bottom] - 1.0}]
     set tail_bottom [expr {$row_vss - 1.5}]
     set vbns_y [expr {$y + $tail_gate_top - 0.115}]
@@ -542,7 +559,7 @@ for {set row 0} {$row < $tail_rows} {incr row} {
         wire met2 0.32 $via_x $via_y $via_x $row_vss
         via via2 $via_x $row_vss
         set track_y [expr {($column + $row) % 2 == 1 ? $row_tp : $row_tn}]
-        lassign [strip_via $tail right $x $y 0.3] via_x via_y
+        lassign [strip_via $tail right $x $y [expr {$track_y > $y ? 0.3 : -0.3}]] via_x via_y
         wire met2 0.32 $via_x $via_y $via_x $track_y
         via via2 $via_x $track_y
     }
@@ -554,8 +571,8 @@ tap_ring psd psc [expr {-$tail_ring_x}] [expr {$tail_bottom + 0.5}] \
     $tail_ring_x [expr {$tail_top + 0.2}] 0.5
 
 # tail drains up to the steering sources
-wire met4 1.4 $tp_x [expr {$tail_bottom + 3}] $tp_x $tail_tp_y
-wire met4 1.4 $tn_x [expr {$tail_bottom + 3}] $tn_x $tail_tn_y
+wire met4 1.4 $tp_x [expr {$tail_bottom + 0.2}] $tp_x $tail_tp_y
+wire met4 1.4 $tn_x [expr {$tail_bottom + 0.2}] $tn_x $tail_tn_y
 wire met3 0.4 $tp_x $tail_tp_y [tcl::mathfunc::max {*}$tp_span] $tail_tp_y
 wire met3 0.4 [tcl::mathfunc::min {*}$tn_span] $tail_tn_y $tn_x $tail_tn_y
 via via3 $tp_x $tail_tp_y

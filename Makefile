@@ -184,13 +184,19 @@ endef
 
 # Two runs at a time. doc/crossings.md is written even when a row is missed, and the
 # target then fails with the list of misses.
-crossings: netlists
+crossings: netlists layout
 	@rm -rf $(CROSSING_DIR) $(foreach crossing,$(CROSSINGS),build/signoff/crossing_$(crossing).*)
 	@mkdir -p $(foreach crossing,$(CROSSINGS),$(CROSSING_DIR)/$(crossing))
 	@$(foreach crossing,$(CROSSINGS),$(call crossing_config,$(crossing)) || exit 1;)
 	@$(MAKE) --no-print-directory -j2 crossing-runs
+	@$(MAKE) --no-print-directory crossings-table
+
+# The table alone, from the logs of the last runs
+.PHONY: crossings-table
+crossings-table:
 	tclsh doc/crossings.tcl $(CROSSING_DIR) doc/crossings.md \
-		"$(CROSSINGS)" "$(CROSSING_BENCHES) $(CROSSING_EXTRAS)"
+		"$(CROSSING_BENCHES) $(CROSSING_EXTRAS)" \
+		"$(foreach crossing,$(CROSSINGS),$(crossing) $(CROSSING_$(crossing)))"
 
 crossing-runs: $(CROSSING_RUNS)
 

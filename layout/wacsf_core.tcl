@@ -3,7 +3,7 @@
 # Device sizes
 set sampler_w 2
 set sampler_l 0.15
-set replica_w 1.5
+set replica_w 2.0
 set replica_l 0.15
 set track_w 1
 set track_units 2

@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l9 sig_type=std_logic lab=TP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -220 0 0 {name=MCP
 L=0.15
-W=1.5
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -239,7 +239,7 @@ C {devices/lab_pin.sym} 1220 270 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l21 sig_type=std_logic lab=TN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -220 0 1 {name=MCN
 L=0.15
-W=1.5
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -276,9 +276,10 @@ T {tail sink, 6 times the VBNS diode
 low power, weak inversion so
 Vdsat is near 0.1 V} 130 185 0 0 0.2 0.2 {layer=8}
 T {replica of the sampler gate-to-H
-capacitance in hold. Both overlaps sit
-on H, so it is 1.5 um against 2 um.
-Gate on the opposite L, no channel path} 240 -350 0 0 0.2 0.2 {layer=8}
+capacitance in hold, with the tail
+wiring's 0.4 to 0.6 fF onto H that the
+extraction adds. Gate on the opposite L,
+no channel path} 240 -350 0 0 0.2 0.2 {layer=8}
 T {four 11 x 11 um units, 1.0 pF,
 for kT/C and the feed-through budget;
 split for the common-centroid array} 240 90 0 0 0.2 0.2 {layer=8}

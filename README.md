@@ -25,47 +25,52 @@ Ding). A static MODE pin scales the bias between the two rates.
  CLK --[phase]-- TRK TRKB HLD HLDB    IBIAS, MODE --[bias]-- VBPI VBNS VBNL VBPO VBNO
 ```
 
-## Results at the typical corner
+## Results
 
-Every figure below comes from the schematic (leaf netlists built from the xschem
-sources, estimated wire loads in the top level) at tt, 1.8 V, 25 C, in the run
-`signoff run signoff/wacsf.toml`, from the bench named in the second column. The droop
-rows run at 85 C as the specification asks. The worst corner of each row is in
-build/signoff/wacsf/spec/table.md after a run.
+Every figure below comes from the run `signoff run signoff/wacsf.toml` on the leaf
+netlists built from the xschem sources, with the sampler core extracted from its layout
+(capacitance only) and estimated wire loads between the other leaves. The typical column is
+tt, 1.8 V, 25 C, and the worst column names the corner that gave it. The droop rows run at
+85 C as the specification asks. After a run, build/signoff/wacsf/spec/table.md holds every
+row.
 
-| Figure | Bench | Scan (1 MS/s) | Low power (125 kS/s) | Limit |
-|---|---|---|---|---|
-| Tracking error of held samples | function | 0.026 % | 0.021 % | at most 0.5 % |
-| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 67.0 dB | 67.5 dB | at least 54 dB |
-| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.008 mV | 0.055 mV | at most 0.4 mV |
-| Hold-mode feed-through, 200 kHz | feedthrough | -93.9 dB | -85.0 dB | at most -50 dB |
-| Feed-through, worst of 10 mismatch samples | feedthrough | -72.9 dB (both modes) | | at most -50 dB |
-| Droop over 4 us, 85 C | droop | | 0.096 mV | at most 0.4 mV |
-| Droop with a full-scale input step in hold, 85 C | droop | | 0.014 mV | at most 0.4 mV (own row) |
-| Supply power, reference included | power | 87.2 uW | 32.3 uW | 180 uW and 40 uW |
-| Output buffer phase margin, worst | stability | 71.6 deg (both modes) | | at least 60 deg |
-| Output device Vsd - Vdsat, worst of -FS, 0, +FS | levels | 0.36 V (both modes) | | at least 0.05 V (own row) |
-| Gate drop I_S R_G in hold, least | levels | 0.96 V | 1.01 V | at least 0.9 V (own row) |
-| Gain, held output over input | function | 0.883 | 0.862 | reported |
-| Output common mode | function | 0.93 V | 0.81 V | reported |
+| Figure | Bench | Scan, tt | Low power, tt | Worst, either mode | Limit |
+|---|---|---|---|---|---|
+{ROWS}
 
-Every transistor row is met at tt, ss_cold and ff_hot on the schematic. The real-number
-model, the drawn core and the planted faults are not built yet, so the model rows and
-those parts stand open in signoff/pending.
+{OPEN}
+
+## Drawn core
+
+layout/wacsf_core.tcl draws the sampler core in Magic from the kit's device generators:
+the two halves mirrored about one axis, each half's sampler and replica in one p-well in
+deep n-well on its hold node, the steering devices and tail sinks interdigitated with
+dummies, and each hold capacitor as four cap_mim_m3_1 units in a common-centroid array.
+Each replica's L wire is a copy of the G wire it cancels. `signoff run
+signoff/wacsf_core.toml` checks it in DRC and LVS, extracts it, and runs core_feedthrough
+on the extracted core alone. {CORE}
+
+![wacsf_core layout](doc/wacsf_core_layout.png)
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the chip machines
 (`signoff help`). It runs every bench at the locked corners and holds each figure to the
 specification. Only a last line of SIGNOFF PASS is signed off. While rows stand in
-signoff/pending the last line reads SIGNOFF OPEN.
+signoff/pending the last line reads SIGNOFF OPEN. Each configuration plants its own
+fault in a copy of the project: a label slip that gates the PMOS half of the R_G bypass
+from TRK (caught by feedthrough), and a replica wired to its own half's L in the layout
+(caught by LVS).
 
 ## Running it
 
-On a fresh machine with the kit under $PDK_ROOT, two commands do everything. The
+A fresh machine needs the kit under $PDK_ROOT, make, tclsh, ngspice, xschem, Magic,
+netgen and KLayout, which .ci/run installs where they are missing. Two commands do
+everything. The
 first builds the netlists and runs the function bench at tt, printing the held samples.
-The second builds everything from source, runs the whole sign-off and the measurement
-tests, and prints the open items.
+The second builds the netlists and the core's layout from source, runs the whole
+sign-off of both configurations (wacsf and wacsf_core) and the measurement tests, and
+prints the open items.
 
 ```
 make function
@@ -73,8 +78,13 @@ make check
 ```
 
 `make levels` prints the level table of the design notes (BUF, H, OUT, G and L in hold,
-the stack floors, the output device's margin and the gate drop) at the three corners in
-both modes. `signoff sim signoff/wacsf.toml BENCH --corner tt` runs one bench while
+the stack floors, the output device's and sink's margins, I_S R_G, and the slopes of G
+and L in hold) at the three corners in both modes. `make layout` draws the core into
+build/layout, and `make layout-png` redraws doc/wacsf_core_layout.png. `make crossings`
+runs the levels, phase, acq_scan and stability benches at the seven crossings of process,
+supply, temperature and passives that the locked corners leave out, two at a time (about
+15 minutes), and writes doc/crossings.md from its logs. It fails while a row is missed
+there. `signoff sim signoff/wacsf.toml BENCH --corner tt` runs one bench while
 working. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
 ## Layout of the repository
@@ -83,11 +93,12 @@ working. CI runs `.ci/run`, which installs what is missing and calls `make check
 |---|---|
 | xschem/ | leaf cells: wacsf_inbuf, wacsf_gate, wacsf_core, wacsf_outbuf, wacsf_bias, wacsf_phase |
 | spice/ | wacsf.spice, the top level with the estimated wire loads |
+| layout/ | wacsf_core.tcl, the Magic script of the core, and the script of its picture |
 | benches/ | ngspice decks and their Tcl post scripts |
 | meas/ | the Tcl measurement package (spectrum, settling, sine and line fits) |
-| tests/ | tcltest cases of meas/, inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review and design notes |
+| tests/ | tcltest cases of meas/, inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the two sign-off configurations, their locked limits and the open items |
+| doc/ | design review, design notes, the crossings table and its generator, the core's picture |
 
 The leaf schematics were first placed from the sized netlists by a throwaway placement
 script and are kept and edited as schematics.

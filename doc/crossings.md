@@ -8,9 +8,9 @@ specification's ranges allow other pairings as well, so before the corners count
 as closed we run the shortest bench of each block once at each of them. Every
 crossing is a corner of its own in a scratch configuration that includes the
 sign-off configuration, so the benches, the cells and the rows are the ones CI
-uses. The figures come from the schematic with estimated wire loads. Note that
-the kit's fs corner pairs a slow NMOS with a fast PMOS, and sf the reverse, so fs
-gives the lowest levels of the chain and sf the highest.
+uses, with the core extracted from its layout. Note that the kit's fs corner pairs
+a slow NMOS with a fast PMOS, and sf the reverse, so fs gives the lowest levels of
+the chain and sf the highest.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -22,71 +22,192 @@ gives the lowest levels of the chain and sf the highest.
 | fs_cold | fs | 1.71 V | -20 C | nominal |
 | fs_hot | fs | 1.71 V | 85 C | nominal |
 
-## Results
+## Rows
 
-A figure is printed for every case its bench runs (both modes, and -FS, 0 and +FS
-or the input levels of the stability bench), and the least and greatest are given.
-Rows are those of the sign-off configuration, judged by `signoff sim`. A figure
-that no row bounds is reported. The sink margin is Vds - Vdsat of the output
-buffer's sink MSKP at the end of track, for which the project has no row.
+Each row's worst value and verdict, as `signoff sim` printed them.
 
-| Figure | Crossing | Values | Limit (row) | Status |
+| Row | Crossing | Worst | Limit | Status |
 |---|---|---|---|---|
-| m1_margin_v | ss_cold_rc_low | 0.5156 to 0.9285 | at least 0.05 V (m1_headroom) | met on the schematic |
-| m1_margin_v | ff_hot_1v71 | 0.2071 to 0.5889 | at least 0.05 V (m1_headroom) | met on the schematic |
-| m1_margin_v | ff_hot_rc_high | 0.2276 to 0.6094 | at least 0.05 V (m1_headroom) | met on the schematic |
-| m1_margin_v | sf_cold | 0.7961 to 1.204 | at least 0.05 V (m1_headroom) | met on the schematic |
-| m1_margin_v | sf_hot | 0.6098 to 1.006 | at least 0.05 V (m1_headroom) | met on the schematic |
-| m1_margin_v | fs_cold | 0.07981 to 0.4776 | at least 0.05 V (m1_headroom) | met on the schematic |
-| m1_margin_v | fs_hot | -0.05769 to 0.2862 | at least 0.05 V (m1_headroom) | missed on the schematic |
-| gate_drop_v | ss_cold_rc_low | 0.7371 to 0.8348 | at least 0.9 V (gate_drop) | missed on the schematic |
-| gate_drop_v | ff_hot_1v71 | 0.9062 to 0.9991 | at least 0.9 V (gate_drop) | met on the schematic |
-| gate_drop_v | ff_hot_rc_high | 1.242 to 1.369 | at least 0.9 V (gate_drop) | met on the schematic |
-| gate_drop_v | sf_cold | 0.9243 to 1.055 | at least 0.9 V (gate_drop) | met on the schematic |
-| gate_drop_v | sf_hot | 1.035 to 1.149 | at least 0.9 V (gate_drop) | met on the schematic |
-| gate_drop_v | fs_cold | 0.8681 to 0.9791 | at least 0.9 V (gate_drop) | missed on the schematic |
-| gate_drop_v | fs_hot | 0.8631 to 1.09 | at least 0.9 V (gate_drop) | missed on the schematic |
-| acq_error_mv | ss_cold_rc_low | 0.0003136 | at most 0.4 mV (acq_scan) | met on the schematic |
-| acq_error_mv | ff_hot_1v71 | 0.0001232 | at most 0.4 mV (acq_scan) | met on the schematic |
-| acq_error_mv | ff_hot_rc_high | 0.0003325 | at most 0.4 mV (acq_scan) | met on the schematic |
-| acq_error_mv | sf_cold | 0.004553 | at most 0.4 mV (acq_scan) | met on the schematic |
-| acq_error_mv | sf_hot | 6.177e-05 | at most 0.4 mV (acq_scan) | met on the schematic |
-| acq_error_mv | fs_cold | 0.0002524 | at most 0.4 mV (acq_scan) | met on the schematic |
-| acq_error_mv | fs_hot | 0.005931 | at most 0.4 mV (acq_scan) | met on the schematic |
-| acq_swing_v | ss_cold_rc_low | 0.7232 | none | reported |
-| acq_swing_v | ff_hot_1v71 | 0.6764 | none | reported |
-| acq_swing_v | ff_hot_rc_high | 0.6733 | none | reported |
-| acq_swing_v | sf_cold | 0.7097 | none | reported |
-| acq_swing_v | sf_hot | 0.7056 | none | reported |
-| acq_swing_v | fs_cold | 0.6955 | none | reported |
-| acq_swing_v | fs_hot | 0.625 | none | reported |
-| phase_margin_deg | ss_cold_rc_low | 67.09 to 72.56 | at least 60 deg (stability) | met on the schematic |
-| phase_margin_deg | ff_hot_1v71 | 71.44 to 77.64 | at least 60 deg (stability) | met on the schematic |
-| phase_margin_deg | ff_hot_rc_high | 73.65 to 79.43 | at least 60 deg (stability) | met on the schematic |
-| phase_margin_deg | sf_cold | 70.81 to 76.33 | at least 60 deg (stability) | met on the schematic |
-| phase_margin_deg | sf_hot | 72.87 to 78.53 | at least 60 deg (stability) | met on the schematic |
-| phase_margin_deg | fs_cold | 69.29 to 73.62 | at least 60 deg (stability) | met on the schematic |
-| phase_margin_deg | fs_hot | 68.82 to 77.36 | at least 60 deg (stability) | met on the schematic |
-| unity_gain_mhz | ss_cold_rc_low | 3.697 to 13.8 | none | reported |
-| unity_gain_mhz | ff_hot_1v71 | 2.086 to 8.518 | none | reported |
-| unity_gain_mhz | ff_hot_rc_high | 1.719 to 7.148 | none | reported |
-| unity_gain_mhz | sf_cold | 3.323 to 12.38 | none | reported |
-| unity_gain_mhz | sf_hot | 1.921 to 7.927 | none | reported |
-| unity_gain_mhz | fs_cold | 3.277 to 11.97 | none | reported |
-| unity_gain_mhz | fs_hot | 1.765 to 8.581 | none | reported |
-| sink_margin_v | ss_cold_rc_low | 0.2347 to 0.2365 | none | reported |
-| sink_margin_v | ff_hot_1v71 | 0.04411 to 0.04769 | none | reported |
-| sink_margin_v | ff_hot_rc_high | 0.0434 to 0.04735 | none | reported |
-| sink_margin_v | sf_cold | 0.17 to 0.1722 | none | reported |
-| sink_margin_v | sf_hot | 0.03703 to 0.04131 | none | reported |
-| sink_margin_v | fs_cold | 0.2422 to 0.2437 | none | reported |
-| sink_margin_v | fs_hot | 0.108 to 0.1119 | none | reported |
+| acq_scan | ff_hot_1v71 | 0.0002188 mV | at most 0.4 | met on the schematic |
+| acq_scan | ff_hot_rc_high | 0.0009042 mV | at most 0.4 | met on the schematic |
+| acq_scan | fs_cold | 0.0001917 mV | at most 0.4 | met on the schematic |
+| acq_scan | fs_hot | 0.008276 mV | at most 0.4 | met on the schematic |
+| acq_scan | sf_cold | 0.001911 mV | at most 0.4 | met on the schematic |
+| acq_scan | sf_hot | 0.0003002 mV | at most 0.4 | met on the schematic |
+| acq_scan | ss_cold_rc_low | 0.00466 mV | at most 0.4 | met on the schematic |
+| m1_headroom | ff_hot_1v71 | 0.207 V | at least 0.05 | met on the schematic |
+| m1_headroom | ff_hot_rc_high | 0.2276 V | at least 0.05 | met on the schematic |
+| m1_headroom | fs_cold | 0.07979 V | at least 0.05 | met on the schematic |
+| m1_headroom | fs_hot | -0.05772 V | at least 0.05 | missed on the schematic |
+| m1_headroom | sf_cold | 0.7963 V | at least 0.05 | met on the schematic |
+| m1_headroom | sf_hot | 0.6097 V | at least 0.05 | met on the schematic |
+| m1_headroom | ss_cold_rc_low | 0.5162 V | at least 0.05 | met on the schematic |
+| phase_break | ff_hot_1v71 | 0.064 ns | at least 0.02 | met on the schematic |
+| phase_break | ff_hot_rc_high | 0.049 ns | at least 0.02 | met on the schematic |
+| phase_break | fs_cold | 0.073 ns | at least 0.02 | met on the schematic |
+| phase_break | fs_hot | 0.033 ns | at least 0.02 | met on the schematic |
+| phase_break | sf_cold | 0.188 ns | at least 0.02 | met on the schematic |
+| phase_break | sf_hot | 0.133 ns | at least 0.02 | met on the schematic |
+| phase_break | ss_cold_rc_low | 0.175 ns | at least 0.02 | met on the schematic |
+| phase_gap | ff_hot_1v71 | 3.709 ns | at least 1 | met on the schematic |
+| phase_gap | ff_hot_rc_high | 3.024 ns | at least 1 | met on the schematic |
+| phase_gap | fs_cold | 3.596 ns | at least 1 | met on the schematic |
+| phase_gap | fs_hot | 4.083 ns | at least 1 | met on the schematic |
+| phase_gap | sf_cold | 4.163 ns | at least 1 | met on the schematic |
+| phase_gap | sf_hot | 4.307 ns | at least 1 | met on the schematic |
+| phase_gap | ss_cold_rc_low | 4.412 ns | at least 1 | met on the schematic |
+| stability | ff_hot_1v71 | 71.44 deg | at least 60 | met on the schematic |
+| stability | ff_hot_rc_high | 73.65 deg | at least 60 | met on the schematic |
+| stability | fs_cold | 69.29 deg | at least 60 | met on the schematic |
+| stability | fs_hot | 68.82 deg | at least 60 | met on the schematic |
+| stability | sf_cold | 70.81 deg | at least 60 | met on the schematic |
+| stability | sf_hot | 72.87 deg | at least 60 | met on the schematic |
+| stability | ss_cold_rc_low | 67.09 deg | at least 60 | met on the schematic |
+
+## Figures
+
+Every figure the benches print, least to greatest over the cases each bench runs
+(both modes, and -FS, 0 and +FS or the input levels of the stability bench).
+sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exists.
+
+| Bench | Figure | Crossing | Values |
+|---|---|---|---|
+| acq_scan | acq_error_mv | ff_hot_1v71 | 0.0002188 |
+| acq_scan | acq_error_mv | ff_hot_rc_high | 0.0009042 |
+| acq_scan | acq_error_mv | fs_cold | 0.0001917 |
+| acq_scan | acq_error_mv | fs_hot | 0.008276 |
+| acq_scan | acq_error_mv | sf_cold | 0.001911 |
+| acq_scan | acq_error_mv | sf_hot | 0.0003002 |
+| acq_scan | acq_error_mv | ss_cold_rc_low | 0.00466 |
+| acq_scan | acq_swing_v | ff_hot_1v71 | 0.6746 |
+| acq_scan | acq_swing_v | ff_hot_rc_high | 0.6716 |
+| acq_scan | acq_swing_v | fs_cold | 0.6952 |
+| acq_scan | acq_swing_v | fs_hot | 0.6238 |
+| acq_scan | acq_swing_v | sf_cold | 0.7097 |
+| acq_scan | acq_swing_v | sf_hot | 0.7054 |
+| acq_scan | acq_swing_v | ss_cold_rc_low | 0.7234 |
+| levels | gate_slope_lower | ff_hot_1v71 | 0.07949 to 0.1368 |
+| levels | gate_slope_lower | ff_hot_rc_high | 0.04407 to 0.06905 |
+| levels | gate_slope_lower | fs_cold | 0.1129 to 0.2328 |
+| levels | gate_slope_lower | fs_hot | 0.05858 to 0.09687 |
+| levels | gate_slope_lower | sf_cold | 0.6486 to 0.7981 |
+| levels | gate_slope_lower | sf_hot | 0.11 to 0.2371 |
+| levels | gate_slope_lower | ss_cold_rc_low | 0.8218 to 0.8668 |
+| levels | gate_slope_upper | ff_hot_1v71 | 0.1506 to 0.3197 |
+| levels | gate_slope_upper | ff_hot_rc_high | 0.0564 to 0.09199 |
+| levels | gate_slope_upper | fs_cold | 0.414 to 0.6399 |
+| levels | gate_slope_upper | fs_hot | 0.083 to 0.1455 |
+| levels | gate_slope_upper | sf_cold | 0.8132 to 0.865 |
+| levels | gate_slope_upper | sf_hot | 0.3252 to 0.5982 |
+| levels | gate_slope_upper | ss_cold_rc_low | 0.857 to 0.8747 |
+| levels | m1_margin_v | ff_hot_1v71 | 0.207 to 0.5898 |
+| levels | m1_margin_v | ff_hot_rc_high | 0.2276 to 0.6097 |
+| levels | m1_margin_v | fs_cold | 0.07979 to 0.4786 |
+| levels | m1_margin_v | fs_hot | -0.05772 to 0.2867 |
+| levels | m1_margin_v | sf_cold | 0.7963 to 1.205 |
+| levels | m1_margin_v | sf_hot | 0.6097 to 1.007 |
+| levels | m1_margin_v | ss_cold_rc_low | 0.5162 to 0.9297 |
+| levels | replica_slope_lower | ff_hot_1v71 | 0.07974 to 0.128 |
+| levels | replica_slope_lower | ff_hot_rc_high | 0.04415 to 0.06256 |
+| levels | replica_slope_lower | fs_cold | 0.1138 to 0.2298 |
+| levels | replica_slope_lower | fs_hot | 0.05841 to 0.08621 |
+| levels | replica_slope_lower | sf_cold | 0.6528 to 0.8182 |
+| levels | replica_slope_lower | sf_hot | 0.1107 to 0.2165 |
+| levels | replica_slope_lower | ss_cold_rc_low | 0.8228 to 0.8777 |
+| levels | replica_slope_upper | ff_hot_1v71 | 0.1519 to 0.3303 |
+| levels | replica_slope_upper | ff_hot_rc_high | 0.05658 to 0.08522 |
+| levels | replica_slope_upper | fs_cold | 0.4194 to 0.6919 |
+| levels | replica_slope_upper | fs_hot | 0.08312 to 0.1403 |
+| levels | replica_slope_upper | sf_cold | 0.8136 to 0.8633 |
+| levels | replica_slope_upper | sf_hot | 0.3297 to 0.6422 |
+| levels | replica_slope_upper | ss_cold_rc_low | 0.857 to 0.8931 |
+| levels | sink_margin_v | ff_hot_1v71 | 0.04411 to 0.04769 |
+| levels | sink_margin_v | ff_hot_rc_high | 0.0434 to 0.04735 |
+| levels | sink_margin_v | fs_cold | 0.2422 to 0.2437 |
+| levels | sink_margin_v | fs_hot | 0.108 to 0.1119 |
+| levels | sink_margin_v | sf_cold | 0.1699 to 0.1722 |
+| levels | sink_margin_v | sf_hot | 0.03703 to 0.04131 |
+| levels | sink_margin_v | ss_cold_rc_low | 0.2347 to 0.2365 |
+| phase | break_ns | ff_hot_1v71 | 0.064 to 0.187 |
+| phase | break_ns | ff_hot_rc_high | 0.049 to 0.144 |
+| phase | break_ns | fs_cold | 0.073 to 0.2 |
+| phase | break_ns | fs_hot | 0.033 to 0.165 |
+| phase | break_ns | sf_cold | 0.188 to 0.331 |
+| phase | break_ns | sf_hot | 0.133 to 0.272 |
+| phase | break_ns | ss_cold_rc_low | 0.175 to 0.331 |
+| phase | gap_ns | ff_hot_1v71 | 3.709 |
+| phase | gap_ns | ff_hot_rc_high | 3.024 to 3.025 |
+| phase | gap_ns | fs_cold | 3.596 to 3.597 |
+| phase | gap_ns | fs_hot | 4.083 to 4.084 |
+| phase | gap_ns | sf_cold | 4.163 |
+| phase | gap_ns | sf_hot | 4.307 |
+| phase | gap_ns | ss_cold_rc_low | 4.412 to 4.413 |
+| phase | hld_rise | ff_hot_1v71 | 1.005e-06 to 8.005e-06 |
+| phase | hld_rise | ff_hot_rc_high | 1.004e-06 to 8.004e-06 |
+| phase | hld_rise | fs_cold | 1.005e-06 to 8.005e-06 |
+| phase | hld_rise | fs_hot | 1.005e-06 to 8.005e-06 |
+| phase | hld_rise | sf_cold | 1.005e-06 to 8.005e-06 |
+| phase | hld_rise | sf_hot | 1.005e-06 to 8.005e-06 |
+| phase | hld_rise | ss_cold_rc_low | 1.005e-06 to 8.005e-06 |
+| phase | hldb_fall | ff_hot_1v71 | 1.004e-06 to 8.004e-06 |
+| phase | hldb_fall | ff_hot_rc_high | 1.004e-06 to 8.004e-06 |
+| phase | hldb_fall | fs_cold | 1.004e-06 to 8.004e-06 |
+| phase | hldb_fall | fs_hot | 1.005e-06 to 8.005e-06 |
+| phase | hldb_fall | sf_cold | 1.005e-06 to 8.005e-06 |
+| phase | hldb_fall | sf_hot | 1.005e-06 to 8.005e-06 |
+| phase | hldb_fall | ss_cold_rc_low | 1.005e-06 to 8.005e-06 |
+| phase | hold_on | ff_hot_1v71 | 1.005e-06 to 8.005e-06 |
+| phase | hold_on | ff_hot_rc_high | 1.004e-06 to 8.004e-06 |
+| phase | hold_on | fs_cold | 1.005e-06 to 8.005e-06 |
+| phase | hold_on | fs_hot | 1.005e-06 to 8.005e-06 |
+| phase | hold_on | sf_cold | 1.005e-06 to 8.005e-06 |
+| phase | hold_on | sf_hot | 1.005e-06 to 8.005e-06 |
+| phase | hold_on | ss_cold_rc_low | 1.006e-06 to 8.006e-06 |
+| phase | hold_skew_ns | ff_hot_1v71 | 0.111 to 0.112 |
+| phase | hold_skew_ns | ff_hot_rc_high | 0.1 |
+| phase | hold_skew_ns | fs_cold | 0.1 |
+| phase | hold_skew_ns | fs_hot | 0.105 |
+| phase | hold_skew_ns | sf_cold | 0.147 to 0.148 |
+| phase | hold_skew_ns | sf_hot | 0.143 |
+| phase | hold_skew_ns | ss_cold_rc_low | 0.142 |
+| phase | tail | ff_hot_1v71 | 1.292e-06 to 5.517e-06 |
+| phase | tail | ff_hot_rc_high | 1.304e-06 to 5.508e-06 |
+| phase | tail | fs_cold | 1.099e-06 to 5.002e-06 |
+| phase | tail | fs_hot | 1.049e-06 to 5.295e-06 |
+| phase | tail | sf_cold | 1.281e-06 to 5.573e-06 |
+| phase | tail | sf_hot | 1.362e-06 to 5.75e-06 |
+| phase | tail | ss_cold_rc_low | 1.219e-06 to 5.353e-06 |
+| phase | track_off | ff_hot_1v71 | 1.004e-06 to 8.004e-06 |
+| phase | track_off | ff_hot_rc_high | 1.004e-06 to 8.004e-06 |
+| phase | track_off | fs_cold | 1.004e-06 to 8.004e-06 |
+| phase | track_off | fs_hot | 1.005e-06 to 8.005e-06 |
+| phase | track_off | sf_cold | 1.005e-06 to 8.005e-06 |
+| phase | track_off | sf_hot | 1.005e-06 to 8.005e-06 |
+| phase | track_off | ss_cold_rc_low | 1.005e-06 to 8.005e-06 |
+| phase | trk_fall | ff_hot_1v71 | 1.001e-06 to 8.001e-06 |
+| phase | trk_fall | ff_hot_rc_high | 1.001e-06 to 8.001e-06 |
+| phase | trk_fall | fs_cold | 1.001e-06 to 8.001e-06 |
+| phase | trk_fall | fs_hot | 1.001e-06 to 8.001e-06 |
+| phase | trk_fall | sf_cold | 1.001e-06 to 8.001e-06 |
+| phase | trk_fall | sf_hot | 1.001e-06 to 8.001e-06 |
+| phase | trk_fall | ss_cold_rc_low | 1.001e-06 to 8.001e-06 |
+| stability | phase_margin_deg | ff_hot_1v71 | 71.44 to 77.64 |
+| stability | phase_margin_deg | ff_hot_rc_high | 73.65 to 79.43 |
+| stability | phase_margin_deg | fs_cold | 69.29 to 73.62 |
+| stability | phase_margin_deg | fs_hot | 68.82 to 77.36 |
+| stability | phase_margin_deg | sf_cold | 70.81 to 76.33 |
+| stability | phase_margin_deg | sf_hot | 72.87 to 78.53 |
+| stability | phase_margin_deg | ss_cold_rc_low | 67.09 to 72.56 |
+| stability | unity_gain_mhz | ff_hot_1v71 | 2.086 to 8.518 |
+| stability | unity_gain_mhz | ff_hot_rc_high | 1.719 to 7.148 |
+| stability | unity_gain_mhz | fs_cold | 3.277 to 11.97 |
+| stability | unity_gain_mhz | fs_hot | 1.765 to 8.581 |
+| stability | unity_gain_mhz | sf_cold | 3.323 to 12.38 |
+| stability | unity_gain_mhz | sf_hot | 1.921 to 7.927 |
+| stability | unity_gain_mhz | ss_cold_rc_low | 3.697 to 13.8 |
 
 ## Misses
 
 These rows are missed or these benches stopped, and stand open until mended:
 
-- gate_drop_v at fs_cold: 0.8681 to 0.9791 against the row gate_drop (at least 0.9 V)
-- gate_drop_v at fs_hot: 0.8631 to 1.09 against the row gate_drop (at least 0.9 V)
-- gate_drop_v at ss_cold_rc_low: 0.7371 to 0.8348 against the row gate_drop (at least 0.9 V)
-- m1_margin_v at fs_hot: -0.05769 to 0.2862 against the row m1_headroom (at least 0.05 V)
+- m1_headroom at fs_hot: -0.05772 V (at least 0.05)

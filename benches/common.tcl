@@ -22,3 +22,25 @@ proc period_argument {} {
     }
     return $period
 }
+
+# Held against tracked amplitude of the 200 kHz input in dB, from a wrdata file with
+# track until 20 us and hold after, as the feed-through decks write it
+proc held_to_tracked_db {name label} {
+    lassign [waveform $name 1] time values
+    foreach {from to} {5e-6 15e-6 21e-6 41e-6} {
+        set t {}
+        set v {}
+        foreach x $time y $values {
+            if {$x >= $from && $x <= $to} {
+                lappend t $x
+                lappend v $y
+            }
+        }
+        lappend amplitudes [dict get [meas::fit_sine_line $t $v 200e3] amplitude]
+    }
+    lassign $amplitudes tracked held
+    if {$tracked < 0.2} {
+        error "$label: tracked amplitude [format %.3f $tracked] V is too small"
+    }
+    return [expr {20 * log10($held / $tracked)}]
+}

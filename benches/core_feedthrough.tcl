@@ -1,18 +1,6 @@
 # core_feedthrough bench: held against tracked 200 kHz sine at the hold nodes
 source [file join [file dirname [info script]] common.tcl]
 
-proc window {time values from to} {
-    set t {}
-    set v {}
-    foreach x $time y $values {
-        if {$x >= $from && $x <= $to} {
-            lappend t $x
-            lappend v $y
-        }
-    }
-    return [list $t $v]
-}
-
 # Lines of the run's deck and of every file it includes from the run folder
 proc deck_lines {path} {
     set file [open $path]
@@ -75,17 +63,7 @@ foreach {gate hold cross} {GP HP LN GN HN LP} {
 
 # Held against tracked amplitude in each mode
 foreach {mode name} {1 scan 0 lp} {
-    lassign [waveform core_feedthrough_$mode.txt 1] time hold
-
-    lassign [window $time $hold 5e-6 15e-6] t v
-    set tracked [dict get [meas::fit_sine_line $t $v 200e3] amplitude]
-    lassign [window $time $hold 21e-6 41e-6] t v
-    set held [dict get [meas::fit_sine_line $t $v 200e3] amplitude]
-
-    if {$tracked < 0.2} {
-        error "core_feedthrough: tracked amplitude [format %.3f $tracked] V in $name mode is too small"
-    }
-    set ratio [expr {20 * log10($held / $tracked)}]
+    set ratio [held_to_tracked_db core_feedthrough_$mode.txt "core_feedthrough, $name mode"]
     meas::report feedthrough_db $ratio
     meas::report feedthrough_${name}_db $ratio
 }

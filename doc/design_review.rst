@@ -122,12 +122,12 @@ corner, unless stated.
      - risks SFDR under mismatch and the gain match between modes
      - Break before make with the shortest gap that holds, HLD and HLDB from equal final
        stages with equal loads, and one W = 0.42 hold-side device.
-     - pedestal_departure ({PED}), phase_break ({BRK})
+     - pedestal_departure (0.18 mV at ss_cold, open), phase_break (0.048 ns at ff_hot)
    * - 13
      - The phase timing quoted in the schematics was measured by no bench.
      - risks every row at corners
      - The phase bench prints the TRK to HLD gap and the break of the tail current.
-     - phase_gap ({GAP}), phase_break, make crossings
+     - phase_gap (3.0 ns at ff_hot), phase_break, make crossings
    * - 14
      - At equal bias M_C showed 1.21 to 1.6 times the sampler's gate-to-H capacitance, and
        G and L moved with different slopes in hold, so the cancellation rested on two
@@ -135,15 +135,15 @@ corner, unless stated.
      - risks feedthrough once the core's wiring adds coupling
      - M_C is W = 1.5 um from an AC run at the hold bias, and L's sink runs at the tail's
        density in both modes. make levels prints both slopes.
-     - feedthrough ({FT}), feedthrough_mc ({FTMC}), core_feedthrough ({CFT}); with M_C
-       removed {NOMC}
+     - feedthrough (-78.5 dB at tt), feedthrough_mc (-68.4 dB), core_feedthrough (-78.5 dB at tt); with M_C
+       removed the same run reads -64.7 dB in scan mode and -69.3 dB in low-power mode at tt, against -78.5 and -90.6 dB with it
    * - 15
      - A multiplexer step 20 ns after the edge moved the held output by about 0.25 mV
        before the droop window opened, and droop_mux did not see it.
      - hides a droop error
      - droop_mux compares the step run with the run without it, at the same instants,
-       from the step to the end of hold, in both modes.
-     - droop_mux ({DMUX})
+       from the step to the end of the low-power hold.
+     - droop_mux (0.61 mV at ff_hot, 85 C, open)
    * - 16
      - gate_drop printed I_S R_G from the track current, while BUF - G in hold is smaller,
        because G clips at its tail stack's floor.
@@ -151,7 +151,7 @@ corner, unless stated.
      - The droop bench measures BUF - G at the end of hold with the step cases, and the
        sampler's worst Vgs - Vth. The row's 0.9 V can't be met at -FS, where BUF itself
        is below it, and stands open with its attempts.
-     - gate_drop ({GD}, open), sampler_vgs_vth_v ({VTH})
+     - gate_drop (0.53 V at ff_hot, open), sampler_vgs_vth_v (-0.37 V at ff_hot)
    * - 17
      - Held values jumped by about 0.075 mV between periods at reltol = 1e-4.
      - risks droop and acquisition figures
@@ -163,7 +163,7 @@ corner, unless stated.
        and the output buffer's sink had 43 mV of Vds - Vdsat there.
      - minor
      - The bench covers H from 0.15 V, and make levels prints the sink's margin.
-     - stability ({PM}), sink_margin_v in make levels and make crossings
+     - stability (71.0 degrees at tt), sink_margin_v in make levels and make crossings
    * - 19
      - Noise in track is about three times kT/C, and kT/C added to the whole .noise would
        count the sampler twice.
@@ -211,5 +211,5 @@ corner, unless stated.
      - risks the stretch row
      - Each L wire is drawn as a copy of the G wire that it cancels, and core_feedthrough
        prints the four couplings.
-     - core_feedthrough ({COUP})
+     - core_feedthrough (C(GP-HP) 0.42, C(LN-HP) 0.45, C(GN-HN) 0.41, C(LP-HN) 0.45 fF)
 

@@ -36,9 +36,33 @@ row.
 
 | Figure | Bench | Scan, tt | Low power, tt | Worst, either mode | Limit |
 |---|---|---|---|---|---|
-{ROWS}
+| Tracking error of held samples | function | 0.021 % | 0.024 % | 0.024 % (tt) | at most 0.5 % |
+| Tracking error, 10 mismatch samples | function | | | 0.032 % (tt, sample 5) | at most 0.5 % (own row) |
+| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 68.4 dB | 67.3 dB | 67.2 dB (ss_cold, scan) | at least 54 dB |
+| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0003 mV | 0.0019 mV | 0.0019 mV (tt, low power) | at most 0.4 mV |
+| Hold-mode feed-through, 200 kHz | feedthrough | -78.5 dB | -90.6 dB | -78.5 dB (tt, scan) | at most -50 dB |
+| Feed-through, worst of 10 mismatch samples | feedthrough | | | -68.4 dB (tt, sample 8) | at most -50 dB |
+| Droop over 4 us, 85 C | droop | | 0.14 mV | 0.23 mV (ff_hot) | at most 0.4 mV |
+| Held output with a full-scale input step in hold, against no step, 85 C | droop | | 0.50 mV | 0.61 mV (ff_hot) | at most 0.4 mV (own row, missed) |
+| Sampling pedestal at full scale | pedestal | 4.0 mV | 1.6 mV | 5.4 mV (ss_cold, scan) | reported |
+| Pedestal, departure from its straight line | pedestal | 0.022 mV | 0.011 mV | 0.18 mV (ss_cold, scan) | at most 0.1 mV (own row, missed) |
+| Supply power, reference included | power | 87.1 uW | 30.9 uW | | 180 uW and 40 uW at tt |
+| Output buffer phase margin, worst of H from 0.15 to 0.7 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg |
+| TRK falling to HLD rising | phase | 3.48 ns | 3.48 ns | 3.02 ns (ff_hot) | at least 1 ns (own row) |
+| Break of the tail current at the sampling edge | phase | 0.107 ns | 0.086 ns | 0.048 ns (ff_hot, low power, -FS) | at least 0.02 ns (own row) |
+| Output device Vsd - Vdsat, worst of -FS, 0, +FS | levels | 0.41 V | 0.36 V | 0.22 V (ff_hot) | at least 0.05 V (own row) |
+| Gate drop BUF - G in hold, least, with the step cases | droop | 0.74 V | 0.70 V | 0.53 V (ff_hot, low power) | at least 0.9 V (own row, out of reach) |
+| Sampler Vgs - Vth in hold with a full-scale step, worst | droop | | | -0.37 V (ff_hot, 85 C) | reported |
+| Held gain, output over input | function | 0.878 | 0.856 | 0.817 (ff_hot, low power) | reported |
+| Offset at the output | function | -0.13 mV | -0.13 mV | | reported |
+| Offset, 10 mismatch samples | function | -18.4 to +24.1 mV | -18.3 to +24.4 mV | | reported |
+| Output common mode | function | 0.93 V | 0.81 V | 0.58 V (ff_hot, low power) | reported |
 
-{OPEN}
+pedestal_departure and droop_mux are missed on the extracted core while they are met on
+the schematic core, gate_drop is out of reach at -FS, and the model rows wait for the
+model. All of them stand in signoff/pending with their figures, so the verdict is SIGNOFF
+OPEN. At the crossings (doc/crossings.md) every row holds except m1_headroom at fs, 1.71 V,
+85 C.
 
 ## Drawn core
 
@@ -48,7 +72,12 @@ deep n-well on its hold node, the steering devices and tail sinks interdigitated
 dummies, and each hold capacitor as four cap_mim_m3_1 units in a common-centroid array.
 Each replica's L wire is a copy of the G wire it cancels. `signoff run
 signoff/wacsf_core.toml` checks it in DRC and LVS, extracts it, and runs core_feedthrough
-on the extracted core alone. {CORE}
+on the extracted core alone. In the same run the core measures 8032 um2, its four
+cancelling couplings read C(GP-HP) 0.42, C(LN-HP) 0.45, C(GN-HN) 0.41 and C(LP-HN) 0.45 fF,
+and core_feedthrough reads -78.5, -79.2 and -85.1 dB in scan mode at tt, ss_cold and ff_hot
+(-90.6, -86.6 and -93.0 dB in low-power mode). With the replicas deleted from the
+extracted netlist, the feedthrough run at tt reads -64.7 and -69.3 dB, so the
+cancellation is worth 14 to 21 dB.
 
 ![wacsf_core layout](doc/wacsf_core_layout.png)
 

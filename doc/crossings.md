@@ -28,13 +28,13 @@ Each row's worst value and verdict, as `signoff sim` printed them.
 
 | Row | Crossing | Worst | Limit | Status |
 |---|---|---|---|---|
-| acq_scan | ff_hot_1v71 | 0.0002188 mV | at most 0.4 | met on the schematic |
-| acq_scan | ff_hot_rc_high | 0.0009042 mV | at most 0.4 | met on the schematic |
-| acq_scan | fs_cold | 0.0001917 mV | at most 0.4 | met on the schematic |
-| acq_scan | fs_hot | 0.008276 mV | at most 0.4 | met on the schematic |
-| acq_scan | sf_cold | 0.001911 mV | at most 0.4 | met on the schematic |
-| acq_scan | sf_hot | 0.0003002 mV | at most 0.4 | met on the schematic |
-| acq_scan | ss_cold_rc_low | 0.00466 mV | at most 0.4 | met on the schematic |
+| acq_scan | ff_hot_1v71 | 0.001767 mV | at most 0.4 | met on the schematic |
+| acq_scan | ff_hot_rc_high | 0.0006162 mV | at most 0.4 | met on the schematic |
+| acq_scan | fs_cold | 0.0001487 mV | at most 0.4 | met on the schematic |
+| acq_scan | fs_hot | 0.007272 mV | at most 0.4 | met on the schematic |
+| acq_scan | sf_cold | 0.004951 mV | at most 0.4 | met on the schematic |
+| acq_scan | sf_hot | 0.0002484 mV | at most 0.4 | met on the schematic |
+| acq_scan | ss_cold_rc_low | 0.0003376 mV | at most 0.4 | met on the schematic |
 | m1_headroom | ff_hot_1v71 | 0.207 V | at least 0.05 | met on the schematic |
 | m1_headroom | ff_hot_rc_high | 0.2276 V | at least 0.05 | met on the schematic |
 | m1_headroom | fs_cold | 0.07979 V | at least 0.05 | met on the schematic |
@@ -42,13 +42,13 @@ Each row's worst value and verdict, as `signoff sim` printed them.
 | m1_headroom | sf_cold | 0.7963 V | at least 0.05 | met on the schematic |
 | m1_headroom | sf_hot | 0.6097 V | at least 0.05 | met on the schematic |
 | m1_headroom | ss_cold_rc_low | 0.5162 V | at least 0.05 | met on the schematic |
-| phase_break | ff_hot_1v71 | 0.064 ns | at least 0.02 | met on the schematic |
+| phase_break | ff_hot_1v71 | 0.066 ns | at least 0.02 | met on the schematic |
 | phase_break | ff_hot_rc_high | 0.049 ns | at least 0.02 | met on the schematic |
-| phase_break | fs_cold | 0.073 ns | at least 0.02 | met on the schematic |
-| phase_break | fs_hot | 0.033 ns | at least 0.02 | met on the schematic |
-| phase_break | sf_cold | 0.188 ns | at least 0.02 | met on the schematic |
-| phase_break | sf_hot | 0.133 ns | at least 0.02 | met on the schematic |
-| phase_break | ss_cold_rc_low | 0.175 ns | at least 0.02 | met on the schematic |
+| phase_break | fs_cold | 0.076 ns | at least 0.02 | met on the schematic |
+| phase_break | fs_hot | 0.035 ns | at least 0.02 | met on the schematic |
+| phase_break | sf_cold | 0.191 ns | at least 0.02 | met on the schematic |
+| phase_break | sf_hot | 0.134 ns | at least 0.02 | met on the schematic |
+| phase_break | ss_cold_rc_low | 0.172 ns | at least 0.02 | met on the schematic |
 | phase_gap | ff_hot_1v71 | 3.709 ns | at least 1 | met on the schematic |
 | phase_gap | ff_hot_rc_high | 3.024 ns | at least 1 | met on the schematic |
 | phase_gap | fs_cold | 3.596 ns | at least 1 | met on the schematic |
@@ -72,34 +72,34 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 
 | Bench | Figure | Crossing | Values |
 |---|---|---|---|
-| acq_scan | acq_error_mv | ff_hot_1v71 | 0.0002188 |
-| acq_scan | acq_error_mv | ff_hot_rc_high | 0.0009042 |
-| acq_scan | acq_error_mv | fs_cold | 0.0001917 |
-| acq_scan | acq_error_mv | fs_hot | 0.008276 |
-| acq_scan | acq_error_mv | sf_cold | 0.001911 |
-| acq_scan | acq_error_mv | sf_hot | 0.0003002 |
-| acq_scan | acq_error_mv | ss_cold_rc_low | 0.00466 |
-| acq_scan | acq_swing_v | ff_hot_1v71 | 0.6746 |
-| acq_scan | acq_swing_v | ff_hot_rc_high | 0.6716 |
-| acq_scan | acq_swing_v | fs_cold | 0.6952 |
-| acq_scan | acq_swing_v | fs_hot | 0.6238 |
-| acq_scan | acq_swing_v | sf_cold | 0.7097 |
-| acq_scan | acq_swing_v | sf_hot | 0.7054 |
-| acq_scan | acq_swing_v | ss_cold_rc_low | 0.7234 |
-| levels | gate_slope_lower | ff_hot_1v71 | 0.07949 to 0.1368 |
-| levels | gate_slope_lower | ff_hot_rc_high | 0.04407 to 0.06905 |
-| levels | gate_slope_lower | fs_cold | 0.1129 to 0.2328 |
-| levels | gate_slope_lower | fs_hot | 0.05858 to 0.09687 |
-| levels | gate_slope_lower | sf_cold | 0.6486 to 0.7981 |
-| levels | gate_slope_lower | sf_hot | 0.11 to 0.2371 |
+| acq_scan | acq_error_mv | ff_hot_1v71 | 0.001767 |
+| acq_scan | acq_error_mv | ff_hot_rc_high | 0.0006162 |
+| acq_scan | acq_error_mv | fs_cold | 0.0001487 |
+| acq_scan | acq_error_mv | fs_hot | 0.007272 |
+| acq_scan | acq_error_mv | sf_cold | 0.004951 |
+| acq_scan | acq_error_mv | sf_hot | 0.0002484 |
+| acq_scan | acq_error_mv | ss_cold_rc_low | 0.0003376 |
+| acq_scan | acq_swing_v | ff_hot_1v71 | 0.6744 |
+| acq_scan | acq_swing_v | ff_hot_rc_high | 0.6715 |
+| acq_scan | acq_swing_v | fs_cold | 0.695 |
+| acq_scan | acq_swing_v | fs_hot | 0.6237 |
+| acq_scan | acq_swing_v | sf_cold | 0.7091 |
+| acq_scan | acq_swing_v | sf_hot | 0.7051 |
+| acq_scan | acq_swing_v | ss_cold_rc_low | 0.7226 |
+| levels | gate_slope_lower | ff_hot_1v71 | 0.07949 to 0.1366 |
+| levels | gate_slope_lower | ff_hot_rc_high | 0.04407 to 0.06901 |
+| levels | gate_slope_lower | fs_cold | 0.1129 to 0.2326 |
+| levels | gate_slope_lower | fs_hot | 0.05858 to 0.09683 |
+| levels | gate_slope_lower | sf_cold | 0.6486 to 0.7978 |
+| levels | gate_slope_lower | sf_hot | 0.11 to 0.2364 |
 | levels | gate_slope_lower | ss_cold_rc_low | 0.8218 to 0.8668 |
-| levels | gate_slope_upper | ff_hot_1v71 | 0.1506 to 0.3197 |
-| levels | gate_slope_upper | ff_hot_rc_high | 0.0564 to 0.09199 |
-| levels | gate_slope_upper | fs_cold | 0.414 to 0.6399 |
-| levels | gate_slope_upper | fs_hot | 0.083 to 0.1455 |
-| levels | gate_slope_upper | sf_cold | 0.8132 to 0.865 |
-| levels | gate_slope_upper | sf_hot | 0.3252 to 0.5982 |
-| levels | gate_slope_upper | ss_cold_rc_low | 0.857 to 0.8747 |
+| levels | gate_slope_upper | ff_hot_1v71 | 0.1506 to 0.318 |
+| levels | gate_slope_upper | ff_hot_rc_high | 0.0564 to 0.0918 |
+| levels | gate_slope_upper | fs_cold | 0.414 to 0.6385 |
+| levels | gate_slope_upper | fs_hot | 0.083 to 0.1451 |
+| levels | gate_slope_upper | sf_cold | 0.8132 to 0.8648 |
+| levels | gate_slope_upper | sf_hot | 0.3251 to 0.5951 |
+| levels | gate_slope_upper | ss_cold_rc_low | 0.857 to 0.8748 |
 | levels | m1_margin_v | ff_hot_1v71 | 0.207 to 0.5898 |
 | levels | m1_margin_v | ff_hot_rc_high | 0.2276 to 0.6097 |
 | levels | m1_margin_v | fs_cold | 0.07979 to 0.4786 |
@@ -109,17 +109,17 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 | levels | m1_margin_v | ss_cold_rc_low | 0.5162 to 0.9297 |
 | levels | replica_slope_lower | ff_hot_1v71 | 0.07974 to 0.128 |
 | levels | replica_slope_lower | ff_hot_rc_high | 0.04415 to 0.06256 |
-| levels | replica_slope_lower | fs_cold | 0.1138 to 0.2298 |
+| levels | replica_slope_lower | fs_cold | 0.1138 to 0.2299 |
 | levels | replica_slope_lower | fs_hot | 0.05841 to 0.08621 |
 | levels | replica_slope_lower | sf_cold | 0.6528 to 0.8182 |
 | levels | replica_slope_lower | sf_hot | 0.1107 to 0.2165 |
 | levels | replica_slope_lower | ss_cold_rc_low | 0.8228 to 0.8777 |
-| levels | replica_slope_upper | ff_hot_1v71 | 0.1519 to 0.3303 |
+| levels | replica_slope_upper | ff_hot_1v71 | 0.1519 to 0.3302 |
 | levels | replica_slope_upper | ff_hot_rc_high | 0.05658 to 0.08522 |
-| levels | replica_slope_upper | fs_cold | 0.4194 to 0.6919 |
+| levels | replica_slope_upper | fs_cold | 0.4194 to 0.6918 |
 | levels | replica_slope_upper | fs_hot | 0.08312 to 0.1403 |
-| levels | replica_slope_upper | sf_cold | 0.8136 to 0.8633 |
-| levels | replica_slope_upper | sf_hot | 0.3297 to 0.6422 |
+| levels | replica_slope_upper | sf_cold | 0.8136 to 0.8634 |
+| levels | replica_slope_upper | sf_hot | 0.3297 to 0.6421 |
 | levels | replica_slope_upper | ss_cold_rc_low | 0.857 to 0.8931 |
 | levels | sink_margin_v | ff_hot_1v71 | 0.04411 to 0.04769 |
 | levels | sink_margin_v | ff_hot_rc_high | 0.0434 to 0.04735 |
@@ -128,19 +128,19 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 | levels | sink_margin_v | sf_cold | 0.1699 to 0.1722 |
 | levels | sink_margin_v | sf_hot | 0.03703 to 0.04131 |
 | levels | sink_margin_v | ss_cold_rc_low | 0.2347 to 0.2365 |
-| phase | break_ns | ff_hot_1v71 | 0.064 to 0.187 |
-| phase | break_ns | ff_hot_rc_high | 0.049 to 0.144 |
-| phase | break_ns | fs_cold | 0.073 to 0.2 |
-| phase | break_ns | fs_hot | 0.033 to 0.165 |
-| phase | break_ns | sf_cold | 0.188 to 0.331 |
-| phase | break_ns | sf_hot | 0.133 to 0.272 |
-| phase | break_ns | ss_cold_rc_low | 0.175 to 0.331 |
+| phase | break_ns | ff_hot_1v71 | 0.066 to 0.189 |
+| phase | break_ns | ff_hot_rc_high | 0.049 to 0.143 |
+| phase | break_ns | fs_cold | 0.076 to 0.206 |
+| phase | break_ns | fs_hot | 0.035 to 0.166 |
+| phase | break_ns | sf_cold | 0.191 to 0.332 |
+| phase | break_ns | sf_hot | 0.134 to 0.274 |
+| phase | break_ns | ss_cold_rc_low | 0.172 to 0.335 |
 | phase | gap_ns | ff_hot_1v71 | 3.709 |
 | phase | gap_ns | ff_hot_rc_high | 3.024 to 3.025 |
 | phase | gap_ns | fs_cold | 3.596 to 3.597 |
-| phase | gap_ns | fs_hot | 4.083 to 4.084 |
+| phase | gap_ns | fs_hot | 4.083 |
 | phase | gap_ns | sf_cold | 4.163 |
-| phase | gap_ns | sf_hot | 4.307 |
+| phase | gap_ns | sf_hot | 4.307 to 4.308 |
 | phase | gap_ns | ss_cold_rc_low | 4.412 to 4.413 |
 | phase | hld_rise | ff_hot_1v71 | 1.005e-06 to 8.005e-06 |
 | phase | hld_rise | ff_hot_rc_high | 1.004e-06 to 8.004e-06 |
@@ -165,10 +165,10 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 | phase | hold_on | ss_cold_rc_low | 1.006e-06 to 8.006e-06 |
 | phase | hold_skew_ns | ff_hot_1v71 | 0.111 to 0.112 |
 | phase | hold_skew_ns | ff_hot_rc_high | 0.1 |
-| phase | hold_skew_ns | fs_cold | 0.1 |
-| phase | hold_skew_ns | fs_hot | 0.105 |
+| phase | hold_skew_ns | fs_cold | 0.101 |
+| phase | hold_skew_ns | fs_hot | 0.104 to 0.105 |
 | phase | hold_skew_ns | sf_cold | 0.147 to 0.148 |
-| phase | hold_skew_ns | sf_hot | 0.143 |
+| phase | hold_skew_ns | sf_hot | 0.143 to 0.144 |
 | phase | hold_skew_ns | ss_cold_rc_low | 0.142 |
 | phase | tail | ff_hot_1v71 | 1.292e-06 to 5.517e-06 |
 | phase | tail | ff_hot_rc_high | 1.304e-06 to 5.508e-06 |

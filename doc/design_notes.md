@@ -147,7 +147,7 @@ The droop bench stepped the input to the opposite full scale 20 ns after the sam
 edge, but droop_mux read the held output only from 0.5 us after the edge. The held output
 moves by up to 0.27 mV (tt, 85 C, schematic) in the first 0.2 us after the step, so the
 figure read 0.026 mV. Each step run is now compared with the same run without the step, at
-the same 5 ns instants, from the step to the end of hold, in both modes. Both runs are the
+the same 5 ns instants, from the step to the end of the 4 us hold of low-power mode. Both runs are the
 same deck up to the step, so an earlier start reads the same figure.
 
 ## Gate drop in hold is smaller than I_S R_G
@@ -183,3 +183,55 @@ of the previous level, and acq_scan read 0.14 mV at tt and 0.35 mV at ss_cold (a
 0.4 mV) where it had read microvolts. The switch now sits on the drain side, with the units'
 sources on VSS, and acq_scan reads 0.00002 mV at tt (schematic core), while sfdr_scan went
 from 66.0 to 69.0 dB at tt (extracted core).
+
+## Extracted core missed the pedestal row
+
+With the core extracted, pedestal_departure read 0.30 mV in scan mode and 0.11 mV in
+low-power mode at ss_cold, against 0.053 mV on the schematic core. At the sampling edge
+both tail nodes fall by a level-dependent amount, and the tail sink rows ran tp and tn
+side by side 1 um apart over the whole array, which gave 17 fF between them. Scratch runs
+of the extracted netlist showed that this coupling was the main cause (0.15 mV without
+it), while the tail to hold couplings and the imbalance between the halves hardly
+mattered. Three drawings were tried, each checked by `signoff sim ... pedestal --corner
+ss_cold` on the extracted core:
+
+| Drawing | tp to tn | Departure, scan / low power |
+|---|---|---|
+| tp and tn side by side along the sink rows | 17.0 fF | 0.305 / 0.112 mV |
+| VSS shields between the tail tracks and between tail and gate tracks | 4.5 fF | 0.234 / 0.075 mV |
+| one tail track above and one below each sink row, swapped from row to row | 0.8 fF | 0.173 / 0.064 mV |
+
+The last one is kept. It reads 0.015 mV at tt and 0.003 mV at ff_hot, but the ss_cold
+row is still missed. The tail nodes still carry about 38 fF to VSS and 0.6 to 0.85 fF to
+each G, and the track-side devices' own drain and source strips put 0.36 to 0.63 fF
+between T and H. This stays open in signoff/pending.
+
+## The replica also has to cover T
+
+In hold, T follows G through the hold-side steering device, so the 0.36 to 0.63 fF
+between T and its own H in the drawn core add to the sampler's own coupling, and nothing
+cancelled them. feedthrough read -72.1 dB at ss_cold on the extracted core against
+-81 dB on the schematic. M_C is now W = 2.0 um, which covers about 0.5 fF more, and the
+same run reads -79.2 dB at ss_cold and -85.1 dB at ff_hot in scan mode
+(`signoff sim ... feedthrough`, extracted core, before the final run).
+
+## droop_mux on the extracted core
+
+droop_mux reads 0.63 to 0.65 mV at ff_hot, 85 C on the extracted core, against 0.356 mV
+on the schematic core (`signoff sim ... droop --corner ff_hot --schematic`). The
+difference against the run without the step peaks about 0.2 us after the step and then
+settles to about 0.24 mV. Giving G the same wiring capacitance to VSS as L left it
+unchanged in a scratch run of the extracted netlist, and widening the replica to cover
+the tail wiring took it only to 0.60 mV, so the cause is still open and the row stands
+in signoff/pending.
+
+## The level chain bottoms out at fs and 85 C
+
+The kit's fs corner pairs a slow NMOS with a fast PMOS, so the input follower's Vsg
+falls while the sampler's Vgs rises. At fs, 1.71 V, 85 C and -FS (make crossings) H sits
+at 0.05 to 0.09 V and the output buffer's fold node X rises with the slow NMOS, so M1 has
+-0.058 V of Vsd - Vdsat against the 0.05 V of m1_headroom. A scratch run of the SFDR
+benches there read 34.5 dB in scan mode and 29.1 dB in low-power mode. The output
+buffer's loop still keeps 63 degrees at H = 0.05 V. This is not mended yet. The chain
+must sit higher at fs, or X must follow H, and the output buffer's sink has only 37 mV of
+Vds - Vdsat at sf, 85 C, which leaves little room to lower X.

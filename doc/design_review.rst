@@ -21,7 +21,7 @@ the schematic at tt unless stated.
        ΔV - 0.4 V below the sampler's track Vgs and leaked up to 1 nA onto H.
      - blocks droop
      - M_C has source, drain and body on H, so it is a gate capacitor with no channel
-       path (lvt, W = 1.5, L = 0.15, see case 14).
+       path (lvt, W = 2, L = 0.15, see case 14).
      - droop (0.13 mV at ss_cold, 85 C), feedthrough_mc
    * - 2
      - Low-power mode in hold: 1.25 uA per input buffer could not feed I_L and I_S, so BUF
@@ -42,7 +42,8 @@ the schematic at tt unless stated.
      - risks feedthrough
      - L's stack is a copy of G's hold-side steering device over a sink at the tail
        sink's density in both modes, and I_L R_L = I_S R_G (see case 24).
-     - feedthrough (-81 dB at ss_cold), feedthrough_mc (-72.9 dB), feedthrough_stretch
+     - feedthrough (-78.5 dB at tt, extracted core), feedthrough_mc (-68.4 dB),
+       feedthrough_stretch
    * - 5
      - The R_G bypass had no clock. Opened after the steering pair, it would carry the tail
        current and move the sampling instant.
@@ -56,7 +57,7 @@ the schematic at tt unless stated.
      - risks SFDR at ff_hot
      - ΔV is centred at 1.0 V (175 um of res_high_po with 6 uA, 700 um with 1.5 uA), and
        make levels reads 0.93 V or more at ff_hot, where the resistance is low.
-     - gate_drop (0.93 V at ff_hot), sfdr_scan and sfdr_lp at ff_hot
+     - gate_drop (now the measured drop, see case 16), sfdr_scan and sfdr_lp at ff_hot
    * - 7
      - ff_hot at -FS: an NMOS shunt driven straight from M1's drain needs 0.375 V, which
        leaves the output buffer's lvt input device in triode.
@@ -94,7 +95,7 @@ the schematic at tt unless stated.
      - ΔV is 0.93 V or more at ff_hot (case 6). The droop bench also steps the input to the
        opposite full scale 20 ns after the sampling edge, judged by the project's own row
        droop_mux.
-     - droop_mux (0.14 mV at ff_hot, 85 C), gate_drop
+     - droop_mux (0.61 mV at ff_hot, 85 C, extracted core, open; see case 15), gate_drop
 
 Review of the first circuit
 ---------------------------
@@ -133,8 +134,9 @@ corner, unless stated.
        G and L moved with different slopes in hold, so the cancellation rested on two
        errors offsetting.
      - risks feedthrough once the core's wiring adds coupling
-     - M_C is W = 1.5 um from an AC run at the hold bias, and L's sink runs at the tail's
-       density in both modes. make levels prints both slopes.
+     - M_C is 1.5 um from an AC run at the hold bias, plus 0.5 um for the tail wiring's
+       coupling onto H in the drawn core, and L's sink runs at the tail's density in both
+       modes. make levels prints both slopes.
      - feedthrough (-78.5 dB at tt), feedthrough_mc (-68.4 dB), core_feedthrough (-78.5 dB at tt); with M_C
        removed the same run reads -64.7 dB in scan mode and -69.3 dB in low-power mode at tt, against -78.5 and -90.6 dB with it
    * - 15

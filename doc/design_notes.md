@@ -19,7 +19,7 @@ A wide lvt follower (W = 20, L = 0.5) kept the mode change of BUF near 35 mV but
 only about 0.42 V above the input at tt. H then sat at 0.06 V at ff_hot and -FS, inside the
 tail stack. A narrower follower (W = 3, L = 0.5) in moderate inversion lifts the whole chain
 by about 0.14 V, so H stays at 0.23 V there in scan mode and 0.17 V in low-power mode.
-The cost is that a mode change now moves BUF by about 110 mV and H by about 65 mV,
+The cost is that a mode change now moves BUF by about 110 mV and H by about 44 mV,
 more than the 40 mV the plan allows. This is listed with the levels.
 
 ## Signal-dependent pedestal from the steering device and a large sampler
@@ -72,8 +72,8 @@ gate_drop row now reads 0.93 V at ff_hot and 0.96 to 1.07 V at tt.
 
 The plan allows a mode change to move the levels by 40 mV. With the input follower in
 moderate inversion (see above) the level table at tt reads 110 mV on BUF, 44 mV on H and
-155 mV on OUT, because the follower, the sampler and the output device each change their
-current by a different ratio (3, 4 and 4). Every row holds in both modes at every corner,
+119 mV on OUT at mid-scale (levels, extracted core), because the follower, the sampler and
+the output device each change their current by a different ratio (2.5, 4 and 4). Every row holds in both modes at every corner,
 and m1_headroom covers the output device, so nothing fails. The converter sees its input
 common mode move from 0.93 V to 0.81 V, which it must tolerate or the buffer must be
 re-centred. This stays open in signoff/pending.

@@ -72,11 +72,12 @@ gate_drop row now reads 0.93 V at ff_hot and 0.96 to 1.07 V at tt.
 
 The plan allows a mode change to move the levels by 40 mV. With the input follower in
 moderate inversion (see above) the level table at tt reads 110 mV on BUF, 44 mV on H and
-119 mV on OUT at mid-scale (levels, extracted core), because the follower, the sampler and
-the output device each change their current by a different ratio (3, 4 and 4). Every row holds in both modes at every corner,
-and m1_headroom covers the output device, so nothing fails. The converter sees its input
-common mode move from 0.93 V to 0.81 V, which it must tolerate or the buffer must be
-re-centred. This stays open in signoff/pending.
+119 mV on OUT at mid-scale (levels, extracted core), because the follower, the sampler
+and the output device each change their current by a different ratio (3, 4 and 4). Every
+row holds in both modes at every corner, and m1_headroom covers the output device, so
+nothing fails. The converter sees its input common mode move from 0.93 V to 0.81 V,
+which it must tolerate or the buffer must be re-centred. This stays open in
+signoff/pending.
 
 ## HLD's edge kicked G through a large hold-side device
 

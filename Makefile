@@ -143,7 +143,6 @@ check: netlists layout
 # Crossings: each block's shortest bench once at every crossing of process, supply,
 # temperature and passives that the three locked corners leave out
 CROSSING_BENCHES = levels phase acq_scan stability
-CROSSING_EXTRAS =
 CROSSINGS = ss_cold_rc_low ff_hot_1v71 ff_hot_rc_high sf_cold sf_hot fs_cold fs_hot
 
 # process, supply (V), temperature (C), passives
@@ -157,7 +156,7 @@ CROSSING_fs_hot = fs 1.71 85 nominal
 
 CROSSING_DIR = build/crossings
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),\
-	$(foreach bench,$(CROSSING_BENCHES) $(CROSSING_EXTRAS),$(CROSSING_DIR)/$(crossing)/$(bench).log))
+	$(foreach bench,$(CROSSING_BENCHES),$(CROSSING_DIR)/$(crossing)/$(bench).log))
 
 # A scratch configuration for each crossing, since signoff/ holds only what CI runs.
 # It includes the project's own configuration, so every row is judged as in CI.
@@ -174,9 +173,6 @@ test $$# -eq 4 || { echo "crossings: $(1) needs process, supply, temperature and
   echo "vdd = $$2"; \
   echo "temp = $$3"; \
   if [ "$$4" != nominal ]; then echo "res = \"$$4\""; echo "cap = \"$$4\""; fi; \
-  echo; \
-  $(foreach extra,$(CROSSING_EXTRAS),echo '[[bench]]'; echo 'name = "$(extra)"'; \
-    echo 'deck = "benches/$(extra).sp"';) \
 } > $(CROSSING_DIR)/$(1).toml && signoff validate $(CROSSING_DIR)/$(1).toml > /dev/null
 endef
 
@@ -195,7 +191,7 @@ crossings: netlists layout
 .PHONY: crossings-table
 crossings-table:
 	tclsh doc/crossings.tcl $(CROSSING_DIR) doc/crossings.md \
-		"$(CROSSING_BENCHES) $(CROSSING_EXTRAS)" \
+		"$(CROSSING_BENCHES)" \
 		"$(foreach crossing,$(CROSSINGS),$(crossing) $(CROSSING_$(crossing)))"
 
 crossing-runs: $(CROSSING_RUNS)

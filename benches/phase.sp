@@ -68,6 +68,9 @@ foreach mode 1 0
     meas tran hold_on when hold=$&threshold rise=1 from=$&edge to=$&stop
     let break = (hold_on - track_off)*1e9
     echo "break_ns = $&break"
+
+    * A failed measure keeps its old value, so the next half starts without them.
+    unlet tail threshold track_off hold_on break
   end
 end
 .endc

@@ -35,7 +35,7 @@ proc run_spice {template name parameters {tokens {}}} {
 
     set lines {}
     dict for {key value} $parameters {
-        lappend lines ".param $key=$value"
+        lappend lines ".param $key={$value}"
     }
     set text [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
         @ROOT@ $root @NAME@ $name @PARAMETERS@ [join $lines \n] {*}$tokens] $text]
@@ -152,6 +152,20 @@ proc hold_capacitor {} {
     return [list {*}[lindex $sizes 0] $count]
 }
 
+# Static held value of the model and its slope: the tracked cubic plus the pedestal
+
+proc static_held {result x} {
+    dict with result {
+        set tracked [expr {$offset + $gain * $x + $second * $x ** 2 + $third * $x ** 3}]
+        set slope [expr {$gain + 2 * $second * $x + 3 * $third * $x ** 2}]
+        set step [expr {$pedestal + $pedestal_gain * $tracked + $pedestal_second * $tracked ** 2
+            + $pedestal_third * $tracked ** 3}]
+        set step_slope [expr {$pedestal_gain + 2 * $pedestal_second * $tracked
+            + 3 * $pedestal_third * $tracked ** 2}]
+    }
+    return [list [expr {$tracked + $step}] [expr {$slope * (1 + $step_slope)}]]
+}
+
 # Parameters of one mode
 
 proc mode_parameters {mode level period} {
@@ -204,6 +218,40 @@ proc mode_parameters {mode level period} {
     set size [expr {abs([lindex $tracked end] - $final)}]
     dict set result tau [fits::settling_tau $step_times $step_values $final \
         [expr {0.02 * $size}] [expr {0.002 * $size}]]
+
+    # Delay against level, from 24 held samples of a full-scale sine at 0.31 of the
+    # sampling rate, away from the record's 0.45
+    set frequency [expr {0.31 / $period}]
+    run_spice sine dynamic_$mode [dict merge $parameters [list fin $frequency periods 27]] \
+        {@RELTOL@ 1e-5}
+    lassign [waveform dynamic_$mode.txt 1] time output
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set ends {}
+    set inputs {}
+    set slopes {}
+    set predicted {}
+    set gains {}
+    for {set k 3} {$k < 27} {incr k} {
+        lappend ends [expr {($k + 0.5) * $period - 10e-9}]
+        set x [expr {0.4 * sin($omega * $k * $period)}]
+        lappend inputs $x
+        lappend slopes [expr {0.4 * $omega * cos($omega * $k * $period)}]
+        lassign [static_held $result $x] value gain
+        lappend predicted $value
+        lappend gains $gain
+    }
+    set delay [fits::level_delay $inputs $slopes [meas::sample $time $output $ends] \
+        $predicted $gains]
+    dict set result delay [dict get $delay delay]
+    dict set result tau_first [expr {-[dict get $delay first]}]
+    dict set result tau_second [expr {-[dict get $delay second]}]
+    foreach x {-0.4 0.0 0.4} {
+        set tau [expr {[dict get $result tau] + [dict get $result tau_first] * $x
+            + [dict get $result tau_second] * $x * $x}]
+        if {$tau <= 0.0} {
+            error "model: the time constant at $x V is [format %.3g $tau] s ($mode)"
+        }
+    }
 
     # feed-through, clock stopped in hold
     set settle [expr {$period < 2e-6 ? 1e-6 : 2e-6}]
@@ -259,8 +307,9 @@ proc mode_parameters {mode level period} {
 
 set model_names {
     OFFSET offset GAIN gain SECOND second THIRD third PEDESTAL pedestal
-    PEDESTAL_GAIN pedestal_gain FEEDTHROUGH feedthrough DROOP droop TAU tau
-    NOISE noise COMMON common
+    PEDESTAL_GAIN pedestal_gain PEDESTAL_SECOND pedestal_second
+    PEDESTAL_THIRD pedestal_third FEEDTHROUGH feedthrough DROOP droop TAU tau
+    TAU_FIRST tau_first TAU_SECOND tau_second NOISE noise COMMON common
 }
 
 proc write_model_parameters {name fits noise_on} {
@@ -311,8 +360,9 @@ dict for {mode setting} $modes {
 }
 
 puts "parameter        scan           low-power"
-foreach field {offset gain second third pedestal pedestal_gain departure droop tau
-        feedthrough common buffer_gain noise residual_rms} {
+foreach field {offset gain second third residual_rms pedestal pedestal_gain pedestal_second
+        pedestal_third departure droop tau delay tau_first tau_second feedthrough common
+        buffer_gain noise} {
     puts [format "%-16s %-14.6g %-14.6g" $field \
         [dict get $fits scan $field] [dict get $fits low $field]]
 }
@@ -331,7 +381,8 @@ set low [run_model record_low wacsf_parameters.svh \
 # The transistors' 64-point record in scan mode against the model on the same record.
 # ngspice's devices make no noise in a transient, so the model runs without its noise
 # term here.
-run_spice record record_transistors {mode_level {vdd} period 1e-6}
+run_spice sine record_transistors {mode_level {vdd} period 1e-6 fin {29 / 64 / period} periods 67} \
+    {@RELTOL@ 1e-4}
 lassign [waveform record_transistors.txt 1] time output
 set ends {}
 for {set k 3} {$k < 67} {incr k} {

@@ -5,7 +5,7 @@ package require meas
 package provide fits 1.0
 
 namespace eval fits {
-    namespace export transfer pedestal settling_tau feedthrough noise_by_block
+    namespace export transfer pedestal level_delay settling_tau feedthrough noise_by_block
 }
 
 # Static transfer
@@ -49,7 +49,8 @@ proc fits::transfer {inputs outputs} {
     return $result
 }
 
-# Held minus tracked, as a line in the tracked value
+# Held minus tracked, as a cubic in the tracked value, and its largest departure
+# from a straight line
 
 proc fits::pedestal {tracked held} {
     meas::SameLength $tracked $held pedestal
@@ -58,11 +59,56 @@ proc fits::pedestal {tracked held} {
         lappend steps [expr {[meas::Finite $after "pedestal: held"]
             - [meas::Finite $before "pedestal: tracked"]}]
     }
+    set cubic [transfer $tracked $steps]
     set line [meas::fit_line $tracked $steps]
     return [dict create \
-        pedestal [dict get $line intercept] \
-        pedestal_gain [dict get $line slope] \
+        pedestal [dict get $cubic offset] \
+        pedestal_gain [dict get $cubic gain] \
+        pedestal_second [dict get $cubic second] \
+        pedestal_third [dict get $cubic third] \
         departure [dict get $line max_residual]]
+}
+
+# Delay of the held samples as a quadratic in the level
+#
+# A held sample taken while the input moves at slope s reads F(x) + F'(x) s delay(x),
+# with F the static transfer. The fit also takes a constant and a gain term, so a small
+# error of F does not land in the delay.
+
+proc fits::level_delay {levels slopes held predicted gains} {
+    foreach {list name} [list $slopes slopes $held held $predicted predicted $gains gains] {
+        meas::SameLength $levels $list "level_delay: levels and $name"
+    }
+    if {[llength $levels] < 8} {
+        error "level_delay: need at least 8 samples, got [llength $levels]"
+    }
+    set levels [meas::Numbers $levels "level_delay: level"]
+    set slopes [meas::Numbers $slopes "level_delay: slope"]
+    set held [meas::Numbers $held "level_delay: held"]
+    set predicted [meas::Numbers $predicted "level_delay: predicted"]
+    set gains [meas::Numbers $gains "level_delay: gain"]
+
+    set columns {{} {} {} {} {}}
+    set errors {}
+    foreach x $levels s $slopes h $held f $predicted g $gains {
+        lset columns 0 end+1 1.0
+        lset columns 1 end+1 $x
+        lset columns 2 end+1 [expr {$g * $s}]
+        lset columns 3 end+1 [expr {$g * $s * $x}]
+        lset columns 4 end+1 [expr {$g * $s * $x * $x}]
+        lappend errors [expr {$h - $f}]
+    }
+    lassign [meas::LeastSquares $columns $errors level_delay] \
+        constant gain delay first second
+
+    set sum 0.0
+    foreach e $errors a [lindex $columns 1] b [lindex $columns 2] \
+            c [lindex $columns 3] d [lindex $columns 4] {
+        set fitted [expr {$constant + $gain * $a + $delay * $b + $first * $c + $second * $d}]
+        set sum [expr {$sum + ($e - $fitted) ** 2}]
+    }
+    return [dict create delay $delay first $first second $second \
+        residual_rms [expr {sqrt($sum / [llength $errors])}]]
 }
 
 # Time constant of the tail of a step

@@ -1,8 +1,9 @@
 // wacsf real-number model, one set of parameters for each mode.
-// In track the differential output follows a cubic of the input through one pole. The
-// falling edge of CLK samples it, adds the differential pedestal and a noise draw, and
-// in hold the output drifts at the droop rate and takes the input's change through the
-// feed-through. IBIAS has no port: every parameter is taken with the benches' 1 uA.
+// In track the differential output follows a cubic of the input through one pole, whose
+// time constant moves with the input level. The falling edge of CLK samples it, adds the
+// differential pedestal and a noise draw, and in hold the output drifts at the droop rate
+// and takes the input's change through the feed-through. IBIAS has no port: every
+// parameter is taken with the benches' 1 uA.
 `timescale 1ns / 1ps
 
 module wacsf #(
@@ -13,9 +14,13 @@ module wacsf #(
     parameter real SCAN_THIRD = 0.0,
     parameter real SCAN_PEDESTAL = 0.0,
     parameter real SCAN_PEDESTAL_GAIN = 0.0,
+    parameter real SCAN_PEDESTAL_SECOND = 0.0,
+    parameter real SCAN_PEDESTAL_THIRD = 0.0,
     parameter real SCAN_FEEDTHROUGH = 0.0,
     parameter real SCAN_DROOP = 0.0,
     parameter real SCAN_TAU = 10e-9,
+    parameter real SCAN_TAU_FIRST = 0.0,
+    parameter real SCAN_TAU_SECOND = 0.0,
     parameter real SCAN_NOISE = 0.0,
     parameter real SCAN_COMMON = 1.0,
 
@@ -26,9 +31,13 @@ module wacsf #(
     parameter real LOW_THIRD = 0.0,
     parameter real LOW_PEDESTAL = 0.0,
     parameter real LOW_PEDESTAL_GAIN = 0.0,
+    parameter real LOW_PEDESTAL_SECOND = 0.0,
+    parameter real LOW_PEDESTAL_THIRD = 0.0,
     parameter real LOW_FEEDTHROUGH = 0.0,
     parameter real LOW_DROOP = 0.0,
     parameter real LOW_TAU = 10e-9,
+    parameter real LOW_TAU_FIRST = 0.0,
+    parameter real LOW_TAU_SECOND = 0.0,
     parameter real LOW_NOISE = 0.0,
     parameter real LOW_COMMON = 1.0,
 
@@ -36,27 +45,47 @@ module wacsf #(
     parameter real STEP = 1e-9,
     parameter integer SEED = 1
 ) (
-    input  wire real  INP,
-    input  wire real  INN,
-    input  wire logic CLK,
-    input  wire logic MODE,
-    output wire real  OUTP,
-    output wire real  OUTN
+    input  real  INP,
+    input  real  INN,
+    input  logic CLK,
+    input  logic MODE,
+    output real  OUTP,
+    output real  OUTN
 );
 
     // parameters of the present mode
-    wire scan = (MODE === 1'b1);
-    wire real offset = scan ? SCAN_OFFSET : LOW_OFFSET;
-    wire real gain = scan ? SCAN_GAIN : LOW_GAIN;
-    wire real second = scan ? SCAN_SECOND : LOW_SECOND;
-    wire real third = scan ? SCAN_THIRD : LOW_THIRD;
-    wire real pedestal = scan ? SCAN_PEDESTAL : LOW_PEDESTAL;
-    wire real pedestal_gain = scan ? SCAN_PEDESTAL_GAIN : LOW_PEDESTAL_GAIN;
-    wire real feedthrough = scan ? SCAN_FEEDTHROUGH : LOW_FEEDTHROUGH;
-    wire real droop = scan ? SCAN_DROOP : LOW_DROOP;
-    wire real tau = scan ? SCAN_TAU : LOW_TAU;
-    wire real noise = scan ? SCAN_NOISE : LOW_NOISE;
-    wire real common = scan ? SCAN_COMMON : LOW_COMMON;
+    logic scan;
+    assign scan = (MODE === 1'b1);
+    real offset;
+    assign offset = scan ? SCAN_OFFSET : LOW_OFFSET;
+    real gain;
+    assign gain = scan ? SCAN_GAIN : LOW_GAIN;
+    real second;
+    assign second = scan ? SCAN_SECOND : LOW_SECOND;
+    real third;
+    assign third = scan ? SCAN_THIRD : LOW_THIRD;
+    real pedestal;
+    assign pedestal = scan ? SCAN_PEDESTAL : LOW_PEDESTAL;
+    real pedestal_gain;
+    assign pedestal_gain = scan ? SCAN_PEDESTAL_GAIN : LOW_PEDESTAL_GAIN;
+    real pedestal_second;
+    assign pedestal_second = scan ? SCAN_PEDESTAL_SECOND : LOW_PEDESTAL_SECOND;
+    real pedestal_third;
+    assign pedestal_third = scan ? SCAN_PEDESTAL_THIRD : LOW_PEDESTAL_THIRD;
+    real feedthrough;
+    assign feedthrough = scan ? SCAN_FEEDTHROUGH : LOW_FEEDTHROUGH;
+    real droop;
+    assign droop = scan ? SCAN_DROOP : LOW_DROOP;
+    real tau;
+    assign tau = scan ? SCAN_TAU : LOW_TAU;
+    real tau_first;
+    assign tau_first = scan ? SCAN_TAU_FIRST : LOW_TAU_FIRST;
+    real tau_second;
+    assign tau_second = scan ? SCAN_TAU_SECOND : LOW_TAU_SECOND;
+    real noise;
+    assign noise = scan ? SCAN_NOISE : LOW_NOISE;
+    real common;
+    assign common = scan ? SCAN_COMMON : LOW_COMMON;
 
     real tracked = 0.0;
     real held = 0.0;
@@ -75,10 +104,19 @@ module wacsf #(
         return $dist_normal(seed, 0, 1000000) * 1.0e-6;
     endfunction
 
+    function automatic real pedestal_step(input real v);
+        return pedestal + pedestal_gain * v + pedestal_second * v * v + pedestal_third * v * v * v;
+    endfunction
+
+    function automatic real time_constant(input real x);
+        return tau + tau_first * x + tau_second * x * x;
+    endfunction
+
     // one pole in track, droop and feed-through in hold
     always #(STEP * 1.0e9) begin
         if (!holding) begin
-            tracked = tracked + (transfer(INP - INN) - tracked) * (1.0 - $exp(-STEP / tau));
+            tracked = tracked + (transfer(INP - INN) - tracked)
+                * (1.0 - $exp(-STEP / time_constant(INP - INN)));
             output_difference = tracked;
         end else begin
             output_difference = held + droop * ($realtime * 1.0e-9 - edge_time)
@@ -88,7 +126,7 @@ module wacsf #(
 
     // sampling edge
     always @(negedge CLK) begin
-        held = tracked + pedestal + pedestal_gain * tracked + noise * gaussian();
+        held = tracked + pedestal_step(tracked) + noise * gaussian();
         input_at_edge = INP - INN;
         edge_time = $realtime * 1.0e-9;
         holding = 1'b1;

@@ -25,6 +25,20 @@ proc near {expected actual} {
 }
 customMatch near near
 
+# agreement to a part in a million of each expected value, for figures far below 1
+proc relative {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {abs($got - $want) > 1e-6 * abs($want)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch relative relative
+
 proc read_case {name} {
     global cases
     set channel [open [file join $cases $name]]
@@ -106,6 +120,67 @@ test pedestal-2 {a pedestal that falls with the level} -body {
 test pedestal-3 {a garbled held value fails} -body {
     fits::pedestal {0 1 2} {0 x 2}
 } -returnCodes error -result {pedestal: held: "x" is not a finite number}
+
+test pedestal-4 {a curved pedestal comes back as a cubic, with its departure from a line} -body {
+    set tracked [cubic $levels 0.0 0.87 0.0 0.0]
+    set held {}
+    foreach value $tracked {
+        lappend held [expr {$value - 1e-4 + 0.01 * $value + 2e-3 * $value ** 2 - 4e-3 * $value ** 3}]
+    }
+    set result [fits::pedestal $tracked $held]
+    list {*}[pick $result pedestal pedestal_gain pedestal_second pedestal_third] \
+        [expr {[dict get $result departure] > 1e-5}]
+} -match near -result {-1e-4 0.01 2e-3 -4e-3 1}
+
+# level_delay
+
+# 24 held samples of a sine at 0.31 of the rate through F(x) = 0.87 x - 0.008 x^3,
+# with a delay quadratic in x, a small offset and a gain error
+proc delayed_samples {delay first second} {
+    set omega [expr {2 * acos(-1) * 0.31e6}]
+    set result {{} {} {} {} {}}
+    for {set k 3} {$k < 27} {incr k} {
+        set t [expr {$k * 1e-6}]
+        set x [expr {0.4 * sin($omega * $t)}]
+        set s [expr {0.4 * $omega * cos($omega * $t)}]
+        set f [expr {0.87 * $x - 0.008 * $x ** 3}]
+        set g [expr {0.87 - 0.024 * $x ** 2}]
+        set h [expr {$f + $g * $s * ($delay + $first * $x + $second * $x ** 2) + 1e-5 + 1e-3 * $x}]
+        foreach index {0 1 2 3 4} value [list $x $s $h $f $g] {
+            lset result $index end+1 $value
+        }
+    }
+    return $result
+}
+
+test delay-1 {a lagging sample with a delay that falls at both ends} -body {
+    pick [fits::level_delay {*}[delayed_samples -9e-9 2e-11 -1.5e-9]] delay first second
+} -match relative -result {-9e-9 2e-11 -1.5e-9}
+
+test delay-2 {the signs of the level terms are kept} -body {
+    pick [fits::level_delay {*}[delayed_samples 4e-9 -3e-10 2.5e-9]] delay first second
+} -match relative -result {4e-9 -3e-10 2.5e-9}
+
+test delay-3 {seven samples are too few} -body {
+    fits::level_delay {1 2 3 4 5 6 7} {1 2 3 4 5 6 7} {1 2 3 4 5 6 7} {1 2 3 4 5 6 7} \
+        {1 2 3 4 5 6 7}
+} -returnCodes error -result {level_delay: need at least 8 samples, got 7}
+
+test delay-4 {a missing held sample fails} -body {
+    lassign [delayed_samples -9e-9 0 0] levels slopes held predicted gains
+    fits::level_delay $levels $slopes [lrange $held 1 end] $predicted $gains
+} -returnCodes error -match glob -result {level_delay: levels and held: lists differ in length*}
+
+test delay-5 {a garbled slope fails} -body {
+    lassign [delayed_samples -9e-9 0 0] levels slopes held predicted gains
+    lset slopes 5 -nan
+    fits::level_delay $levels $slopes $held $predicted $gains
+} -returnCodes error -result {level_delay: slope: "-nan" is not a finite number}
+
+test delay-6 {samples taken at rest carry no delay} -body {
+    lassign [delayed_samples -9e-9 0 0] levels slopes held predicted gains
+    fits::level_delay $levels [lrepeat 24 0.0] $held $predicted $gains
+} -returnCodes error -result {level_delay: singular fit}
 
 # settling_tau
 

@@ -1,10 +1,9 @@
-* wacsf model comparison: the transistors' 64-point coherent record, bin 29
+* wacsf model: a sine record on the transistors, held samples read by the bench
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/wacsf.spice
 .include @ROOT@/benches/fixture.spice
 @PARAMETERS@
-.param fin={29/64/period}
 
 VDD vdd 0 {vdd}
 VMODE mode 0 {mode_level}
@@ -12,8 +11,8 @@ VCLK clksrc 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 VSP sp 0 sin(0.45 0.2 {fin} 0 0 0)
 VSN sn 0 sin(0.45 -0.2 {fin} 0 0 0)
 
-.options reltol=1e-4 interp
-.tran 5n {67*period} 0 5n
+.options reltol=@RELTOL@ interp
+.tran {period/200} {periods*period} 0 {period/200}
 .control
 save v(outp) v(outn)
 run

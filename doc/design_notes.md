@@ -236,3 +236,17 @@ benches there read 34.5 dB in scan mode and 29.1 dB in low-power mode. The outpu
 buffer's loop still keeps 63 degrees at H = 0.05 V. This is not mended yet. The chain
 must sit higher at fs, or X must follow H, and the output buffer's sink has only 37 mV of
 Vds - Vdsat at sf, 85 C, which leaves little room to lower X.
+
+## A static model missed the SFDR at the corners
+
+The first model took its cubic from the held levels of a staircase and its pedestal as a
+line. At tt it read 69.0 dB of SFDR on the 64-point record against 68.4 dB on the
+transistors, but at ss_cold it read 74.8 dB against 67.2 dB and at ff_hot 88.9 dB against
+74.8 dB (model bench, extracted core). The transistors' third harmonic near Nyquist is
+larger than the static curve gives, because the delay of the held samples moves with the
+level. A fit of the record's own residual to slope times a quadratic delay left 23 to
+26 uV rms, against 0.2 to 0.3 mV before. The model now takes a cubic pedestal and a time
+constant quadratic in the level, fitted from 24 held samples of a full-scale sine at 0.31
+of the sampling rate, so the record it is judged on is not the one it is fitted to. The
+model bench then read 1.44, 0.74 and 1.15 dB of difference at tt, ss_cold and ff_hot
+(`signoff sim signoff/wacsf.toml model`, extracted core).

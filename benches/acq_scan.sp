@@ -1,23 +1,6 @@
 * wacsf acq_scan: full-scale steps at the start of track, 1 MS/s, scan mode
 .include spice/wacsf.spice
 .include benches/fixture.spice
-.param period=1u
-
-VDD vdd 0 {vdd}
-VMODE mode 0 {vdd}
-VCLK clksrc 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
-* -FS, then +FS from the track phase of period 8, then -FS from period 16
-VSP sp 0 pulse(0.25 0.65 {8.5*period} 1n 1n {8*period-1n} {100*period})
-VSN sn 0 pulse(0.65 0.25 {8.5*period} 1n 1n {8*period-1n} {100*period})
-
-* At reltol = 1e-4 the held output of a settled chain read 0.03 mV off, so reltol is 1e-5,
-* which agrees with 1e-6 within 1 uV.
-.options reltol=1e-5 interp
-.tran 5n {22*period} 0 5n
-.control
-save v(outp) v(outn)
-run
-let out_diff = v(outp)-v(outn)
-wrdata acq.txt out_diff
-.endc
+.param period=1u scan=1
+.include benches/acq_body.spice
 .end

@@ -1,20 +1,6 @@
 * wacsf sfdr_scan: 64-point coherent record, bin 29, 1 MS/s, scan mode
 .include spice/wacsf.spice
 .include benches/fixture.spice
-.param period=1u fin={29/64/period}
-
-VDD vdd 0 {vdd}
-VMODE mode 0 {vdd}
-VCLK clksrc 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
-VSP sp 0 sin(0.45 0.2 {fin} 0 0 0)
-VSN sn 0 sin(0.45 -0.2 {fin} 0 0 0)
-
-.options reltol=1e-4 interp
-.tran 5n {67*period} 0 5n
-.control
-save v(outp) v(outn)
-run
-let out_diff = v(outp)-v(outn)
-wrdata sfdr.txt out_diff
-.endc
+.param period=1u scan=1
+.include benches/sfdr_body.spice
 .end

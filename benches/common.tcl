@@ -28,15 +28,15 @@ proc period_argument {} {
 proc held_to_tracked_db {name label} {
     lassign [waveform $name 1] time values
     foreach {from to} {5e-6 15e-6 21e-6 41e-6} {
-        set t {}
-        set v {}
-        foreach x $time y $values {
-            if {$x >= $from && $x <= $to} {
-                lappend t $x
-                lappend v $y
+        set window_times {}
+        set window_values {}
+        foreach instant $time value $values {
+            if {$instant >= $from && $instant <= $to} {
+                lappend window_times $instant
+                lappend window_values $value
             }
         }
-        lappend amplitudes [dict get [meas::fit_sine_line $t $v 200e3] amplitude]
+        lappend amplitudes [dict get [meas::fit_sine_line $window_times $window_values 200e3] amplitude]
     }
     lassign $amplitudes tracked held
     if {$tracked < 0.2} {

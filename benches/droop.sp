@@ -14,9 +14,9 @@ VSN sn 0 pwl(0 {0.45-held/2} {edge+20n} {0.45-held/2} {edge+21n} {0.45-next/2})
 
 * A lone sampler device gives the threshold at the hold bias, because the
 * sampler's own [vth] keeps its operating-point value through a transient.
-VLONED lone_d 0 1.5
-VLONEG lone_g 0 0
-XLONE lone_d lone_g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58
+VLONED lone_drain 0 1.5
+VLONEG lone_gate 0 0
+XLONE lone_drain lone_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58
 + pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * reltol is 1e-5 as in the acq benches, where 1e-4 left a settled chain 0.03 mV off.

@@ -10,30 +10,30 @@ set modes {
     0 {edge 24e-6 period 8e-6}
     1 {edge 8e-6 period 1e-6}
 }
-set stepDelay 20e-9
+set step_delay 20e-9
 set steps {4 1 5 3}
 
 # threshold of the lone sampler device against its drain voltage
 set rows [meas::read_table [file join $env(SIGNOFF_DIR) threshold.txt]]
-set thresholdVds [meas::column $rows 0]
+set threshold_vds [meas::column $rows 0]
 set threshold [meas::column $rows 1]
 
-set gateDrops {}
+set gate_drops {}
 set overdrives {}
 foreach {scan timing} $modes {
     dict with timing {}
-    set from [expr {$edge + $stepDelay}]
+    set from [expr {$edge + $step_delay}]
     set to [expr {$edge + $period / 2 - 10e-9}]
 
-    set modeDrops {}
+    set mode_drops {}
     foreach case {1 2 3 4 5} {
         lassign [waveform droop_${scan}_$case.txt 1 3 5 7 9 11 13] \
-            time output vgsP vgsN vdsP vdsN dropP dropN
+            time output vgs_p vgs_n vds_p vds_n drop_p drop_n
         set run($case) [list $time $output]
 
         # gate drop BUF - G at the end of hold, both halves
-        foreach drop [list $dropP $dropN] {
-            lappend modeDrops {*}[meas::sample $time $drop $to]
+        foreach drop [list $drop_p $drop_n] {
+            lappend mode_drops {*}[meas::sample $time $drop $to]
         }
 
         # sampler Vgs - Vth over the hold, step cases only
@@ -41,11 +41,11 @@ foreach {scan timing} $modes {
             continue
         }
         set worst {}
-        foreach t $time vgs1 $vgsP vgs2 $vgsN vds1 $vdsP vds2 $vdsN {
+        foreach t $time vgs1 $vgs_p vgs2 $vgs_n vds1 $vds_p vds2 $vds_n {
             if {$t < $from || $t > $to} {
                 continue
             }
-            lassign [meas::sample $thresholdVds $threshold [list $vds1 $vds2]] vth1 vth2
+            lassign [meas::sample $threshold_vds $threshold [list $vds1 $vds2]] vth1 vth2
             set margin [expr {max($vgs1 - $vth1, $vgs2 - $vth2)}]
             if {$worst eq {} || $margin > [lindex $worst 0]} {
                 set worst [list $margin $t]
@@ -61,8 +61,8 @@ foreach {scan timing} $modes {
     }
 
     puts [format "gate drop  mode %d  least %.4f V  most %.4f V" $scan \
-        [tcl::mathfunc::min {*}$modeDrops] [tcl::mathfunc::max {*}$modeDrops]]
-    lappend gateDrops {*}$modeDrops
+        [tcl::mathfunc::min {*}$mode_drops] [tcl::mathfunc::max {*}$mode_drops]]
+    lappend gate_drops {*}$mode_drops
 
     if {$scan != 0} {
         continue
@@ -93,5 +93,5 @@ foreach {scan timing} $modes {
     }
 }
 
-meas::report gate_drop_v [tcl::mathfunc::min {*}$gateDrops]
+meas::report gate_drop_v [tcl::mathfunc::min {*}$gate_drops]
 meas::report sampler_vgs_vth_v [tcl::mathfunc::max {*}$overdrives]

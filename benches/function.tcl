@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 lassign [waveform function.txt 1 3 5] time input output common
-set fullScale 0.8
+set full_scale 0.8
 
 # Sampling edges (CLK falling) and the end of each hold, per mode
 set modes {
@@ -49,7 +49,7 @@ foreach {mode timing} $modes {
     if {$gain <= 0} {
         error "function: $mode gain $gain is not positive"
     }
-    set error [expr {100.0 * [dict get $fit max_residual] / ($gain * $fullScale)}]
+    set error [expr {100.0 * [dict get $fit max_residual] / ($gain * $full_scale)}]
 
     foreach x [dict get $best reference] y $held {
         puts [format "held  %-4s  in %9.3f mV  out %9.3f mV" $mode [expr {$x * 1e3}] [expr {$y * 1e3}]]

@@ -11,9 +11,9 @@ VSN sn 0 {0.45-level/2}
 
 * Lone copy of the tail sink at the sink's own voltages, for its current. The drawn
 * core's devices are renumbered by the extraction, so the sink itself can't be probed.
-BTAILD taild 0 v=v(xdut.xcore.tp)
-BTAILG tailg 0 v=v(xdut.vbns)
-XTAIL taild tailg 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=24 m=24
+BTAILD tail_drain 0 v=v(xdut.xcore.tp)
+BTAILG tail_gate 0 v=v(xdut.vbns)
+XTAIL tail_drain tail_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=24 m=24
 
 .options reltol=1e-4
 .control

@@ -12,18 +12,18 @@ VSN sn 0 0.25
 
 * Lone copies of the steering devices at their own voltages, for their channel currents.
 * The drawn core's devices are renumbered by the extraction, so they can't be probed.
-BTRKP trkpd 0 v=v(xdut.hp)
-BHLDP hldpd 0 v=v(xdut.gp)
-BTAILP tailp 0 v=v(xdut.xcore.tp)
-BTRKN trknd 0 v=v(xdut.hn)
-BHLDN hldnd 0 v=v(xdut.gn)
-BTAILN tailn 0 v=v(xdut.xcore.tn)
-BHLDB hldbg 0 v=v(xdut.hldb)
-BHLD hldg 0 v=v(xdut.hld)
-XTRACKP trkpd hldbg tailp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
-XHOLDP hldpd hldg tailp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-XTRACKN trknd hldbg tailn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
-XHOLDN hldnd hldg tailn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+BTRKP track_drain_p 0 v=v(xdut.hp)
+BHLDP hold_drain_p 0 v=v(xdut.gp)
+BTAILP tail_p 0 v=v(xdut.xcore.tp)
+BTRKN track_drain_n 0 v=v(xdut.hn)
+BHLDN hold_drain_n 0 v=v(xdut.gn)
+BTAILN tail_n 0 v=v(xdut.xcore.tn)
+BHLDB hldb_gate 0 v=v(xdut.hldb)
+BHLD hld_gate 0 v=v(xdut.hld)
+XTRACKP track_drain_p hldb_gate tail_p 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
+XHOLDP hold_drain_p hld_gate tail_p 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+XTRACKN track_drain_n hldb_gate tail_n 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
+XHOLDN hold_drain_n hld_gate tail_n 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
 .options reltol=1e-5
 .control

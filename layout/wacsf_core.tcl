@@ -123,7 +123,7 @@ proc tap_ring {diffusion contact x1 y1 x2 y2 width} {
 # origin. Its saved file is read back for the terminals, so wiring follows
 # the sizes above without hand-kept offsets.
 proc device_cell {name device parameters} {
-        load $name
+    load $name
     set merged [dict merge [sky130::${device}_defaults] $parameters]
     sky130::${device}_draw $merged
     save $name
@@ -260,12 +260,12 @@ proc gate_via {device x y} {
 
 # Short the terminals of a dummy with metal 1
 proc short_dummy {device x y} {
-    lassign [dict get $device gate] gx1 gy1 gx2 gy2
-    lassign [dict get $device left] lx1 ly1 lx2 ly2
-    lassign [dict get $device right] rx1 ry1 rx2 ry2
-    rect met1 [expr {$x + $lx1}] [expr {$y + $ly1}] [expr {$x + $rx2}] [expr {$y + $ly1 + 0.3}]
-    rect met1 [expr {$x + $lx1}] [expr {$y + min($ly1, $gy1)}] [expr {$x + $lx2}] [expr {$y + max($ly2, $gy2)}]
-    rect met1 [expr {$x + $lx1}] [expr {$y + $gy1}] [expr {$x + $gx2}] [expr {$y + $gy2}]
+    lassign [dict get $device gate] gate_x1 gate_y1 gate_x2 gate_y2
+    lassign [dict get $device left] left_x1 left_y1 left_x2 left_y2
+    lassign [dict get $device right] right_x1 right_y1 right_x2 right_y2
+    rect met1 [expr {$x + $left_x1}] [expr {$y + $left_y1}] [expr {$x + $right_x2}] [expr {$y + $left_y1 + 0.3}]
+    rect met1 [expr {$x + $left_x1}] [expr {$y + min($left_y1, $gate_y1)}] [expr {$x + $left_x2}] [expr {$y + max($left_y2, $gate_y2)}]
+    rect met1 [expr {$x + $left_x1}] [expr {$y + $gate_y1}] [expr {$x + $gate_x2}] [expr {$y + $gate_y2}]
 }
 
 # Hold capacitor array

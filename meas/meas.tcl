@@ -10,7 +10,7 @@ namespace eval meas {
 
 # Input checks
 
-proc meas::Finite {text what} {
+proc meas::finite {text what} {
     if {![string is double -strict $text]
             || [catch {expr {double($text)}} value]
             || !(abs($value) < Inf)} {
@@ -19,15 +19,15 @@ proc meas::Finite {text what} {
     return $value
 }
 
-proc meas::Numbers {list what} {
+proc meas::numbers {list what} {
     set values {}
     foreach item $list {
-        lappend values [Finite $item $what]
+        lappend values [finite $item $what]
     }
     return $values
 }
 
-proc meas::SameLength {first second what} {
+proc meas::same_length {first second what} {
     if {[llength $first] != [llength $second]} {
         error "$what: lists differ in length ([llength $first] and [llength $second])"
     }
@@ -51,9 +51,9 @@ proc meas::read_table {path} {
     set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set rows {}
     set width 0
-    set lineNumber 0
+    set line_number 0
     foreach line [split $text \n] {
-        incr lineNumber
+        incr line_number
         set tokens [regexp -all -inline {\S+} $line]
         if {[llength $tokens] == 0} {
             continue
@@ -61,14 +61,14 @@ proc meas::read_table {path} {
         set row {}
         foreach token $tokens {
             if {![regexp $pattern $token]} {
-                error "read_table: $path line $lineNumber: \"$token\" is not a number"
+                error "read_table: $path line $line_number: \"$token\" is not a number"
             }
-            lappend row [Finite $token "read_table: $path line $lineNumber"]
+            lappend row [finite $token "read_table: $path line $line_number"]
         }
         if {$width == 0} {
             set width [llength $row]
         } elseif {[llength $row] != $width} {
-            error "read_table: $path line $lineNumber has [llength $row] columns, expected $width"
+            error "read_table: $path line $line_number has [llength $row] columns, expected $width"
         }
         lappend rows $row
     }
@@ -97,16 +97,16 @@ proc meas::column {rows index} {
 }
 
 proc meas::sample {times values at} {
-    SameLength $times $values sample
+    same_length $times $values sample
     if {[llength $times] == 0} {
         error "sample: empty waveform"
     }
     if {[llength $at] == 0} {
         error "sample: no sample times"
     }
-    set times [Numbers $times "sample: time"]
-    set values [Numbers $values "sample: value"]
-    set at [Numbers $at "sample: requested time"]
+    set times [numbers $times "sample: time"]
+    set values [numbers $values "sample: value"]
+    set at [numbers $at "sample: requested time"]
 
     set previous [lindex $times 0]
     foreach time [lrange $times 1 end] {
@@ -151,7 +151,7 @@ proc meas::sample {times values at} {
 
 # Spectrum
 
-proc meas::Fft {real imaginary} {
+proc meas::fft {real imaginary} {
     set count [llength $real]
 
     # bit-reversed order
@@ -200,18 +200,18 @@ proc meas::Fft {real imaginary} {
             for {set k 0} {$k < $half} {incr k} {
                 set top [expr {$start + $k}]
                 set bottom [expr {$top + $half}]
-                set wr [lindex $cosines [expr {$k * $step}]]
-                set wi [lindex $sines [expr {$k * $step}]]
-                set br [lindex $real $bottom]
-                set bi [lindex $imaginary $bottom]
-                set tr [expr {$wr * $br - $wi * $bi}]
-                set ti [expr {$wr * $bi + $wi * $br}]
-                set ar [lindex $real $top]
-                set ai [lindex $imaginary $top]
-                lset real $top [expr {$ar + $tr}]
-                lset imaginary $top [expr {$ai + $ti}]
-                lset real $bottom [expr {$ar - $tr}]
-                lset imaginary $bottom [expr {$ai - $ti}]
+                set twiddle_real [lindex $cosines [expr {$k * $step}]]
+                set twiddle_imaginary [lindex $sines [expr {$k * $step}]]
+                set bottom_real [lindex $real $bottom]
+                set bottom_imaginary [lindex $imaginary $bottom]
+                set product_real [expr {$twiddle_real * $bottom_real - $twiddle_imaginary * $bottom_imaginary}]
+                set product_imaginary [expr {$twiddle_real * $bottom_imaginary + $twiddle_imaginary * $bottom_real}]
+                set top_real [lindex $real $top]
+                set top_imaginary [lindex $imaginary $top]
+                lset real $top [expr {$top_real + $product_real}]
+                lset imaginary $top [expr {$top_imaginary + $product_imaginary}]
+                lset real $bottom [expr {$top_real - $product_real}]
+                lset imaginary $bottom [expr {$top_imaginary - $product_imaginary}]
             }
         }
     }
@@ -223,7 +223,7 @@ proc meas::spectrum {samples {signal_bin ""}} {
     if {$count < 16 || ($count & ($count - 1)) != 0} {
         error "spectrum: record length $count is not a power of two of at least 16"
     }
-    set samples [Numbers $samples "spectrum: sample"]
+    set samples [numbers $samples "spectrum: sample"]
     set nyquist [expr {$count / 2}]
     if {$signal_bin ne ""} {
         if {![string is integer -strict $signal_bin]
@@ -233,7 +233,7 @@ proc meas::spectrum {samples {signal_bin ""}} {
     }
 
     set zeros [lrepeat $count 0.0]
-    lassign [Fft $samples $zeros] real imaginary
+    lassign [fft $samples $zeros] real imaginary
 
     # one-sided power, Nyquist bin once
     set power {}
@@ -286,12 +286,12 @@ proc meas::spectrum {samples {signal_bin ""}} {
 # Held samples
 
 proc meas::settling_error {held reference} {
-    SameLength $held $reference settling_error
+    same_length $held $reference settling_error
     if {[llength $held] == 0} {
         error "settling_error: no samples"
     }
-    set held [Numbers $held "settling_error: held sample"]
-    set reference [Numbers $reference "settling_error: reference"]
+    set held [numbers $held "settling_error: held sample"]
+    set reference [numbers $reference "settling_error: reference"]
     set worst 0.0
     foreach value $held expected $reference {
         set difference [expr {abs($value - $expected)}]
@@ -305,12 +305,12 @@ proc meas::settling_error {held reference} {
 # Fits
 
 # least squares by modified Gram-Schmidt
-proc meas::LeastSquares {columns target what} {
+proc meas::least_squares {columns target what} {
     # A column whose new part is tiny beside the longest column is taken as
     # dependent, so a sine sampled only at its zero crossings is refused.
     set longest 0.0
     foreach column $columns {
-        set longest [expr {max($longest, sqrt([Dot $column $column]))}]
+        set longest [expr {max($longest, sqrt([dot $column $column]))}]
     }
 
     set basis {}
@@ -321,11 +321,11 @@ proc meas::LeastSquares {columns target what} {
         set vector $column
         set row {}
         foreach base $basis {
-            set r [Dot $base $vector]
-            lappend row $r
-            set vector [Axpy [expr {-$r}] $base $vector]
+            set overlap [dot $base $vector]
+            lappend row $overlap
+            set vector [add_scaled [expr {-$overlap}] $base $vector]
         }
-        set diagonal [expr {sqrt([Dot $vector $vector])}]
+        set diagonal [expr {sqrt([dot $vector $vector])}]
         if {$diagonal <= 1e-9 * $longest} {
             error "$what: singular fit"
         }
@@ -336,9 +336,9 @@ proc meas::LeastSquares {columns target what} {
             lappend base [expr {$x / $diagonal}]
         }
         lappend basis $base
-        set z [Dot $base $rest]
-        lappend projections $z
-        set rest [Axpy [expr {-$z}] $base $rest]
+        set projection [dot $base $rest]
+        lappend projections $projection
+        set rest [add_scaled [expr {-$projection}] $base $rest]
     }
 
     # back substitution
@@ -354,7 +354,7 @@ proc meas::LeastSquares {columns target what} {
     return $coefficients
 }
 
-proc meas::Dot {first second} {
+proc meas::dot {first second} {
     set sum 0.0
     foreach x $first y $second {
         set sum [expr {$sum + $x * $y}]
@@ -362,7 +362,7 @@ proc meas::Dot {first second} {
     return $sum
 }
 
-proc meas::Axpy {scale x y} {
+proc meas::add_scaled {scale x y} {
     set result {}
     foreach a $x b $y {
         lappend result [expr {$b + $scale * $a}]
@@ -371,13 +371,13 @@ proc meas::Axpy {scale x y} {
 }
 
 proc meas::fit_sine_line {times values frequency} {
-    SameLength $times $values fit_sine_line
+    same_length $times $values fit_sine_line
     if {[llength $times] < 5} {
         error "fit_sine_line: need at least 5 points, got [llength $times]"
     }
-    set times [Numbers $times "fit_sine_line: time"]
-    set values [Numbers $values "fit_sine_line: value"]
-    set frequency [Finite $frequency "fit_sine_line: frequency"]
+    set times [numbers $times "fit_sine_line: time"]
+    set values [numbers $values "fit_sine_line: value"]
+    set frequency [finite $frequency "fit_sine_line: frequency"]
     if {$frequency <= 0.0} {
         error "fit_sine_line: frequency must be positive"
     }
@@ -403,12 +403,12 @@ proc meas::fit_sine_line {times values frequency} {
         lappend ones 1.0
         lappend ramp [expr {($time - $centre) / $scale}]
     }
-    lassign [LeastSquares [list $sines $cosines $ones $ramp] $values fit_sine_line] \
+    lassign [least_squares [list $sines $cosines $ones $ramp] $values fit_sine_line] \
         a b level tilt
 
     set sum 0.0
-    foreach value $values s $sines c $cosines r $ramp {
-        set residual [expr {$value - ($a * $s + $b * $c + $level + $tilt * $r)}]
+    foreach value $values sine $sines cosine $cosines line $ramp {
+        set residual [expr {$value - ($a * $sine + $b * $cosine + $level + $tilt * $line)}]
         set sum [expr {$sum + $residual * $residual}]
     }
 
@@ -422,41 +422,41 @@ proc meas::fit_sine_line {times values frequency} {
 }
 
 proc meas::fit_line {x y} {
-    SameLength $x $y fit_line
+    same_length $x $y fit_line
     if {[llength $x] < 3} {
         error "fit_line: need at least 3 points, got [llength $x]"
     }
-    set x [Numbers $x "fit_line: x"]
-    set y [Numbers $y "fit_line: y"]
+    set x [numbers $x "fit_line: x"]
+    set y [numbers $y "fit_line: y"]
     if {[tcl::mathfunc::min {*}$x] == [tcl::mathfunc::max {*}$x]} {
         error "fit_line: every x is equal"
     }
 
     set count [llength $x]
-    set meanX [expr {[tcl::mathop::+ {*}$x] / double($count)}]
-    set meanY [expr {[tcl::mathop::+ {*}$y] / double($count)}]
+    set mean_x [expr {[tcl::mathop::+ {*}$x] / double($count)}]
+    set mean_y [expr {[tcl::mathop::+ {*}$y] / double($count)}]
     set sxx 0.0
     set sxy 0.0
     foreach u $x v $y {
-        set sxx [expr {$sxx + ($u - $meanX) ** 2}]
-        set sxy [expr {$sxy + ($u - $meanX) * ($v - $meanY)}]
+        set sxx [expr {$sxx + ($u - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($u - $mean_x) * ($v - $mean_y)}]
     }
     set slope [expr {$sxy / $sxx}]
-    set intercept [expr {$meanY - $slope * $meanX}]
+    set intercept [expr {$mean_y - $slope * $mean_x}]
 
     set worst -1.0
-    set worstIndex -1
+    set worst_index -1
     set index 0
     foreach u $x v $y {
-        set residual [expr {abs($v - ($meanY + $slope * ($u - $meanX)))}]
+        set residual [expr {abs($v - ($mean_y + $slope * ($u - $mean_x)))}]
         if {$residual > $worst} {
             set worst $residual
-            set worstIndex $index
+            set worst_index $index
         }
         incr index
     }
     return [dict create slope $slope intercept $intercept \
-        max_residual $worst max_index $worstIndex]
+        max_residual $worst max_index $worst_index]
 }
 
 # Results
@@ -465,6 +465,6 @@ proc meas::report {name value} {
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
         error "report: bad figure name \"$name\""
     }
-    set value [Finite $value "report: $name"]
+    set value [finite $value "report: $name"]
     puts stdout "$name = [format %.6g $value]"
 }

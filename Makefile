@@ -1,4 +1,4 @@
-# wacsf build: SPICE netlists of the xschem leaf cells
+# wacsf build and checks
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -11,14 +11,14 @@ XSCHEMRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-# xschem needs a writable ~/.xschem and crashes without HOME
+# Give xschem a HOME, because it crashes without a writable ~/.xschem.
 XSCHEM_HOME = $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
 NETLIST_DIR = build/netlist
 SCHEMATICS = $(sort $(wildcard xschem/*.sch))
 NETLISTS = $(patsubst xschem/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
 
-# port order of each leaf, checked against the .subckt line
+# Port order of each leaf
 PORTS_wacsf_phase = VDD VSS CLK TRK TRKB HLD HLDB
 PORTS_wacsf_inbuf = VDD VSS INP INN BUFP BUFN VBPI
 PORTS_wacsf_gate = VDD VSS BUFP BUFN GP GN LP LN TRK TRKB MODE VBNL
@@ -26,8 +26,7 @@ PORTS_wacsf_core = VDD VSS GP GN LP LN HP HN HLD HLDB VBNS
 PORTS_wacsf_outbuf = VDD VSS HP HN OUTP OUTN VBPO VBNO XPA XPB XNA XNB
 PORTS_wacsf_bias = VDD VSS IBIAS MODE VBPI VBNS VBNL VBPO VBNO
 
-# The netlist must hold exactly one non-empty .subckt named after the cell, with
-# the ports in the declared order, and every MOS card must carry ad as pd ps.
+# Netlist checks
 define check_netlist
 function fail(text) { print FILENAME ": " text > "/dev/stderr"; bad = 1; exit 1 }
 function check(card,    model) {
@@ -65,11 +64,10 @@ all: netlists
 netlists: $(NETLISTS)
 	@test -n "$(SCHEMATICS)" || { echo "no schematics in xschem/" >&2; exit 1; }
 
-# The old netlist is removed first and the new one is renamed into place only
-# after the checks, so a failed run leaves no netlist to simulate by mistake.
-# Each run gets its own XSCHEM_TMP_DIR. xschem names its scratch folders from a
-# seed of the current second, so runs started together under make -j collide in
-# /tmp and some of them abort.
+# Remove the old netlist first and rename the new one into place only after the
+# checks, so that a failed run leaves nothing to simulate by mistake. Give each run
+# its own XSCHEM_TMP_DIR, because xschem seeds its scratch folder names from the
+# current second and runs started together under make -j collide and abort.
 $(NETLIST_DIR)/%.spice: xschem/%.sch Makefile
 	@test -f $(XSCHEMRC) || { echo "no xschemrc at $(XSCHEMRC), check PDK_ROOT" >&2; exit 1; }
 	@mkdir -p $(@D) "$(XSCHEM_HOME)/.xschem"
@@ -92,13 +90,12 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch Makefile
 	@rm -f $@.log $@.out
 	@echo "netlisted $<"
 
-# Only the netlists made from schematics are removed. Other files in the
-# netlist folder are left alone.
+# Remove schematic netlists only
 clean:
 	rm -rf $(foreach netlist,$(NETLISTS),$(netlist) $(netlist).tmp $(netlist).log \
 		$(netlist).out $(netlist).scratch)
 
-# Level table of the design notes, from benches/levels.sp at each corner
+# Level table at each corner
 LEVEL_CORNERS = tt ss_cold ff_hot
 
 .PHONY: levels
@@ -112,7 +109,7 @@ levels: netlists
 	  [ "$$lines" -eq 6 ] || { echo "levels: $$lines of 6 rows in $$log"; exit 1; }; \
 	done
 
-# Main job: the function bench at tt, with its held samples
+# Function bench at tt
 .PHONY: function
 function: netlists
 	@signoff sim signoff/wacsf.toml function --corner tt
@@ -124,9 +121,7 @@ function: netlists
 test:
 	tclsh tests/all.tcl
 
-# Everything CI runs: the leaves and the core's layout from source, the whole
-# sign-off of every configuration in signoff/, the open items, then the
-# measurement tests, whose closing line ends the output
+# Everything CI runs
 CONFIGURATIONS = $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 .PHONY: check
@@ -140,12 +135,11 @@ check: netlists layout
 	@cat signoff/pending
 	tclsh tests/all.tcl
 
-# Crossings: each block's shortest bench once at every crossing of process, supply,
-# temperature and passives that the three locked corners leave out
+# Crossings outside the locked corners
 CROSSING_BENCHES = levels phase acq_scan stability
 CROSSINGS = ss_cold_rc_low ff_hot_1v71 ff_hot_rc_high sf_cold sf_hot fs_cold fs_hot
 
-# process, supply (V), temperature (C), passives
+# Process, supply, temperature, passives
 CROSSING_ss_cold_rc_low = ss 1.71 -20 low
 CROSSING_ff_hot_1v71 = ff 1.71 85 low
 CROSSING_ff_hot_rc_high = ff 1.89 85 high
@@ -158,8 +152,7 @@ CROSSING_DIR = build/crossings
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),\
 	$(foreach bench,$(CROSSING_BENCHES),$(CROSSING_DIR)/$(crossing)/$(bench).log))
 
-# A scratch configuration for each crossing, since signoff/ holds only what CI runs.
-# It includes the project's own configuration, so every row is judged as in CI.
+# Scratch configuration per crossing
 define crossing_config
 set -- $(CROSSING_$(1)); \
 test $$# -eq 4 || { echo "crossings: $(1) needs process, supply, temperature and passives" >&2; exit 1; }; \
@@ -178,8 +171,7 @@ endef
 
 .PHONY: crossings crossing-runs
 
-# Two runs at a time. doc/crossings.md is written even when a row is missed, and the
-# target then fails with the list of misses.
+# Two runs at a time
 crossings: netlists layout
 	@rm -rf $(CROSSING_DIR) $(foreach crossing,$(CROSSINGS),build/signoff/crossing_$(crossing).*)
 	@mkdir -p $(foreach crossing,$(CROSSINGS),$(CROSSING_DIR)/$(crossing))
@@ -187,7 +179,7 @@ crossings: netlists layout
 	@$(MAKE) --no-print-directory -j2 crossing-runs
 	@$(MAKE) --no-print-directory crossings-table
 
-# The table alone, from the logs of the last runs
+# Table from the last logs
 .PHONY: crossings-table
 crossings-table:
 	tclsh doc/crossings.tcl $(CROSSING_DIR) doc/crossings.md \
@@ -196,15 +188,14 @@ crossings-table:
 
 crossing-runs: $(CROSSING_RUNS)
 
-# A run that misses a row or stops still leaves its log, with the exit status on the
-# last line, so the other runs go on and the table records the miss.
+# Append the exit status to the log instead of stopping, so that the other runs go
+# on and the table records the miss.
 $(CROSSING_DIR)/%.log:
 	@echo "crossing $(*D): $(*F)"
 	@signoff sim $(CROSSING_DIR)/$(*D).toml $(*F) --corner $(*D) > $@ 2>&1; \
 	  echo "exit $$?" >> $@
 
-# Drawn core, from its Magic script. Magic exits 0 after a Tcl error, so the
-# log is searched and the GDS must be new.
+# Drawn core, Magic script
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_DIR = build/layout
@@ -212,6 +203,7 @@ LAYOUT_DIR = build/layout
 .PHONY: layout
 layout: $(LAYOUT_DIR)/wacsf_core.gds
 
+# Search the log and require a new GDS, because Magic exits 0 after a Tcl error.
 $(LAYOUT_DIR)/wacsf_core.gds: layout/wacsf_core.tcl Makefile
 	@test -f $(MAGICRC) || { echo "no magicrc at $(MAGICRC), check PDK_ROOT" >&2; exit 1; }
 	@rm -rf $(LAYOUT_DIR) build/layout.log
@@ -224,7 +216,7 @@ $(LAYOUT_DIR)/wacsf_core.gds: layout/wacsf_core.tcl Makefile
 	@test -s $@ || { echo "layout/wacsf_core.tcl: no GDS written" >&2; exit 1; }
 	@echo "drew $@"
 
-# Picture of the core for the documents, from a fresh build
+# Core picture, fresh build
 PYTHON_EXE ?= python3
 LAYOUT_PNG = doc/wacsf_core_layout.png
 

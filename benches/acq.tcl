@@ -1,11 +1,10 @@
-# acq benches: held output one track after a full-scale step, against 4 periods later
-# usage: tclsh benches/acq.tcl PERIOD
+# acq post script
 source [file join [file dirname [info script]] common.tcl]
 
 set period [period_argument]
 lassign [waveform acq.txt 1] time output
 
-# Steps at 8.5 and 16.5 periods, sampled at 9 and 17, read at the end of hold
+# Ends of hold after steps
 set first {}
 set settled {}
 foreach edge {9 17} {
@@ -15,7 +14,7 @@ foreach edge {9 17} {
 set held [meas::sample $time $output $first]
 set reference [meas::sample $time $output $settled]
 
-# A dead output would pass the settling test, so the step itself is checked.
+# Check the swing too, because a dead output would pass the settling test.
 set swing [expr {[lindex $reference 0] - [lindex $reference 1]}]
 if {$swing < 0.5} {
     error "acq: held swing [format %.3f $swing] V is not a full-scale step"

@@ -1,14 +1,14 @@
-* wacsf acq benches: body shared by acq_scan and acq_lp
+* Shared body of the acq benches
 VDD vdd 0 {vdd}
 VMODE mode 0 {scan*vdd}
 VCLK clksrc 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 
-* -FS, then +FS from the track phase of period 8, then -FS from period 16
+* Full-scale input steps
 VSP sp 0 pulse(0.25 0.65 {8.5*period} 1n 1n {8*period-1n} {100*period})
 VSN sn 0 pulse(0.65 0.25 {8.5*period} 1n 1n {8*period-1n} {100*period})
 
-* At reltol = 1e-4 the held output of a settled chain read 0.03 mV off, so reltol is 1e-5,
-* which agrees with 1e-6 within 1 uV.
+* Run at reltol = 1e-5, because at 1e-4 a settled chain held 0.03 mV off.
+* It agrees with 1e-6 within 1 uV.
 .options reltol=1e-5 interp
 .tran 5n {22*period} 0 5n
 .control

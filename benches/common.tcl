@@ -1,8 +1,8 @@
-# shared set-up of the bench post scripts
+# Shared post script helpers
 lappend auto_path [file join [pwd] meas]
 package require meas
 
-# Columns of a wrdata file in the run folder, scale first
+# Columns of a wrdata file
 proc waveform {name args} {
     global env
     set rows [meas::read_table [file join $env(SIGNOFF_DIR) $name]]
@@ -13,7 +13,7 @@ proc waveform {name args} {
     return $columns
 }
 
-# The clock period given as the script's argument, in seconds
+# Period argument in seconds
 proc period_argument {} {
     global argv argv0
     lassign $argv period
@@ -23,10 +23,11 @@ proc period_argument {} {
     return $period
 }
 
-# Held against tracked amplitude of the 200 kHz input in dB, from a wrdata file with
-# track until 20 us and hold after, as the feed-through decks write it
+# Held over tracked amplitude, dB
 proc held_to_tracked_db {name label} {
     lassign [waveform $name 1] time values
+
+    # The windows assume track until 20 us and hold after, as both feed-through decks run.
     foreach {from to} {5e-6 15e-6 21e-6 41e-6} {
         set window_times {}
         set window_values {}

@@ -1,6 +1,6 @@
 * wacsf core_feedthrough: extracted core in hold, 200 kHz full-scale input, each mode
-* The drawn core is the only listed cell of its configuration, so the leaves that
-* feed and load it come from their schematics here.
+* Include the other leaves from their schematics, because the drawn core is the
+* only cell listed in this configuration.
 .include build/netlist/wacsf_inbuf.spice
 .include build/netlist/wacsf_gate.spice
 .include build/netlist/wacsf_outbuf.spice
@@ -12,7 +12,7 @@
 
 VDD vdd 0 {vdd}
 VMODE mode 0 {scan*vdd}
-* track until 20 us, then hold to the end
+* Hold from 20 us
 VCLK clksrc 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
 VSP sp 0 sin(0.45 0.2 200k 0 0 0)
 VSN sn 0 sin(0.45 -0.2 200k 0 0 0)

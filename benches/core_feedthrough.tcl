@@ -1,7 +1,7 @@
-# core_feedthrough bench: held against tracked 200 kHz sine at the hold nodes
+# core_feedthrough post script
 source [file join [file dirname [info script]] common.tcl]
 
-# Lines of the run's deck and of every file it includes from the run folder
+# Deck lines with includes expanded
 proc deck_lines {path} {
     set file [open $path]
     set lines [split [read $file] \n]
@@ -20,9 +20,7 @@ proc deck_lines {path} {
     return $result
 }
 
-# Capacitance in F between two ports of the core, summed over its C cards.
-# The core must be the extracted one: a schematic core has no wiring
-# capacitors, so finding none is an error.
+# Port to port capacitance, F
 proc coupling {lines first second} {
     set inside 0
     set found 0
@@ -61,7 +59,7 @@ foreach {gate hold cross} {GP HP LN GN HN LP} {
         [expr {[coupling $lines $cross $hold] * 1e15}]
 }
 
-# Held against tracked amplitude in each mode
+# Feed-through in each mode
 foreach {mode name} {1 scan 0 lp} {
     set ratio [held_to_tracked_db core_feedthrough_$mode.txt "core_feedthrough, $name mode"]
     meas::report feedthrough_db $ratio

@@ -1,11 +1,9 @@
-# droop bench: held output and the sampler's gate in hold, with and without a multiplexer step
+# droop post script
 source [file join [file dirname [info script]] common.tcl]
 
-# The step cases are read against the run without the step from the step itself, 20 ns
-# after the sampling edge, to the end of hold. Both runs are the same up to the step, so
-# an earlier start reads the same figure, while a later one would miss the first 0.5 us.
-# The sampler's Vgs - Vth uses the same window. In low-power mode G is still falling at
-# the step, so a worst value at 20 ns comes from the edge and not from the step.
+# Read the step cases from the step itself, 20 ns after the sampling edge, because a
+# later start would miss the first 0.5 us. In low-power mode G is still falling then,
+# so a worst Vgs - Vth at 20 ns comes from the edge and not from the step.
 set modes {
     0 {edge 24e-6 period 8e-6}
     1 {edge 8e-6 period 1e-6}
@@ -13,7 +11,7 @@ set modes {
 set step_delay 20e-9
 set steps {4 1 5 3}
 
-# threshold of the lone sampler device against its drain voltage
+# Threshold of the lone sampler
 set rows [meas::read_table [file join $env(SIGNOFF_DIR) threshold.txt]]
 set threshold_vds [meas::column $rows 0]
 set threshold [meas::column $rows 1]
@@ -31,12 +29,12 @@ foreach {scan timing} $modes {
             time output vgs_p vgs_n vds_p vds_n drop_p drop_n
         set run($case) [list $time $output]
 
-        # gate drop BUF - G at the end of hold, both halves
+        # Gate drop BUF - G
         foreach drop [list $drop_p $drop_n] {
             lappend mode_drops {*}[meas::sample $time $drop $to]
         }
 
-        # sampler Vgs - Vth over the hold, step cases only
+        # Sampler overdrive, step cases
         if {$case < 4} {
             continue
         }
@@ -68,7 +66,7 @@ foreach {scan timing} $modes {
         continue
     }
 
-    # droop of the held levels, low-power mode, from 0.5 us after the edge, scaled to 4 us
+    # Low-power droop over 4 us
     set settled [expr {$edge + 0.5e-6}]
     set scale [expr {4e-6 / ($to - $settled)}]
     foreach case {1 2 3} {
@@ -77,7 +75,7 @@ foreach {scan timing} $modes {
         meas::report droop_mv [expr {1e3 * abs($end - $start) * $scale}]
     }
 
-    # step against no step at the same instants over the hold
+    # Step against no step
     foreach {stepped still} $steps {
         lassign $run($stepped) time output
         set at {}

@@ -5,7 +5,7 @@
 
 VDD vdd 0 {vdd}
 VMODE mode 0 {scan*vdd}
-* track until 20 us, then hold to the end
+* Hold from 20 us
 VCLK clksrc 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
 VSP sp 0 sin(0.45 0.2 200k 0 0 0)
 VSN sn 0 sin(0.45 -0.2 200k 0 0 0)

@@ -1,4 +1,4 @@
-# feedthrough bench: 200 kHz sine at the held output against the tracked one
+# feedthrough post script
 source [file join [file dirname [info script]] common.tcl]
 
 foreach {mode name} {1 scan 0 lp} {

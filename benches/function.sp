@@ -2,10 +2,10 @@
 .include spice/wacsf.spice
 .include benches/fixture.spice
 
-* supply ramp, then scan mode until 31 us and low-power mode after
+* Supply ramp and mode change
 VDD vdd 0 pwl(0 0 10u {vdd})
 VMODE mode 0 pwl(0 0 10u {vdd} 31u {vdd} 31.01u 0)
-* 1 MHz until 31 us, then 125 kHz from 33 us
+* Scan clock, then low-power clock
 VCLKA clksrc clkmid pulse(0 {vdd} 0.5u 1n 1n 499n 1u 31)
 VCLKB clkmid 0 pulse(0 {vdd} 33u 1n 1n 3999n 8u)
 VSP sp 0 sin(0.45 0.2 57.3k 0 0 0)

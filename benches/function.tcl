@@ -1,10 +1,10 @@
-# function bench: straight-line fit of held samples in each mode
+# function post script
 source [file join [file dirname [info script]] common.tcl]
 
 lassign [waveform function.txt 1 3 5] time input output common
 set full_scale 0.8
 
-# Sampling edges (CLK falling) and the end of each hold, per mode
+# Sampling edges of each mode
 set modes {
     scan {first 15e-6 period 1e-6 count 16}
     lp   {first 53e-6 period 8e-6 count 12}
@@ -21,8 +21,8 @@ foreach {mode timing} $modes {
     }
     set held [meas::sample $time $output $ends]
 
-    # The aperture delay and the lag of the tracking path are no error, so the
-    # input is read at the delay that fits best, from -100 to 100 ns.
+    # Read the input at the delay that fits best, from -100 to 100 ns, because the
+    # aperture delay and the lag of the tracking path are no error.
     set steps {}
     set at {}
     for {set step -200} {$step <= 200} {incr step} {

@@ -9,8 +9,8 @@ VCLK clksrc 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 VSP sp 0 {0.45+level/2}
 VSN sn 0 {0.45-level/2}
 
-* Lone copy of the tail sink at the sink's own voltages, for its current. The drawn
-* core's devices are renumbered by the extraction, so the sink itself can't be probed.
+* Probe a lone copy of the tail sink at the sink's own voltages, because the
+* extraction renumbers the core's devices.
 BTAILD tail_drain 0 v=v(xdut.xcore.tp)
 BTAILG tail_gate 0 v=v(xdut.vbns)
 XTAIL tail_drain tail_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=24 m=24
@@ -18,9 +18,9 @@ XTAIL tail_drain tail_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0
 .options reltol=1e-4
 .control
 save v(xdut.bufp) v(xdut.hp) v(xdut.gp) v(xdut.lp) v(outp) v(xdut.xcore.tp) v(xdut.xgate.tlp)
-* T_trk is the tail sink's drain under H, TL_hld the L sink's drain, M1 and sink margins
-* are Vsd - Vdsat of the output device and Vds - Vdsat of the output buffer's sink,
-* and dV is I_S R_G with R_G taken from the tail current in hold.
+* T_trk is the tail sink's drain under H and TL_hld the L sink's drain. The margins are
+* Vsd - Vdsat of the output device and Vds - Vdsat of the output buffer's sink, and dV is
+* I_S R_G with R_G taken from the tail current in hold.
 echo "mode  input  BUF_trk  H_trk  OUT_trk  T_trk  M1_margin  sink_margin  I_S_uA  BUF_hld  G_hld  L_hld  TL_hld  dV"
 foreach mode 1 0
   foreach level -0.4 0 0.4
@@ -28,7 +28,7 @@ foreach mode 1 0
     alterparam level=$level
     reset
 
-    * each run ends where the level is read: 3.5 periods is the end of a hold, 4 the end of a track
+    * End of hold
     if $mode = 1
       tran 2n 3.49u
     else
@@ -46,6 +46,7 @@ foreach mode 1 0
     set gate_$level = "$&gate_hold"
     set replica_$level = "$&replica_hold"
 
+    * End of track
     if $mode = 1
       tran 2n 3.99u
     else
@@ -65,8 +66,7 @@ foreach mode 1 0
     echo "sink_margin_v = $&sink_margin"
   end
 
-  * G and L against BUF in hold, lower and upper half of the range; the replica
-  * cancels only while the two slopes agree
+  * Slopes in hold
   let gate_lower = ($gate_0 - $gate_-0.4)/($buffer_0 - $buffer_-0.4)
   let gate_upper = ($gate_0.4 - $gate_0)/($buffer_0.4 - $buffer_0)
   let replica_lower = ($replica_0 - $replica_-0.4)/($buffer_0 - $buffer_-0.4)

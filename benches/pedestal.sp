@@ -18,7 +18,7 @@ foreach mode 1 0
     alterparam level=$level
     reset
 
-    * the third sampling edge is read, a quarter period into its hold
+    * Through the third sampling edge
     if $mode = 1
       tran 1n 3.3u 0 1n
     else

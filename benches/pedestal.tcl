@@ -1,4 +1,4 @@
-# pedestal bench: H at the sampling edge against a quarter period later, five levels, each mode
+# pedestal post script
 source [file join [file dirname [info script]] common.tcl]
 
 set levels {-0.4 -0.2 0 0.2 0.4}
@@ -17,7 +17,7 @@ foreach {mode name period} {1 scan 1e-6 0 lp 8e-6} {
         lappend outputs [lindex [meas::sample $time $output [lindex $instants 1]] 0]
     }
 
-    # The straight-line part of the step is a gain error; what departs from it is distortion.
+    # Gain error and departure
     set track [meas::fit_line $levels $tracked]
     set step [meas::fit_line $levels $steps]
     set held [meas::fit_line $levels $outputs]

@@ -6,12 +6,12 @@
 VDD vdd 0 {vdd}
 VMODE mode 0 {scan*vdd}
 VCLK clksrc 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
-* +FS on the P half and -FS on the N half
+* Opposite full scales
 VSP sp 0 0.65
 VSN sn 0 0.25
 
-* Lone copies of the steering devices at their own voltages, for their channel currents.
-* The drawn core's devices are renumbered by the extraction, so they can't be probed.
+* Probe lone copies of the steering devices at their own voltages, because the
+* extraction renumbers the core's devices.
 BTRKP track_drain_p 0 v=v(xdut.hp)
 BHLDP hold_drain_p 0 v=v(xdut.gp)
 BTAILP tail_p 0 v=v(xdut.xcore.tp)
@@ -31,12 +31,12 @@ foreach mode 1 0
   alterparam scan=$mode
   reset
 
-  * device currents are saved again after each reset
+  * Saved again after each reset
   save v(vdd) v(xdut.trk) v(xdut.hld) v(xdut.hldb)
   save @m.xtrackp.msky130_fd_pr__nfet_01v8[id] @m.xholdp.msky130_fd_pr__nfet_01v8[id]
   save @m.xtrackn.msky130_fd_pr__nfet_01v8[id] @m.xholdn.msky130_fd_pr__nfet_01v8[id]
 
-  * the first sampling edge, after one whole track phase
+  * First sampling edge
   if $mode = 1
     let edge = 1u
     tran 0.2n 1.02u 0.9u
@@ -57,8 +57,8 @@ foreach mode 1 0
   echo "gap_ns = $&gap"
   echo "hold_skew_ns = $&skew"
 
-  * The steering devices swing rail to rail, so the break is judged by their currents: the
-  * track side below 1 % of the tail before the hold side rises above it, at +FS (P) and -FS (N).
+  * Judge the break by the steering currents, because their gates swing rail to rail.
+  * The track side must fall below 1 % of the tail before the hold side rises above it.
   foreach side p n
     let track = @m.xtrack{$side}.msky130_fd_pr__nfet_01v8[id]
     let hold = @m.xhold{$side}.msky130_fd_pr__nfet_01v8[id]
@@ -69,7 +69,7 @@ foreach mode 1 0
     let break = (hold_on - track_off)*1e9
     echo "break_ns = $&break"
 
-    * A failed measure keeps its old value, so the next half starts without them.
+    * Clear the measures, because a failed measure keeps its old value.
     unlet tail threshold track_off hold_on break
   end
 end

@@ -12,6 +12,8 @@ VSN sn 0 sin(0.45 -0.2 {1.1/(64*period)} 0 0 0)
 .options reltol=1e-4
 .control
 save i(VDD) v(vdd)
+
+* Scan mode
 alterparam scan=1
 alterparam period=1u
 reset
@@ -20,6 +22,7 @@ let draw = -i(VDD)*v(vdd)*1e6
 meas tran power avg draw from=4u to=8u
 echo "power_scan_uw = $&power"
 
+* Low-power mode
 alterparam scan=0
 alterparam period=8u
 reset

@@ -1,11 +1,10 @@
-# sfdr benches: spectrum of 64 held samples, read at the end of each hold
-# usage: tclsh benches/sfdr.tcl PERIOD
+# sfdr post script
 source [file join [file dirname [info script]] common.tcl]
 
 set period [period_argument]
 lassign [waveform sfdr.txt 1] time output
 
-# Sampling edges at whole periods. Two periods of settling come first.
+# Ends of 64 holds
 set ends {}
 for {set k 3} {$k < 67} {incr k} {
     lappend ends [expr {$k * $period + $period / 2 - 10e-9}]

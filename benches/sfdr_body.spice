@@ -1,4 +1,4 @@
-* wacsf sfdr benches: body shared by sfdr_scan and sfdr_lp
+* Shared body of the sfdr benches
 .param fin={29/64/period}
 
 VDD vdd 0 {vdd}

@@ -6,17 +6,15 @@ VMODE mode 0 {vdd}
 Xbias vdd 0 ibias mode vbpi vbns vbnl vbpo vbno wacsf_bias
 Xout vdd 0 hp hn outp outn vbpo vbno xpa xpb xna xnb wacsf_outbuf
 
-* sampling array load, 2 pF each
+* Converter load, 2 pF
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
 
-* hold nodes
+* Hold nodes
 VHP hp 0 0.5
 VHN hn 0 0.5
 
-* loop probes
-* The break sits on a high-impedance node, so we take the loop gain from one voltage and one
-* current injection at the same point (Tian) rather than from a voltage ratio alone.
+* Tian loop probes
 VPRP xpb xpa dc 0 ac 0
 IINP 0 xpb dc 0 ac 0
 VPRN xnb xna dc 0 ac 0
@@ -36,14 +34,14 @@ foreach mode scan lowpower
     foreach half p n
       destroy all
 
-      * voltage injection
+      * Voltage injection
       alter vpr$half acmag = 1
       alter iin$half acmag = 0
       ac dec 50 1 10g
       let voltage_ratio = -v(x{$half}a)/v(x{$half}b)
       set voltage_plot = $curplot
 
-      * current injection
+      * Current injection
       alter vpr$half acmag = 0
       alter iin$half acmag = 1
       ac dec 50 1 10g
@@ -57,7 +55,7 @@ foreach mode scan lowpower
       let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
       let dc_gain = real(loop[0])
 
-      * 0 dB crossings, worst margin
+      * Worst margin at 0 dB
       let gain = mag(loop)
       let phase = 180/pi*cph(loop)
       let hertz = real(frequency)
@@ -77,7 +75,7 @@ foreach mode scan lowpower
         let k = k + 1
       end
 
-      * The loop must start as negative feedback above 0 dB and cross it.
+      * Reject an invalid loop
       echo case $mode level $level half $half
       if crossings > 0 & dc_gain > 1
         echo "phase_margin_deg = $&margin"

@@ -1,5 +1,4 @@
-# Writes doc/crossings.md from the logs of make crossings
-# usage: tclsh doc/crossings.tcl RUN_FOLDER OUTPUT BENCHES {NAME PROCESS SUPPLY TEMPERATURE PASSIVES ...}
+# Generator of doc/crossings.md
 
 proc fail {text} {
     puts stderr "crossings: $text"
@@ -16,7 +15,7 @@ proc read_text {path} {
     return $text
 }
 
-# "name = number" lines of a run folder's logs, as name -> values
+# Figures printed in a run
 proc printed_figures {folder} {
     set figures {}
     foreach log {run.log post.log} {
@@ -44,7 +43,7 @@ if {[llength $argv] != 4 || [llength $benches] == 0 || [llength $definitions] ==
     fail "usage: tclsh doc/crossings.tcl RUN_FOLDER OUTPUT BENCHES {NAME PROCESS SUPPLY TEMPERATURE PASSIVES ...}"
 }
 
-# Verdicts as signoff sim printed them, and the figures of each run
+# Verdicts and figures per run
 set crossings {}
 set row_lines {}
 set figure_lines {}

@@ -1,4 +1,4 @@
-# wacsf_core layout: sampler core of the track-and-hold, drawn from the kit's device generators
+# Sampler core layout
 
 # Device sizes
 set sampler_w 2
@@ -18,7 +18,7 @@ set cap_w 11
 set cap_l 11
 set cap_units 4
 
-# Placement
+# Placement pitches and gaps
 set out_dir build/layout
 set tail_pitch 3.5
 set tail_row_pitch 7
@@ -33,7 +33,7 @@ file mkdir $out_dir
 cd $out_dir
 snap internal
 
-# Drawing helpers, all coordinates in um
+# Drawing helpers in um
 
 proc grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -48,14 +48,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A straight wire from one point to another, width centred on the line
+# Straight wire, centred width
 proc wire {layer width x1 y1 x2 y2} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# Via sizes include the kit's enclosure of the lower metal, pads leave more on every side
+# Via sizes and pads
 set via_size {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18}
 set via_margin {mcon 0.06 via1 0.06 via2 0.06 via3 0.06 via4 0.13}
 set via_pad {mcon {li met1} via1 {met1 met2} via2 {met2 met3} via3 {met3 met4} via4 {met4 met5}}
@@ -72,7 +72,7 @@ proc via {name x y} {
     rect $name [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Vias from one metal up to another at one point
+# Via stack between metals
 proc stack {from to x y} {
     global metal_order via_between
     set first [lsearch $metal_order $from]
@@ -90,7 +90,7 @@ proc label_port {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# A tap ring of diffusion with local interconnect and metal 1, given by its outer box
+# Tap ring from outer box
 proc tap_ring {diffusion contact x1 y1 x2 y2 width} {
     set left [expr {min($x1, $x2)}]
     set right [expr {max($x1, $x2)}]
@@ -119,9 +119,8 @@ proc tap_ring {diffusion contact x1 y1 x2 y2 width} {
 
 # Device cells
 
-# Each device is drawn by the kit's generator in its own cell, centred on the
-# origin. Its saved file is read back for the terminals, so wiring follows
-# the sizes above without hand-kept offsets.
+# Read each generated cell's saved file back for its terminals, so that the
+# wiring follows the sizes above without hand-kept offsets.
 proc device_cell {name device parameters} {
     load $name
     set merged [dict merge [sky130::${device}_defaults] $parameters]
@@ -164,7 +163,7 @@ proc bounds {rects} {
     return [list $left $bottom $right $top]
 }
 
-# Terminals of a one-finger MOS cell: gate contact, left and right diffusion strips
+# One-finger MOS terminals
 proc mos_terminals {shapes} {
     set gate {}
     set left {}
@@ -203,8 +202,7 @@ set hold [mos_terminals [device_cell wacsf_core_hold sky130_fd_pr__nfet_01v8 \
 set tail [mos_terminals [device_cell wacsf_core_tail sky130_fd_pr__nfet_01v8 \
     [dict merge $mos_options [list w $tail_w l $tail_l]]]]
 
-# Each capacitor unit carries a metal 4 lead from its top plate to a via in
-# the channel above or below it. A via over the plate itself is refused,
+# Lead each top plate out in metal 4 to a via in the channel above or below,
 # because Magic can't stack via4 on the MIM contact.
 set cap_parameters [list w $cap_w l $cap_l]
 set cap_shapes [device_cell wacsf_core_cap sky130_fd_pr__cap_mim_m3_1 $cap_parameters]
@@ -226,15 +224,14 @@ load wacsf_core
 select top cell
 edit
 
-# Terminal helpers: a device placed at (x, y), side left or right
+# Terminal helpers
 
 proc terminal {device side x y} {
     lassign [dict get $device $side] x1 y1 x2 y2
     return [list [expr {$x + ($x1 + $x2) / 2.0}] [expr {$y + ($y1 + $y2) / 2.0}]]
 }
 
-# Via on a diffusion strip, on a metal 1 pad moved outward off the strip so
-# that the two strips of a short device can each take one
+# Via beside a diffusion strip
 proc strip_via {device side x y {offset 0}} {
     lassign [terminal $device $side $x $y] center_x center_y
     set direction [expr {$side eq "left" ? -1 : 1}]
@@ -245,7 +242,7 @@ proc strip_via {device side x y {offset 0}} {
     return [list $via_x $via_y]
 }
 
-# Gate contact pad, raised off the diffusion strips
+# Raised gate contact pad
 proc gate_via {device x y} {
     lassign [dict get $device gate] x1 y1 x2 y2
     set center_x [expr {$x + ($x1 + $x2) / 2.0}]
@@ -258,7 +255,7 @@ proc gate_via {device x y} {
     return [list $center_x $via_y]
 }
 
-# Short the terminals of a dummy with metal 1
+# Shorted dummy terminals
 proc short_dummy {device x y} {
     lassign [dict get $device gate] gate_x1 gate_y1 gate_x2 gate_y2
     lassign [dict get $device left] left_x1 left_y1 left_x2 left_y2
@@ -270,9 +267,9 @@ proc short_dummy {device x y} {
 
 # Hold capacitor array
 
-# Units alternate between the halves in both rows (A B A B over B A B A), which
-# is common-centroid and maps each half onto the other under the mirror. The
-# outer channels carry the HP straps and the middle one the HN strap.
+# Units alternate between the halves (A B A B over B A B A), which is
+# common-centroid and maps each half onto the other under the mirror. The outer
+# channels carry the HP straps and the middle one the HN strap.
 set cap_pitch_x [expr {$cap_right - $cap_left + $cap_gap}]
 set cap_pitch_y [expr {$cap_high - $cap_low + $cap_gap}]
 set cap_columns $cap_units
@@ -300,7 +297,7 @@ for {set row 0} {$row < $cap_rows} {incr row} {
     }
 }
 
-# Hold node spines run in the gaps between columns, HP on the left and HN on the right
+# Hold node spines
 set spine_x $cap_pitch_x
 set island_u $spine_x
 foreach {sign channels} [list -1 [list $array_bottom $array_top] 1 [list 0]] {
@@ -313,9 +310,8 @@ foreach {sign channels} [list -1 [list $array_bottom $array_top] 1 [list 0]] {
 
 # Sampler wells
 
-# Each half's sampler and replica share one p-well in deep n-well. The gate
-# wire of the sampler and the replica's wire from the other half are drawn
-# alike, so each enters the well the same way.
+# Draw the sampler's gate wire and the replica's wire from the other half alike,
+# so that both enter the shared p-well the same way.
 set well_y [expr {$array_top + 12}]
 set port_y [expr {$well_y + 10}]
 set vdd_y [expr {$port_y - 2}]
@@ -332,7 +328,7 @@ foreach {sign gate_net cross_net} {-1 GP LN 1 GN LP} {
     place wacsf_core_sampler $sampler_x $well_y
     place wacsf_core_replica $replica_x $replica_y
 
-    # tap ring on H, n-well ring on VDD, deep n-well
+    # Well rings and deep n-well
     set inner [expr {$island_u - 4.2}]
     set outer [expr {$island_u + 4.2}]
     set low [expr {$well_y - 3.2}]
@@ -354,7 +350,7 @@ foreach {sign gate_net cross_net} {-1 GP LN 1 GN LP} {
     }
     tap_ring nsd nsc [expr {$well_x1 - 0.1}] [expr {$well_y1 - 0.1}] [expr {$well_x2 + 0.1}] [expr {$well_y2 + 0.1}] 0.7
 
-    # sampler drain to VDD, outward over the tap ring
+    # Sampler drain to VDD
     set drain_side [expr {$sign < 0 ? "left" : "right"}]
     set source_side [expr {$sign < 0 ? "right" : "left"}]
     lassign [strip_via $sampler $drain_side $sampler_x $well_y] drain_x drain_y
@@ -362,7 +358,7 @@ foreach {sign gate_net cross_net} {-1 GP LN 1 GN LP} {
     wire met2 0.32 $drain_x $drain_y $ring_vdd_x $drain_y
     via via1 $ring_vdd_x $drain_y
 
-    # sources, replica and tap ring on H, joined below the devices
+    # Sources and replica on H
     set bar_y [expr {$well_y + [dict get $sampler bottom] - 0.7}]
     foreach {device x y sides} [list $sampler $sampler_x $well_y [list $source_side] \
             $replica $replica_x $replica_y {left right}] {
@@ -377,13 +373,13 @@ foreach {sign gate_net cross_net} {-1 GP LN 1 GN LP} {
     set hold_x [expr {$sign * $spine_x}]
     wire met1 0.3 $hold_x $bar_y $hold_x [expr {$low + 0.25}]
 
-    # H leaves the well in metal 3 down to its spine
+    # H down to its spine
     via via1 $hold_x [expr {$low + 0.25}]
     via via2 $hold_x [expr {$low + 0.25}]
     wire met3 0.6 $hold_x [expr {$low + 0.25}] $hold_x [expr {$array_top + 2.5}]
     via via3 $hold_x [expr {$array_top + 2.5}]
 
-    # gate and cross wires, alike from the port row down to each gate
+    # Matched gate and cross wires
     foreach {device x y net} [list $sampler $sampler_x $well_y $gate_net $replica $replica_x $replica_y $cross_net] {
         lassign [gate_via $device $x $y] via_x via_y
         wire met2 0.3 $via_x $via_y $via_x $port_y
@@ -391,12 +387,12 @@ foreach {sign gate_net cross_net} {-1 GP LN 1 GN LP} {
             [expr {$via_x + 0.15}] $port_y [expr {[lsearch {VDD VSS GP GN LP LN HP HN HLD HLDB VBNS} $net] + 1}]
     }
 
-    # VDD rings joined along the top in metal 3
+    # VDD rings joined on top
     set ring_top_x [expr {$sign * $island_u}]
     stack met1 met3 $ring_top_x [expr {$well_y2 + 0.1 - 0.35}]
     wire met3 0.6 $ring_top_x [expr {$well_y2 + 0.1 - 0.35}] $ring_top_x $vdd_y
 
-    # gate branch outward to the steering row
+    # Gate branch to steering row
     set gate_wire_x [expr {$sign * $sampler_u}]
     wire met2 0.3 $gate_wire_x [expr {$port_y - 0.15}] [expr {$sign * $outer_edge}] [expr {$port_y - 0.15}]
 }
@@ -404,9 +400,9 @@ label_port VDD met3 [expr {-$island_u}] [expr {$vdd_y - 0.3}] $island_u [expr {$
 
 # Steering row
 
-# Mirror-interdigitated, D THP THN TGP TGN THP THN D for the present sizes.
-# The drains of the track-side devices go up to the H tracks, every source and
-# the hold-side drains go down, so no H wire crosses a G wire.
+# Mirror-interdigitated (D THP THN TGP TGN THP THN D for the present sizes). The
+# track-side drains go up to the H tracks, and every source and the hold-side drains
+# go down, so that no H wire crosses a G wire.
 set steer_y [expr {$array_bottom - 8}]
 set steer_left {}
 for {set unit 0} {$unit < $track_units} {incr unit} {
@@ -477,7 +473,7 @@ for {set index 0} {$index < $steer_count} {incr index} {
     }
 }
 
-# gate rails inside the ring
+# Gate rails inside the ring
 wire met1 0.23 [tcl::mathfunc::min {*}$hldb_span] $hldb_y [tcl::mathfunc::max {*}$hldb_span] $hldb_y
 wire met1 0.23 [tcl::mathfunc::min {*}$hld_span] $hld_y [tcl::mathfunc::max {*}$hld_span] $hld_y
 label_port HLDB met1 -0.3 [expr {$hldb_y - 0.115}] 0.3 [expr {$hldb_y + 0.115}] 10
@@ -485,7 +481,7 @@ label_port HLD met1 -0.3 [expr {$hld_y - 0.115}] 0.3 [expr {$hld_y + 0.115}] 9
 
 tap_ring psd psc [expr {-$steer_ring_x}] [expr {$steer_y - 1.6}] $steer_ring_x [expr {$steer_y + 1.8}] 0.5
 
-# H tracks reach the spines, the steering tracks reach the gate branches
+# H and gate tracks
 wire met3 0.4 [expr {-$spine_x}] $track_hp_y [tcl::mathfunc::max {*}$hp_span] $track_hp_y
 wire met3 0.4 [tcl::mathfunc::min {*}$hn_span] $track_hn_y $spine_x $track_hn_y
 wire met4 1.4 [expr {-$spine_x}] [expr {$array_bottom - 4}] [expr {-$spine_x}] $track_hp_y
@@ -493,7 +489,7 @@ wire met4 1.4 $spine_x [expr {$array_bottom - 4}] $spine_x $track_hn_y
 via via3 [expr {-$spine_x}] $track_hp_y
 via via3 $spine_x $track_hn_y
 
-# VSS shields between the two tail tracks and the gate tracks
+# VSS shields between tracks
 foreach shield_y $steer_shields {
     wire met3 0.4 [expr {-$vss_edge}] $shield_y $vss_edge $shield_y
 }
@@ -570,7 +566,7 @@ label_port VBNS met2 [expr {$vbns_x - 0.16}] [expr {$tail_top - 4 + $tail_gate_t
 tap_ring psd psc [expr {-$tail_ring_x}] [expr {$tail_bottom + 0.5}] \
     $tail_ring_x [expr {$tail_top + 0.2}] 0.5
 
-# tail drains up to the steering sources
+# Tail drains to steering sources
 wire met4 1.4 $tp_x [expr {$tail_bottom + 0.2}] $tp_x $tail_tp_y
 wire met4 1.4 $tn_x [expr {$tail_bottom + 0.2}] $tn_x $tail_tn_y
 wire met3 0.4 $tp_x $tail_tp_y [tcl::mathfunc::max {*}$tp_span] $tail_tp_y
@@ -578,7 +574,7 @@ wire met3 0.4 [tcl::mathfunc::min {*}$tn_span] $tail_tn_y $tn_x $tail_tn_y
 via via3 $tp_x $tail_tp_y
 via via3 $tn_x $tail_tn_y
 
-# VSS spines at both outer edges
+# VSS spines at outer edges
 foreach sign {-1 1} {
     set x [expr {$sign * $vss_edge}]
     wire met3 0.8 $x $tail_bottom $x [expr {$array_top + $sheet_margin}]
@@ -591,11 +587,11 @@ foreach sign {-1 1} {
 }
 label_port VSS met3 [expr {-$vss_edge - 0.4}] $tail_bottom [expr {-$vss_edge + 0.4}] [expr {$tail_bottom + 0.6}] 2
 
-# Hold node ports on the spines
+# Hold node ports
 label_port HP met4 [expr {-$spine_x - 0.7}] [expr {$array_top + 2}] [expr {-$spine_x + 0.7}] [expr {$array_top + 3}] 7
 label_port HN met4 [expr {$spine_x - 0.7}] [expr {$array_top + 2}] [expr {$spine_x + 0.7}] [expr {$array_top + 3}] 8
 
-# Output
+# Save and write GDS
 select top cell
 save wacsf_core
 gds write wacsf_core.gds

@@ -1,4 +1,4 @@
-"""Picture of the drawn core for the documents, from the GDS that make layout writes."""
+"""Drawn core picture for documents"""
 import sys
 
 import klayout.db as db
@@ -15,7 +15,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
 
-# Implants, the lvt marker, the cell boundary and pins only clutter a small picture.
+# Hide implants, markers and pins
 hidden = {(93, 44), (94, 20), (95, 20), (125, 44), (235, 4)}
 for layer in view.each_layer():
     if (layer.source_layer, layer.source_datatype) in hidden or layer.source_datatype in (5, 16):

@@ -1,4 +1,4 @@
-# Measurements on ngspice wrdata waveforms for the wacsf post scripts.
+# Measurement package of the benches
 
 package require Tcl 8.6-
 package provide meas 1.0
@@ -46,8 +46,7 @@ proc meas::read_table {path} {
         close $channel
     }
 
-    # Only plain decimal numbers pass, so nan, inf and hex are caught here
-    # even though Tcl itself would accept them as doubles.
+    # Accept plain decimals only, because Tcl takes nan, inf and hex as doubles.
     set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set rows {}
     set width 0
@@ -124,7 +123,7 @@ proc meas::sample {times values at} {
             error "sample: time $time outside the waveform ($first to $last)"
         }
 
-        # bisect for times(low) <= time <= times(high)
+        # Bisection search
         set low 0
         set high [expr {[llength $times] - 1}]
         while {$high - $low > 1} {
@@ -149,12 +148,12 @@ proc meas::sample {times values at} {
     return $result
 }
 
-# Spectrum
+# Spectrum of held samples
 
 proc meas::fft {real imaginary} {
     set count [llength $real]
 
-    # bit-reversed order
+    # Bit-reversed order
     set j 0
     for {set i 0} {$i < $count - 1} {incr i} {
         if {$i < $j} {
@@ -173,8 +172,8 @@ proc meas::fft {real imaginary} {
         set j [expr {$j | $bit}]
     }
 
-    # Twiddles at 0 and a quarter turn are set exactly so that an ideal
-    # tone leaves the other bins at exactly zero.
+    # Set the twiddles at 0 and a quarter turn exactly, so that an ideal tone
+    # leaves the other bins at zero.
     set pi [expr {acos(-1.0)}]
     set cosines {}
     set sines {}
@@ -192,7 +191,7 @@ proc meas::fft {real imaginary} {
         }
     }
 
-    # butterflies
+    # Butterfly passes
     for {set size 2} {$size <= $count} {incr size $size} {
         set half [expr {$size / 2}]
         set step [expr {$count / $size}]
@@ -235,7 +234,7 @@ proc meas::spectrum {samples {signal_bin ""}} {
     set zeros [lrepeat $count 0.0]
     lassign [fft $samples $zeros] real imaginary
 
-    # one-sided power, Nyquist bin once
+    # One-sided power, Nyquist once
     set power {}
     for {set k 1} {$k <= $nyquist} {incr k} {
         set squared [expr {[lindex $real $k] ** 2 + [lindex $imaginary $k] ** 2}]
@@ -270,8 +269,7 @@ proc meas::spectrum {samples {signal_bin ""}} {
         }
     }
 
-    # An ideal tone leaves every other bin at exactly zero. We report 400 dB
-    # for both figures then rather than divide by zero.
+    # Report 400 dB for an ideal tone, to avoid dividing by zero.
     if {$noise == 0.0} {
         set sfdr 400.0
         set sndr 400.0
@@ -302,12 +300,12 @@ proc meas::settling_error {held reference} {
     return $worst
 }
 
-# Fits
+# Line and sine fits
 
-# least squares by modified Gram-Schmidt
+# Least squares by modified Gram-Schmidt
 proc meas::least_squares {columns target what} {
-    # A column whose new part is tiny beside the longest column is taken as
-    # dependent, so a sine sampled only at its zero crossings is refused.
+    # Refuse a column whose new part is tiny beside the longest one, so that a
+    # sine sampled only at its zero crossings fails.
     set longest 0.0
     foreach column $columns {
         set longest [expr {max($longest, sqrt([dot $column $column]))}]
@@ -341,7 +339,7 @@ proc meas::least_squares {columns target what} {
         set rest [add_scaled [expr {-$projection}] $base $rest]
     }
 
-    # back substitution
+    # Back substitution
     set count [llength $columns]
     set coefficients [lrepeat $count 0.0]
     for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
@@ -382,8 +380,8 @@ proc meas::fit_sine_line {times values frequency} {
         error "fit_sine_line: frequency must be positive"
     }
 
-    # Time for the line term is centred and scaled to -1..1, because raw
-    # times near 1e-6 s make that column tiny beside the constant one.
+    # Centre and scale the line term's time to -1..1, because raw times near
+    # 1e-6 s make that column tiny beside the constant one.
     set earliest [tcl::mathfunc::min {*}$times]
     set latest [tcl::mathfunc::max {*}$times]
     set centre [expr {($earliest + $latest) / 2.0}]
@@ -459,7 +457,7 @@ proc meas::fit_line {x y} {
         max_residual $worst max_index $worst_index]
 }
 
-# Results
+# Printed figures
 
 proc meas::report {name value} {
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {

@@ -7,8 +7,7 @@ set cases [file join $root tests cases meas]
 lappend auto_path [file join $root meas]
 package require meas
 
-# Numbers in the result must agree with the expected ones to 1e-9, relative
-# above 1 and absolute below. Words such as dict keys must agree exactly.
+# Numbers within 1e-9, words exactly
 proc near {expected actual} {
     if {[llength $expected] != [llength $actual]} {
         return 0
@@ -26,7 +25,7 @@ proc near {expected actual} {
 }
 customMatch near near
 
-# dc plus sines, each {bin amplitude ?phase?}, over count samples
+# Record of dc plus sines
 proc record {count dc args} {
     set pi [expr {acos(-1.0)}]
     set samples {}
@@ -44,7 +43,7 @@ proc record {count dc args} {
     return $samples
 }
 
-# a sin(wt) + b cos(wt) + c + d t at 200 kHz
+# Sine plus line, 200 kHz
 proc sine_line {times a b c d} {
     set omega [expr {2.0 * acos(-1.0) * 200e3}]
     set values {}
@@ -70,7 +69,7 @@ proc pick {dictionary args} {
     return $values
 }
 
-# ---- package ----
+# Tests of package
 
 test package-1.1 {version and exported procedures} -body {
     list [package present meas] [lsort [namespace eval ::meas {namespace export}]]
@@ -85,7 +84,7 @@ test package-1.2 {post script idiom from the project root with a relative path} 
     }} $root]
 } -result {loaded = 1}
 
-# ---- read_table ----
+# Tests of read_table
 
 test read_table-1.1 {wrdata file with trailing blanks} -body {
     meas::read_table [file join $cases wave.txt]
@@ -127,7 +126,7 @@ test read_table-1.10 {directory instead of a file} -body {
     meas::read_table $cases
 } -returnCodes error -match glob -result {*no such file*}
 
-# ---- column ----
+# Tests of column
 
 test column-1.1 {first and last columns} -body {
     set rows [meas::read_table [file join $cases wave.txt]]
@@ -154,7 +153,7 @@ test column-1.6 {short row among long ones} -body {
     meas::column {{1 2 3} {4 5}} 2
 } -returnCodes error -match glob -result {*out of range*}
 
-# ---- sample ----
+# Tests of sample
 
 test sample-1.1 {between points, rising and falling segments} -body {
     meas::sample {0 1 3} {0 10 -10} {0.5 2 2.5}
@@ -200,7 +199,7 @@ test sample-1.11 {garbled value} -body {
     meas::sample {0 1} {0 x} {0.5}
 } -returnCodes error -match glob -result {*"x" is not a finite number}
 
-# ---- spectrum ----
+# Tests of spectrum
 
 test spectrum-1.1 {third harmonic 60 dB down, bin 29 of 64} -body {
     meas::spectrum [record 64 0.0 {29 1.0} {87 1e-3 0.3}]
@@ -278,7 +277,7 @@ test spectrum-1.19 {empty record} -body {
     meas::spectrum {}
 } -returnCodes error -match glob -result {*not a power of two*}
 
-# ---- settling_error ----
+# Tests of settling_error
 
 test settling_error-1.1 {largest of three} -body {
     meas::settling_error {1.0 2.0 3.0} {1.001 1.995 3.002}
@@ -312,7 +311,7 @@ test settling_error-1.8 {garbled held sample} -body {
     meas::settling_error {0.1 inf} {0.1 0.2}
 } -returnCodes error -match glob -result {*"inf" is not a finite number}
 
-# ---- fit_sine_line ----
+# Tests of fit_sine_line
 
 test fit_sine_line-1.1 {recovers a, b, c and d around 1 us} -body {
     set times [span 1e-6 1e-7 64]
@@ -367,7 +366,7 @@ test fit_sine_line-1.10 {garbled value} -body {
     meas::fit_sine_line [span 1e-6 1e-7 6] {0 1 0 nan 0 1} 200e3
 } -returnCodes error -match glob -result {*"nan" is not a finite number}
 
-# ---- fit_line ----
+# Tests of fit_line
 
 test fit_line-1.1 {kink upward at x = 2} -body {
     meas::fit_line {0 1 2 3 4} {0 0 0 1 2}
@@ -406,7 +405,7 @@ test fit_line-1.9 {garbled y} -body {
     meas::fit_line {0 1 2} {0 one 2}
 } -returnCodes error -match glob -result {*"one" is not a finite number}
 
-# ---- report ----
+# Tests of report
 
 test report-1.1 {six significant digits} -body {
     meas::report tracking_error_pct 0.123456789

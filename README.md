@@ -25,6 +25,25 @@ Ding). A static MODE pin scales the bias between the two rates.
  CLK --[phase]-- TRK TRKB HLD HLDB    IBIAS, MODE --[bias]-- VBPI VBNS VBNL VBPO VBNO
 ```
 
+## Pins
+
+The benches drive the top level wacsf as the table says (benches/fixture.spice). The
+inputs come through 2 kOhm with 0.5 pF to ground, and CLK through 50 Ohm with 1 ns edges.
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDD | supply | 1.71 to 1.89 V | 87.1 uW in scan mode and 30.9 uW in low-power mode at tt, reference included |
+| VSS | supply | 0 V | ground and substrate |
+| INP, INN | input | 0.25 to 0.65 V each, 0.45 V common mode | differential input, 0.8 V peak-to-peak at full scale |
+| CLK | input | 0 V or VDD | high is track and the falling edge samples, at 1 MHz in scan mode or 125 kHz in low-power mode, 50 % duty |
+| MODE | input | 0 V or VDD, static | high is scan mode (1 MS/s), low is low-power mode (125 kS/s) |
+| IBIAS | input | 1 uA | reference current into the pin from VDD |
+| OUTP, OUTN | output | 0.64 to 1.10 V each at tt | held differential output, same polarity as INP - INN, 2 pF load per pin |
+
+The held gain is 0.878 in scan mode and 0.856 in low-power mode, and the output common
+mode is 0.93 V and 0.81 V (function, tt). The output range comes from the levels bench
+at tt (OUT in track at -FS and +FS, both modes).
+
 ## Results
 
 Every figure below comes from the run `signoff run signoff/wacsf.toml` on the leaf
@@ -84,19 +103,31 @@ cancellation is worth 14 to 21 dB.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the chip machines
-(`signoff help`). It runs every bench at the locked corners and holds each figure to the
-specification. Only a last line of SIGNOFF PASS is signed off. While rows stand in
-signoff/pending the last line reads SIGNOFF OPEN. Each configuration plants its own
+(`signoff help`). It runs every bench and holds each figure to the specification, at
+the corners and samples that the locked rows in signoff/wacsf.limits.toml and the
+project's own rows in signoff/wacsf.toml name:
+
+| Rows | Where they run |
+|---|---|
+| function, sfdr_scan, sfdr_lp, acq_scan, acq_lp, feedthrough, stability, the stretch rows, and the project's rows pedestal_departure, phase_gap, phase_break, m1_headroom and gate_drop | tt, ss_cold and ff_hot |
+| droop, droop_mux | tt, ss_cold and ff_hot, each at 85 C |
+| function_tt, power_scan, power_lp | tt alone |
+| feedthrough_mc, function_mc | tt, in 10 fixed-seed mismatch samples |
+| core_feedthrough (signoff/wacsf_core.toml) | tt, ss_cold and ff_hot, on the extracted core alone |
+
+The model rows (sndr_model_scan, sndr_model_lp and model_agreement, the last at tt alone)
+wait for the model bench. Only a last line of SIGNOFF PASS is signed off. While rows
+stand in signoff/pending the last line reads SIGNOFF OPEN. Each configuration plants its own
 fault in a copy of the project: a label slip that gates the PMOS half of the R_G bypass
 from TRK (caught by feedthrough), and a replica wired to its own half's L in the layout
 (caught by LVS).
 
 ## Running it
 
-A fresh machine needs the kit under $PDK_ROOT, make, tclsh, ngspice, xschem, Magic,
-netgen and KLayout, which .ci/run installs where they are missing. Two commands do
-everything. The
-first builds the netlists and runs the function bench at tt, printing the held samples.
+A fresh machine needs the kit under $PDK_ROOT, make, tclsh with tcllib, ngspice, xschem,
+Magic, netgen, KLayout and Icarus Verilog (`iverilog -g2012`), which .ci/run installs
+where they are missing. Two commands do everything. The first builds the netlists and
+runs the function bench at tt, printing the held samples.
 The second builds the netlists and the core's layout from source, runs the whole
 sign-off of both configurations (wacsf and wacsf_core) and the measurement tests, and
 prints the open items.

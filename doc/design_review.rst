@@ -50,7 +50,8 @@ the schematic at tt unless stated.
      - risks SFDR and noise
      - wacsf_gate takes TRK and TRKB. The bypass opens on TRK's falling edge and the
        steering pair moves on HLD's rising edge, 3.5 ns later at tt.
-     - sfdr_scan, sfdr_lp
+     - sfdr_scan and sfdr_lp for SFDR. They simulate no noise, which the model bench's
+       noise estimate covers (model.noise_scan_uv and model.noise_lp_uv, case 19).
    * - 6
      - ff_hot with low resistance: ΔV = 0.66 V left M_S only 0.4 V below its track Vgs
        near Nyquist.
@@ -74,9 +75,9 @@ the schematic at tt unless stated.
    * - 9
      - ss_cold at +FS: an NMOS-only bypass does not conduct at BUF = 1.41 V, and the
        output rang for 2 us at ff_hot in low-power mode.
-     - risks SFDR noise and droop
+     - risks SFDR, noise and droop
      - The bypass is a transmission gate. The droop window starts 0.5 us after the edge.
-     - sfdr_scan, droop
+     - sfdr_scan, droop, and the model bench's noise estimate for noise (case 19)
    * - 10
      - ff_hot at -FS: a common-gate PMOS cannot fold M1's current, because its source X must
        sit above Y, the gate of the NMOS shunt (at least 0.375 V), which leaves M1 about
@@ -170,9 +171,12 @@ corner, unless stated.
      - Noise in track is about three times kT/C, and kT/C added to the whole .noise would
        count the sampler twice.
      - risks the model's SNDR rows
-     - The model's noise term will count kT/C of C_H and the buffers' .noise once each.
-       Not built yet.
-     - open in signoff/pending (model_noise)
+     - The model bench's noise estimate counts each source once: kT/C of C_H for the
+       sampler, .noise of the input buffer and gate block at H in track, and .noise of
+       the output buffer at OUT with H held. It is labelled an estimate, because ngspice
+       has no periodic noise analysis.
+     - model.noise_scan_uv and model.noise_lp_uv from the model bench. model_noise
+       stays open in signoff/pending until that bench is built.
    * - 20
      - ngspice settles the phase generator at a false operating point with CLK high, and
        benches that start in hold begin with H at a leakage-set value.

@@ -17,9 +17,11 @@ The 1/8 legs of the output-buffer lines are two units in series.
 
 A wide lvt follower (W = 20, L = 0.5) kept the mode change of BUF near 35 mV but put BUF
 only about 0.42 V above the input at tt. H then sat at 0.06 V at ff_hot and -FS, inside the
-tail stack. A narrower follower (W = 3, L = 0.5) in moderate inversion lifts the whole chain
-by about 0.14 V, so H stays at 0.23 V there in scan mode and 0.17 V in low-power mode.
-The cost is that a mode change now moves BUF by about 110 mV and H by about 44 mV,
+tail stack. A narrower follower (W = 3, L = 0.5) in moderate inversion lifted the whole
+chain by about 0.14 V, which kept H at 0.23 V there in scan mode and 0.17 V in low-power
+mode on the schematic core of that time. With the present circuit H sits at 0.29 V and
+0.25 V there (`signoff sim ... levels --corner ff_hot`, extracted core, -FS in track).
+The cost is that a mode change now moves BUF by about 110 mV and H by about 44 mV at tt,
 more than the 40 mV the plan allows. This is listed with the levels.
 
 ## Signal-dependent pedestal from the steering device and a large sampler
@@ -38,15 +40,21 @@ at 47 kHz and 72 dB near Nyquist at tt (scratch runs of the H node alone, ideal 
 The kit's parasitic p-well to deep n-well diode, placed on each hold node, drove every
 node to NaN in the operating point, and in a transient it made the function bench crawl
 (stopped after 17 minutes). The junction is now a fixed 24 fF estimate in the top level,
-and its leakage, well under 1 pA by the review's estimate, is left out of the droop figure.
+and its leakage is left out of the droop figure. A scratch operating point of the kit's
+pw2dn model alone (60 um2 with 31 um of perimeter, 85 C, tt and ff) gives about 1.2 pA
+at any hold level from 0.16 to 0.81 V. That moves each hold node by about 5 uV over the
+4 us hold, and by nearly the same on both halves, against the 0.4 mV droop limit.
 
 ## Low-power held samples looked 0.58 % off
 
 The first function post script searched the aperture delay only from 0 to 40 ns. In
 low-power mode the hold node lags BUF by about 22 ns (6 uA less tail, 1 pF), so the best
 fit lay below zero and the search stopped at its edge, which read as 0.58 % tracking error.
-The search now runs from -100 to 100 ns and finds -30 ns, with 0.019 % residual. A pure
-delay is no error of a track-and-hold, and the residual is still judged in full.
+The search now runs from -100 to 100 ns. On the schematic core of that time it found
+-30 ns with 0.019 % residual. The function bench now reads -35.5 ns and 0.024 % in
+low-power mode, and -9.5 ns and 0.021 % in scan mode (`signoff sim ... function --corner
+tt`, extracted core). A pure delay is no error of a track-and-hold, and the residual is
+still judged in full.
 
 ## Low-power droop was the output buffer still settling
 
@@ -66,13 +74,15 @@ resistance corner takes 9 % off R_G, and the tail sink gives a little less curre
 the bottom of the range, where its drain sits low. A full-scale multiplexer step during
 hold needs 0.4 V on top of the 0.5 V that keeps the sampler off, so R_G went from 166 to
 175 um (and the low-power segment from 498 to 525 um, R_L from 996 to 1050 um). The
-gate_drop row now reads 0.93 V at ff_hot and 0.96 to 1.07 V at tt.
+gate_drop row, which then printed I_S R_G, read 0.93 V at ff_hot and 0.96 to 1.07 V at
+tt. It now prints the measured drop (see the note on the gate drop in hold below).
 
 ## Mode change moves the levels by more than 40 mV
 
 The plan allows a mode change to move the levels by 40 mV. With the input follower in
 moderate inversion (see above) the level table at tt reads 110 mV on BUF, 44 mV on H and
-119 mV on OUT at mid-scale (levels, extracted core), because the follower, the sampler
+119 mV on OUT at mid-scale, and 107 to 112 mV, 41 to 46 mV and 116 to 122 mV from -FS to
++FS (`signoff sim ... levels --corner tt`, extracted core). The follower, the sampler
 and the output device each change their current by a different ratio (3, 4 and 4). Every
 row holds in both modes at every corner, and m1_headroom covers the output device, so
 nothing fails. The converter sees its input common mode move from 0.93 V to 0.81 V,

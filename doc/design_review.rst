@@ -175,8 +175,7 @@ corner, unless stated.
        sampler, .noise of the input buffer and gate block at H in track, and .noise of
        the output buffer at OUT with H held. It is labelled an estimate, because ngspice
        has no periodic noise analysis.
-     - model.noise_scan_uv and model.noise_lp_uv from the model bench. model_noise
-       stays open in signoff/pending until that bench is built.
+     - model.noise_scan_uv and model.noise_lp_uv from the model bench
    * - 20
      - ngspice settles the phase generator at a false operating point with CLK high, and
        benches that start in hold begin with H at a leakage-set value.

@@ -113,12 +113,13 @@ project's own rows in signoff/wacsf.toml name:
 | droop, droop_mux | tt, ss_cold and ff_hot, each at 85 C |
 | function_tt, power_scan, power_lp | tt alone |
 | feedthrough_mc, function_mc | tt, in 10 fixed-seed mismatch samples |
+| sndr_model_scan, sndr_model_lp | tt, ss_cold and ff_hot, on the model bench |
+| model_agreement | tt alone, the model against the transistors on sfdr_scan's record |
 | core_feedthrough (signoff/wacsf_core.toml) | tt, ss_cold and ff_hot, on the extracted core alone |
 
-The model rows (sndr_model_scan, sndr_model_lp and model_agreement, the last at tt alone)
-wait for the model bench. Only a last line of SIGNOFF PASS is signed off. While rows
-stand in signoff/pending the last line reads SIGNOFF OPEN. Each configuration plants its own
-fault in a copy of the project: a label slip that gates the PMOS half of the R_G bypass
+Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending the
+last line reads SIGNOFF OPEN. Each configuration plants its own fault in a copy of the
+project: a label slip that gates the PMOS half of the R_G bypass
 from TRK (caught by feedthrough), and a replica wired to its own half's L in the layout
 (caught by LVS).
 

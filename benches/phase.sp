@@ -6,24 +6,24 @@
 VDD vdd 0 {vdd}
 VMODE mode 0 {scan*vdd}
 VCLK clksrc 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
-* +FS on the P half and -FS on the N half
+* Opposite full scales
 VSP sp 0 0.65
 VSN sn 0 0.25
 
-* Lone copies of the steering devices at their own voltages, for their channel currents.
-* The drawn core's devices are renumbered by the extraction, so they can't be probed.
-BTRKP trkpd 0 v=v(xdut.hp)
-BHLDP hldpd 0 v=v(xdut.gp)
-BTAILP tailp 0 v=v(xdut.xcore.tp)
-BTRKN trknd 0 v=v(xdut.hn)
-BHLDN hldnd 0 v=v(xdut.gn)
-BTAILN tailn 0 v=v(xdut.xcore.tn)
-BHLDB hldbg 0 v=v(xdut.hldb)
-BHLD hldg 0 v=v(xdut.hld)
-XTRACKP trkpd hldbg tailp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
-XHOLDP hldpd hldg tailp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-XTRACKN trknd hldbg tailn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
-XHOLDN hldnd hldg tailn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+* Probe lone copies of the steering devices at their own voltages, because the
+* extraction renumbers the core's devices.
+BTRKP track_drain_p 0 v=v(xdut.hp)
+BHLDP hold_drain_p 0 v=v(xdut.gp)
+BTAILP tail_p 0 v=v(xdut.xcore.tp)
+BTRKN track_drain_n 0 v=v(xdut.hn)
+BHLDN hold_drain_n 0 v=v(xdut.gn)
+BTAILN tail_n 0 v=v(xdut.xcore.tn)
+BHLDB hldb_gate 0 v=v(xdut.hldb)
+BHLD hld_gate 0 v=v(xdut.hld)
+XTRACKP track_drain_p hldb_gate tail_p 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
+XHOLDP hold_drain_p hld_gate tail_p 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+XTRACKN track_drain_n hldb_gate tail_n 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
+XHOLDN hold_drain_n hld_gate tail_n 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
 .options reltol=1e-5
 .control
@@ -31,12 +31,12 @@ foreach mode 1 0
   alterparam scan=$mode
   reset
 
-  * device currents are saved again after each reset
+  * Saved again after each reset
   save v(vdd) v(xdut.trk) v(xdut.hld) v(xdut.hldb)
   save @m.xtrackp.msky130_fd_pr__nfet_01v8[id] @m.xholdp.msky130_fd_pr__nfet_01v8[id]
   save @m.xtrackn.msky130_fd_pr__nfet_01v8[id] @m.xholdn.msky130_fd_pr__nfet_01v8[id]
 
-  * the first sampling edge, after one whole track phase
+  * First sampling edge
   if $mode = 1
     let edge = 1u
     tran 0.2n 1.02u 0.9u
@@ -57,8 +57,8 @@ foreach mode 1 0
   echo "gap_ns = $&gap"
   echo "hold_skew_ns = $&skew"
 
-  * The steering devices swing rail to rail, so the break is judged by their currents: the
-  * track side below 1 % of the tail before the hold side rises above it, at +FS (P) and -FS (N).
+  * Judge the break by the steering currents, because their gates swing rail to rail.
+  * The track side must fall below 1 % of the tail before the hold side rises above it.
   foreach side p n
     let track = @m.xtrack{$side}.msky130_fd_pr__nfet_01v8[id]
     let hold = @m.xhold{$side}.msky130_fd_pr__nfet_01v8[id]
@@ -69,7 +69,7 @@ foreach mode 1 0
     let break = (hold_on - track_off)*1e9
     echo "break_ns = $&break"
 
-    * A failed measure keeps its old value, so the next half starts without them.
+    * Clear the measures, because a failed measure keeps its old value.
     unlet tail threshold track_off hold_on break
   end
 end

@@ -1,4 +1,4 @@
-# Measurements on ngspice wrdata waveforms for the wacsf post scripts.
+# Measurement package of the benches
 
 package require Tcl 8.6-
 package provide meas 1.0
@@ -10,7 +10,7 @@ namespace eval meas {
 
 # Input checks
 
-proc meas::Finite {text what} {
+proc meas::finite {text what} {
     if {![string is double -strict $text]
             || [catch {expr {double($text)}} value]
             || !(abs($value) < Inf)} {
@@ -19,18 +19,23 @@ proc meas::Finite {text what} {
     return $value
 }
 
-proc meas::Numbers {list what} {
+proc meas::numbers {list what} {
     set values {}
     foreach item $list {
-        lappend values [Finite $item $what]
+        lappend values [finite $item $what]
     }
     return $values
 }
 
-proc meas::SameLength {first second what} {
+proc meas::same_length {first second what} {
     if {[llength $first] != [llength $second]} {
         error "$what: lists differ in length ([llength $first] and [llength $second])"
     }
+}
+
+# Old names, still called by the fits package and the model bench
+foreach {old new} {Finite finite Numbers numbers SameLength same_length LeastSquares least_squares} {
+    interp alias {} meas::$old {} meas::$new
 }
 
 # Waveform files
@@ -46,14 +51,13 @@ proc meas::read_table {path} {
         close $channel
     }
 
-    # Only plain decimal numbers pass, so nan, inf and hex are caught here
-    # even though Tcl itself would accept them as doubles.
+    # Accept plain decimals only, because Tcl takes nan, inf and hex as doubles.
     set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set rows {}
     set width 0
-    set lineNumber 0
+    set line_number 0
     foreach line [split $text \n] {
-        incr lineNumber
+        incr line_number
         set tokens [regexp -all -inline {\S+} $line]
         if {[llength $tokens] == 0} {
             continue
@@ -61,14 +65,14 @@ proc meas::read_table {path} {
         set row {}
         foreach token $tokens {
             if {![regexp $pattern $token]} {
-                error "read_table: $path line $lineNumber: \"$token\" is not a number"
+                error "read_table: $path line $line_number: \"$token\" is not a number"
             }
-            lappend row [Finite $token "read_table: $path line $lineNumber"]
+            lappend row [finite $token "read_table: $path line $line_number"]
         }
         if {$width == 0} {
             set width [llength $row]
         } elseif {[llength $row] != $width} {
-            error "read_table: $path line $lineNumber has [llength $row] columns, expected $width"
+            error "read_table: $path line $line_number has [llength $row] columns, expected $width"
         }
         lappend rows $row
     }
@@ -97,16 +101,16 @@ proc meas::column {rows index} {
 }
 
 proc meas::sample {times values at} {
-    SameLength $times $values sample
+    same_length $times $values sample
     if {[llength $times] == 0} {
         error "sample: empty waveform"
     }
     if {[llength $at] == 0} {
         error "sample: no sample times"
     }
-    set times [Numbers $times "sample: time"]
-    set values [Numbers $values "sample: value"]
-    set at [Numbers $at "sample: requested time"]
+    set times [numbers $times "sample: time"]
+    set values [numbers $values "sample: value"]
+    set at [numbers $at "sample: requested time"]
 
     set previous [lindex $times 0]
     foreach time [lrange $times 1 end] {
@@ -124,7 +128,7 @@ proc meas::sample {times values at} {
             error "sample: time $time outside the waveform ($first to $last)"
         }
 
-        # bisect for times(low) <= time <= times(high)
+        # Bisection search
         set low 0
         set high [expr {[llength $times] - 1}]
         while {$high - $low > 1} {
@@ -149,12 +153,12 @@ proc meas::sample {times values at} {
     return $result
 }
 
-# Spectrum
+# Spectrum of held samples
 
-proc meas::Fft {real imaginary} {
+proc meas::fft {real imaginary} {
     set count [llength $real]
 
-    # bit-reversed order
+    # Bit-reversed order
     set j 0
     for {set i 0} {$i < $count - 1} {incr i} {
         if {$i < $j} {
@@ -173,8 +177,8 @@ proc meas::Fft {real imaginary} {
         set j [expr {$j | $bit}]
     }
 
-    # Twiddles at 0 and a quarter turn are set exactly so that an ideal
-    # tone leaves the other bins at exactly zero.
+    # Set the twiddles at 0 and a quarter turn exactly, so that an ideal tone
+    # leaves the other bins at zero.
     set pi [expr {acos(-1.0)}]
     set cosines {}
     set sines {}
@@ -192,7 +196,7 @@ proc meas::Fft {real imaginary} {
         }
     }
 
-    # butterflies
+    # Butterfly passes
     for {set size 2} {$size <= $count} {incr size $size} {
         set half [expr {$size / 2}]
         set step [expr {$count / $size}]
@@ -200,18 +204,18 @@ proc meas::Fft {real imaginary} {
             for {set k 0} {$k < $half} {incr k} {
                 set top [expr {$start + $k}]
                 set bottom [expr {$top + $half}]
-                set wr [lindex $cosines [expr {$k * $step}]]
-                set wi [lindex $sines [expr {$k * $step}]]
-                set br [lindex $real $bottom]
-                set bi [lindex $imaginary $bottom]
-                set tr [expr {$wr * $br - $wi * $bi}]
-                set ti [expr {$wr * $bi + $wi * $br}]
-                set ar [lindex $real $top]
-                set ai [lindex $imaginary $top]
-                lset real $top [expr {$ar + $tr}]
-                lset imaginary $top [expr {$ai + $ti}]
-                lset real $bottom [expr {$ar - $tr}]
-                lset imaginary $bottom [expr {$ai - $ti}]
+                set twiddle_real [lindex $cosines [expr {$k * $step}]]
+                set twiddle_imaginary [lindex $sines [expr {$k * $step}]]
+                set bottom_real [lindex $real $bottom]
+                set bottom_imaginary [lindex $imaginary $bottom]
+                set product_real [expr {$twiddle_real * $bottom_real - $twiddle_imaginary * $bottom_imaginary}]
+                set product_imaginary [expr {$twiddle_real * $bottom_imaginary + $twiddle_imaginary * $bottom_real}]
+                set top_real [lindex $real $top]
+                set top_imaginary [lindex $imaginary $top]
+                lset real $top [expr {$top_real + $product_real}]
+                lset imaginary $top [expr {$top_imaginary + $product_imaginary}]
+                lset real $bottom [expr {$top_real - $product_real}]
+                lset imaginary $bottom [expr {$top_imaginary - $product_imaginary}]
             }
         }
     }
@@ -223,7 +227,7 @@ proc meas::spectrum {samples {signal_bin ""}} {
     if {$count < 16 || ($count & ($count - 1)) != 0} {
         error "spectrum: record length $count is not a power of two of at least 16"
     }
-    set samples [Numbers $samples "spectrum: sample"]
+    set samples [numbers $samples "spectrum: sample"]
     set nyquist [expr {$count / 2}]
     if {$signal_bin ne ""} {
         if {![string is integer -strict $signal_bin]
@@ -233,9 +237,9 @@ proc meas::spectrum {samples {signal_bin ""}} {
     }
 
     set zeros [lrepeat $count 0.0]
-    lassign [Fft $samples $zeros] real imaginary
+    lassign [fft $samples $zeros] real imaginary
 
-    # one-sided power, Nyquist bin once
+    # One-sided power, Nyquist once
     set power {}
     for {set k 1} {$k <= $nyquist} {incr k} {
         set squared [expr {[lindex $real $k] ** 2 + [lindex $imaginary $k] ** 2}]
@@ -270,8 +274,7 @@ proc meas::spectrum {samples {signal_bin ""}} {
         }
     }
 
-    # An ideal tone leaves every other bin at exactly zero. We report 400 dB
-    # for both figures then rather than divide by zero.
+    # Report 400 dB for an ideal tone, to avoid dividing by zero.
     if {$noise == 0.0} {
         set sfdr 400.0
         set sndr 400.0
@@ -286,12 +289,12 @@ proc meas::spectrum {samples {signal_bin ""}} {
 # Held samples
 
 proc meas::settling_error {held reference} {
-    SameLength $held $reference settling_error
+    same_length $held $reference settling_error
     if {[llength $held] == 0} {
         error "settling_error: no samples"
     }
-    set held [Numbers $held "settling_error: held sample"]
-    set reference [Numbers $reference "settling_error: reference"]
+    set held [numbers $held "settling_error: held sample"]
+    set reference [numbers $reference "settling_error: reference"]
     set worst 0.0
     foreach value $held expected $reference {
         set difference [expr {abs($value - $expected)}]
@@ -302,15 +305,15 @@ proc meas::settling_error {held reference} {
     return $worst
 }
 
-# Fits
+# Line and sine fits
 
-# least squares by modified Gram-Schmidt
-proc meas::LeastSquares {columns target what} {
-    # A column whose new part is tiny beside the longest column is taken as
-    # dependent, so a sine sampled only at its zero crossings is refused.
+# Least squares by modified Gram-Schmidt
+proc meas::least_squares {columns target what} {
+    # Refuse a column whose new part is tiny beside the longest one, so that a
+    # sine sampled only at its zero crossings fails.
     set longest 0.0
     foreach column $columns {
-        set longest [expr {max($longest, sqrt([Dot $column $column]))}]
+        set longest [expr {max($longest, sqrt([dot $column $column]))}]
     }
 
     set basis {}
@@ -321,11 +324,11 @@ proc meas::LeastSquares {columns target what} {
         set vector $column
         set row {}
         foreach base $basis {
-            set r [Dot $base $vector]
-            lappend row $r
-            set vector [Axpy [expr {-$r}] $base $vector]
+            set overlap [dot $base $vector]
+            lappend row $overlap
+            set vector [add_scaled [expr {-$overlap}] $base $vector]
         }
-        set diagonal [expr {sqrt([Dot $vector $vector])}]
+        set diagonal [expr {sqrt([dot $vector $vector])}]
         if {$diagonal <= 1e-9 * $longest} {
             error "$what: singular fit"
         }
@@ -336,12 +339,12 @@ proc meas::LeastSquares {columns target what} {
             lappend base [expr {$x / $diagonal}]
         }
         lappend basis $base
-        set z [Dot $base $rest]
-        lappend projections $z
-        set rest [Axpy [expr {-$z}] $base $rest]
+        set projection [dot $base $rest]
+        lappend projections $projection
+        set rest [add_scaled [expr {-$projection}] $base $rest]
     }
 
-    # back substitution
+    # Back substitution
     set count [llength $columns]
     set coefficients [lrepeat $count 0.0]
     for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
@@ -354,7 +357,7 @@ proc meas::LeastSquares {columns target what} {
     return $coefficients
 }
 
-proc meas::Dot {first second} {
+proc meas::dot {first second} {
     set sum 0.0
     foreach x $first y $second {
         set sum [expr {$sum + $x * $y}]
@@ -362,7 +365,7 @@ proc meas::Dot {first second} {
     return $sum
 }
 
-proc meas::Axpy {scale x y} {
+proc meas::add_scaled {scale x y} {
     set result {}
     foreach a $x b $y {
         lappend result [expr {$b + $scale * $a}]
@@ -371,19 +374,19 @@ proc meas::Axpy {scale x y} {
 }
 
 proc meas::fit_sine_line {times values frequency} {
-    SameLength $times $values fit_sine_line
+    same_length $times $values fit_sine_line
     if {[llength $times] < 5} {
         error "fit_sine_line: need at least 5 points, got [llength $times]"
     }
-    set times [Numbers $times "fit_sine_line: time"]
-    set values [Numbers $values "fit_sine_line: value"]
-    set frequency [Finite $frequency "fit_sine_line: frequency"]
+    set times [numbers $times "fit_sine_line: time"]
+    set values [numbers $values "fit_sine_line: value"]
+    set frequency [finite $frequency "fit_sine_line: frequency"]
     if {$frequency <= 0.0} {
         error "fit_sine_line: frequency must be positive"
     }
 
-    # Time for the line term is centred and scaled to -1..1, because raw
-    # times near 1e-6 s make that column tiny beside the constant one.
+    # Centre and scale the line term's time to -1..1, because raw times near
+    # 1e-6 s make that column tiny beside the constant one.
     set earliest [tcl::mathfunc::min {*}$times]
     set latest [tcl::mathfunc::max {*}$times]
     set centre [expr {($earliest + $latest) / 2.0}]
@@ -403,12 +406,12 @@ proc meas::fit_sine_line {times values frequency} {
         lappend ones 1.0
         lappend ramp [expr {($time - $centre) / $scale}]
     }
-    lassign [LeastSquares [list $sines $cosines $ones $ramp] $values fit_sine_line] \
+    lassign [least_squares [list $sines $cosines $ones $ramp] $values fit_sine_line] \
         a b level tilt
 
     set sum 0.0
-    foreach value $values s $sines c $cosines r $ramp {
-        set residual [expr {$value - ($a * $s + $b * $c + $level + $tilt * $r)}]
+    foreach value $values sine $sines cosine $cosines line $ramp {
+        set residual [expr {$value - ($a * $sine + $b * $cosine + $level + $tilt * $line)}]
         set sum [expr {$sum + $residual * $residual}]
     }
 
@@ -422,49 +425,49 @@ proc meas::fit_sine_line {times values frequency} {
 }
 
 proc meas::fit_line {x y} {
-    SameLength $x $y fit_line
+    same_length $x $y fit_line
     if {[llength $x] < 3} {
         error "fit_line: need at least 3 points, got [llength $x]"
     }
-    set x [Numbers $x "fit_line: x"]
-    set y [Numbers $y "fit_line: y"]
+    set x [numbers $x "fit_line: x"]
+    set y [numbers $y "fit_line: y"]
     if {[tcl::mathfunc::min {*}$x] == [tcl::mathfunc::max {*}$x]} {
         error "fit_line: every x is equal"
     }
 
     set count [llength $x]
-    set meanX [expr {[tcl::mathop::+ {*}$x] / double($count)}]
-    set meanY [expr {[tcl::mathop::+ {*}$y] / double($count)}]
+    set mean_x [expr {[tcl::mathop::+ {*}$x] / double($count)}]
+    set mean_y [expr {[tcl::mathop::+ {*}$y] / double($count)}]
     set sxx 0.0
     set sxy 0.0
     foreach u $x v $y {
-        set sxx [expr {$sxx + ($u - $meanX) ** 2}]
-        set sxy [expr {$sxy + ($u - $meanX) * ($v - $meanY)}]
+        set sxx [expr {$sxx + ($u - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($u - $mean_x) * ($v - $mean_y)}]
     }
     set slope [expr {$sxy / $sxx}]
-    set intercept [expr {$meanY - $slope * $meanX}]
+    set intercept [expr {$mean_y - $slope * $mean_x}]
 
     set worst -1.0
-    set worstIndex -1
+    set worst_index -1
     set index 0
     foreach u $x v $y {
-        set residual [expr {abs($v - ($meanY + $slope * ($u - $meanX)))}]
+        set residual [expr {abs($v - ($mean_y + $slope * ($u - $mean_x)))}]
         if {$residual > $worst} {
             set worst $residual
-            set worstIndex $index
+            set worst_index $index
         }
         incr index
     }
     return [dict create slope $slope intercept $intercept \
-        max_residual $worst max_index $worstIndex]
+        max_residual $worst max_index $worst_index]
 }
 
-# Results
+# Printed figures
 
 proc meas::report {name value} {
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
         error "report: bad figure name \"$name\""
     }
-    set value [Finite $value "report: $name"]
+    set value [finite $value "report: $name"]
     puts stdout "$name = [format %.6g $value]"
 }

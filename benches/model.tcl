@@ -83,7 +83,7 @@ proc printed {name vector} {
     foreach line [split [read_file $name] \n] {
         set parts [split $line =]
         if {[llength $parts] == 2 && [string trim [lindex $parts 0]] eq $vector} {
-            return [meas::Finite [string trim [lindex $parts 1]] "model: $vector in $name"]
+            return [meas::finite [string trim [lindex $parts 1]] "model: $vector in $name"]
         }
     }
     error "model: no $vector in $name"
@@ -222,8 +222,7 @@ proc mode_parameters {mode level period} {
     # Delay against level, from 24 held samples of a full-scale sine at 0.31 of the
     # sampling rate, away from the record's 0.45
     set frequency [expr {0.31 / $period}]
-    run_spice sine dynamic_$mode [dict merge $parameters [list fin $frequency periods 27]] \
-        {@RELTOL@ 1e-5}
+    run_spice sine dynamic_$mode [dict merge $parameters [list fin $frequency periods 27]]
     lassign [waveform dynamic_$mode.txt 1] time output
     set omega [expr {2 * acos(-1) * $frequency}]
     set ends {}
@@ -381,9 +380,8 @@ set low [run_model record_low wacsf_parameters.svh \
 # The transistors' 64-point record in scan mode against the model on the same record.
 # ngspice's devices make no noise in a transient, so the model runs without its noise
 # term here.
-run_spice sine record_transistors {mode_level {vdd} period 1e-6 fin {29 / 64 / period} periods 67} \
-    {@RELTOL@ 1e-4}
-lassign [waveform record_transistors.txt 1] time output
+run_spice record record_transistors {period 1e-6 scan 1}
+lassign [waveform sfdr.txt 1] time output
 set ends {}
 for {set k 3} {$k < 67} {incr k} {
     lappend ends [expr {($k + 0.5) * 1e-6 - 10e-9}]

@@ -11,12 +11,12 @@ namespace eval fits {
 # Static transfer
 
 proc fits::transfer {inputs outputs} {
-    meas::SameLength $inputs $outputs transfer
+    meas::same_length $inputs $outputs transfer
     if {[llength $inputs] < 5} {
         error "transfer: need at least 5 levels, got [llength $inputs]"
     }
-    set inputs [meas::Numbers $inputs "transfer: input"]
-    set outputs [meas::Numbers $outputs "transfer: output"]
+    set inputs [meas::numbers $inputs "transfer: input"]
+    set outputs [meas::numbers $outputs "transfer: output"]
 
     # Powers of a centred and scaled input keep the columns alike in size.
     set span [expr {max(abs([tcl::mathfunc::min {*}$inputs]),
@@ -32,7 +32,7 @@ proc fits::transfer {inputs outputs} {
         lset columns 2 end+1 [expr {$u * $u}]
         lset columns 3 end+1 [expr {$u * $u * $u}]
     }
-    lassign [meas::LeastSquares $columns $outputs transfer] c0 c1 c2 c3
+    lassign [meas::least_squares $columns $outputs transfer] c0 c1 c2 c3
 
     set result [dict create \
         offset $c0 \
@@ -53,11 +53,11 @@ proc fits::transfer {inputs outputs} {
 # from a straight line
 
 proc fits::pedestal {tracked held} {
-    meas::SameLength $tracked $held pedestal
+    meas::same_length $tracked $held pedestal
     set steps {}
     foreach before $tracked after $held {
-        lappend steps [expr {[meas::Finite $after "pedestal: held"]
-            - [meas::Finite $before "pedestal: tracked"]}]
+        lappend steps [expr {[meas::finite $after "pedestal: held"]
+            - [meas::finite $before "pedestal: tracked"]}]
     }
     set cubic [transfer $tracked $steps]
     set line [meas::fit_line $tracked $steps]
@@ -77,16 +77,16 @@ proc fits::pedestal {tracked held} {
 
 proc fits::level_delay {levels slopes held predicted gains} {
     foreach {list name} [list $slopes slopes $held held $predicted predicted $gains gains] {
-        meas::SameLength $levels $list "level_delay: levels and $name"
+        meas::same_length $levels $list "level_delay: levels and $name"
     }
     if {[llength $levels] < 8} {
         error "level_delay: need at least 8 samples, got [llength $levels]"
     }
-    set levels [meas::Numbers $levels "level_delay: level"]
-    set slopes [meas::Numbers $slopes "level_delay: slope"]
-    set held [meas::Numbers $held "level_delay: held"]
-    set predicted [meas::Numbers $predicted "level_delay: predicted"]
-    set gains [meas::Numbers $gains "level_delay: gain"]
+    set levels [meas::numbers $levels "level_delay: level"]
+    set slopes [meas::numbers $slopes "level_delay: slope"]
+    set held [meas::numbers $held "level_delay: held"]
+    set predicted [meas::numbers $predicted "level_delay: predicted"]
+    set gains [meas::numbers $gains "level_delay: gain"]
 
     set columns {{} {} {} {} {}}
     set errors {}
@@ -98,7 +98,7 @@ proc fits::level_delay {levels slopes held predicted gains} {
         lset columns 4 end+1 [expr {$g * $s * $x * $x}]
         lappend errors [expr {$h - $f}]
     }
-    lassign [meas::LeastSquares $columns $errors level_delay] \
+    lassign [meas::least_squares $columns $errors level_delay] \
         constant gain delay first second
 
     set sum 0.0
@@ -114,12 +114,12 @@ proc fits::level_delay {levels slopes held predicted gains} {
 # Time constant of the tail of a step
 
 proc fits::settling_tau {times values final upper lower} {
-    meas::SameLength $times $values settling_tau
-    set times [meas::Numbers $times "settling_tau: time"]
-    set values [meas::Numbers $values "settling_tau: value"]
-    set final [meas::Finite $final "settling_tau: final value"]
-    set upper [meas::Finite $upper "settling_tau: upper error"]
-    set lower [meas::Finite $lower "settling_tau: lower error"]
+    meas::same_length $times $values settling_tau
+    set times [meas::numbers $times "settling_tau: time"]
+    set values [meas::numbers $values "settling_tau: value"]
+    set final [meas::finite $final "settling_tau: final value"]
+    set upper [meas::finite $upper "settling_tau: upper error"]
+    set lower [meas::finite $lower "settling_tau: lower error"]
     if {!($lower > 0.0 && $upper > $lower)} {
         error "settling_tau: need 0 < lower < upper, got $lower and $upper"
     }
@@ -184,7 +184,7 @@ proc fits::noise_by_block {text blocks} {
             }
             error "noise_by_block: unread line \"$line\""
         }
-        dict set values $name [meas::Finite $value "noise_by_block: $name"]
+        dict set values $name [meas::finite $value "noise_by_block: $name"]
     }
     if {![dict exists $values onoise_total]} {
         error "noise_by_block: no onoise_total"

@@ -33,11 +33,6 @@ proc meas::same_length {first second what} {
     }
 }
 
-# Old names, still called by the fits package and the model bench
-foreach {old new} {Finite finite Numbers numbers SameLength same_length LeastSquares least_squares} {
-    interp alias {} meas::$old {} meas::$new
-}
-
 # Waveform files
 
 proc meas::read_table {path} {

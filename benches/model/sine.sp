@@ -1,4 +1,4 @@
-* wacsf model: a sine record on the transistors, held samples read by the bench
+* wacsf model parameters: a full-scale sine record on the transistors
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/wacsf.spice
@@ -11,7 +11,7 @@ VCLK clksrc 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 VSP sp 0 sin(0.45 0.2 {fin} 0 0 0)
 VSN sn 0 sin(0.45 -0.2 {fin} 0 0 0)
 
-.options reltol=@RELTOL@ interp
+.options reltol=1e-5 interp
 .tran {period/200} {periods*period} 0 {period/200}
 .control
 save v(outp) v(outn)

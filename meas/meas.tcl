@@ -4,7 +4,7 @@ package require Tcl 8.6-
 package provide meas 1.0
 
 namespace eval meas {
-    namespace export read_table column sample spectrum settling_error \
+    namespace export read_table column sample spectrum bins_dbfs settling_error \
         fit_sine_line fit_line report
 }
 
@@ -281,6 +281,38 @@ proc meas::spectrum {samples {signal_bin ""}} {
     }
     return [dict create signal_bin $signal_bin spur_bin $spur_bin \
         sfdr_db $sfdr sndr_db $sndr]
+}
+
+# Amplitude of each bin from DC to Nyquist in dB against a full-scale sine of peak
+# full_scale. An empty bin reads -400 dB rather than minus infinity.
+proc meas::bins_dbfs {samples full_scale} {
+    set count [llength $samples]
+    if {$count < 16 || ($count & ($count - 1)) != 0} {
+        error "bins_dbfs: record length $count is not a power of two of at least 16"
+    }
+    set samples [Numbers $samples "bins_dbfs: sample"]
+    set full_scale [Finite $full_scale "bins_dbfs: full scale"]
+    if {$full_scale <= 0.0} {
+        error "bins_dbfs: full scale must be positive"
+    }
+
+    lassign [Fft $samples [lrepeat $count 0.0]] real imaginary
+    set nyquist [expr {$count / 2}]
+    set result {}
+    for {set k 0} {$k <= $nyquist} {incr k} {
+        set magnitude [expr {hypot([lindex $real $k], [lindex $imaginary $k]) / $count}]
+
+        # DC and Nyquist have no mirror bin
+        if {$k != 0 && $k != $nyquist} {
+            set magnitude [expr {2.0 * $magnitude}]
+        }
+        if {$magnitude == 0.0} {
+            lappend result -400.0
+        } else {
+            lappend result [expr {20.0 * log10($magnitude / $full_scale)}]
+        }
+    }
+    return $result
 }
 
 # Held samples

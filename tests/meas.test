@@ -74,7 +74,7 @@ proc pick {dictionary args} {
 
 test package-1.1 {version and exported procedures} -body {
     list [package present meas] [lsort [namespace eval ::meas {namespace export}]]
-} -result {1.0 {column fit_line fit_sine_line read_table report sample settling_error spectrum}}
+} -result {1.0 {bins_dbfs column fit_line fit_sine_line read_table report sample settling_error spectrum}}
 
 test package-1.2 {post script idiom from the project root with a relative path} -body {
     exec [info nameofexecutable] << [list apply {{root} {
@@ -277,6 +277,57 @@ test spectrum-1.18 {nan sample} -body {
 test spectrum-1.19 {empty record} -body {
     meas::spectrum {}
 } -returnCodes error -match glob -result {*not a power of two*}
+
+# ---- bins_dbfs ----
+
+test bins_dbfs-1.1 {dc, full-scale tone and a spur 40 dB down} -body {
+    set bins [meas::bins_dbfs [record 64 0.1 {29 0.4} {6 0.004 0.7}] 0.4]
+    list [llength $bins] [lindex $bins 0] [lindex $bins 6] [lindex $bins 29]
+} -match near -result {33 -12.041199826559248 -40.0 0.0}
+
+test bins_dbfs-1.2 {negative dc reads as positive dc} -body {
+    lindex [meas::bins_dbfs [record 64 -0.1 {29 0.4}] 0.4] 0
+} -match near -result -12.041199826559248
+
+test bins_dbfs-1.3 {tone at half full scale in a cosine phase} -body {
+    lindex [meas::bins_dbfs [record 64 0.0 [list 5 0.2 [expr {acos(0.0)}]]] 0.4] 5
+} -match near -result -6.020599913279624
+
+test bins_dbfs-1.4 {Nyquist bin has no mirror} -body {
+    lindex [meas::bins_dbfs {0.2 -0.2 0.2 -0.2 0.2 -0.2 0.2 -0.2 0.2 -0.2 0.2 -0.2 0.2 -0.2 0.2 -0.2} 0.4] 8
+} -match near -result -6.020599913279624
+
+test bins_dbfs-1.5 {empty bins read -400 dB} -body {
+    lrange [meas::bins_dbfs [lrepeat 16 0.0] 1.0] 0 2
+} -match near -result {-400.0 -400.0 -400.0}
+
+test bins_dbfs-1.6 {length not a power of two} -body {
+    meas::bins_dbfs [record 48 0.0 {5 1.0}] 1.0
+} -returnCodes error -match glob -result {*not a power of two*}
+
+test bins_dbfs-1.7 {empty record} -body {
+    meas::bins_dbfs {} 1.0
+} -returnCodes error -match glob -result {*not a power of two*}
+
+test bins_dbfs-1.8 {garbled sample} -body {
+    meas::bins_dbfs [lreplace [record 16 0.0 {3 1.0}] 5 5 abc] 1.0
+} -returnCodes error -match glob -result {*"abc" is not a finite number}
+
+test bins_dbfs-1.9 {nan sample} -body {
+    meas::bins_dbfs [lreplace [record 16 0.0 {3 1.0}] 5 5 nan] 1.0
+} -returnCodes error -match glob -result {*"nan" is not a finite number}
+
+test bins_dbfs-1.10 {zero full scale} -body {
+    meas::bins_dbfs [record 16 0.0 {3 1.0}] 0
+} -returnCodes error -match glob -result {*full scale must be positive}
+
+test bins_dbfs-1.11 {negative full scale} -body {
+    meas::bins_dbfs [record 16 0.0 {3 1.0}] -0.4
+} -returnCodes error -match glob -result {*full scale must be positive}
+
+test bins_dbfs-1.12 {garbled full scale} -body {
+    meas::bins_dbfs [record 16 0.0 {3 1.0}] 0.4V
+} -returnCodes error -match glob -result {*"0.4V" is not a finite number}
 
 # ---- settling_error ----
 

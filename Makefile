@@ -237,3 +237,34 @@ layout-png:
 	convert $(LAYOUT_DIR)/wacsf_core.png -trim -resize 700x -colors 64 -define png:exclude-chunks=date,time \
 		-set comment "made by make layout-png from layout/wacsf_core.tcl" $(LAYOUT_PNG)
 	@ls -l $(LAYOUT_PNG)
+
+# Datasheet plots: fresh runs of the plotted benches at tt, two at a time, then the
+# PNGs in doc/ from the waveform files that the benches write in their run folders
+DATASHEET_DIR = build/datasheet
+DATASHEET_BENCHES = sfdr_scan sfdr_lp acq_scan acq_lp feedthrough droop
+DATASHEET_AT_droop = --at temp=85
+DATASHEET_CORNER_droop = tt_temp_85.0
+DATASHEET_FOLDERS = $(foreach bench,$(DATASHEET_BENCHES),\
+	$(bench)=build/signoff/wacsf.sim.$(bench)/spec/$(bench)/$(or $(DATASHEET_CORNER_$(bench)),tt))
+
+.PHONY: datasheet datasheet-runs datasheet-plots
+
+datasheet: netlists layout
+	@rm -rf $(DATASHEET_DIR) $(foreach bench,$(DATASHEET_BENCHES),build/signoff/wacsf.sim.$(bench))
+	@mkdir -p $(DATASHEET_DIR)
+	@$(MAKE) --no-print-directory -j2 datasheet-runs
+	@$(MAKE) --no-print-directory datasheet-plots
+
+datasheet-runs: $(foreach bench,$(DATASHEET_BENCHES),$(DATASHEET_DIR)/$(bench).log)
+
+# signoff sim exits 1 when a row is missed (droop_mux is, at 85 C), so its status is
+# kept on the log's last line and the run goes on. A run that stopped leaves no
+# waveform or printed figure, and the plots then fail. Each run uses one core and
+# leaves out the mismatch samples, which signoff sim would otherwise run side by side.
+$(DATASHEET_DIR)/%.log:
+	@signoff sim signoff/wacsf.toml $* --corner tt $(DATASHEET_AT_$*) -j 1 --samples 0 > $@ 2>&1; \
+	  echo "exit $$?" >> $@; cat $@
+
+# The plots alone, from the last runs
+datasheet-plots:
+	tclsh doc/datasheet_plots.tcl $(DATASHEET_DIR)/plots doc $(DATASHEET_FOLDERS)

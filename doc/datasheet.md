@@ -1,0 +1,203 @@
+# wacsf datasheet
+
+wacsf is a fully differential track-and-hold on SKY130 for a 10-bit SAR converter. It
+samples a 0.8 V peak-to-peak differential input around 0.45 V at 1 MS/s in scan mode or
+125 kS/s in low-power mode, and drives 2 pF on each output. Each half is three followers
+in a row: a PMOS source follower buffers the input (BUF), an NMOS switched source follower
+tracks onto a 1 pF hold capacitor (H), and a folded flipped voltage follower drives the
+converter (OUT). A replica device on each hold node, driven from the other half, cancels
+the hold-mode feed-through. Every bias current comes from a 1 uA reference, so there is
+no self-biased block to start up.
+
+## Operation
+
+### Clock phases
+
+CLK high is track and its falling edge samples. The phase generator turns CLK into two
+non-overlapping pairs. TRK and TRKB short the sampler's gate resistor R_G while tracking,
+and HLD and HLDB steer the sampler's tail current. In track the tail current flows from
+H, so H follows BUF one gate-source voltage down. At the sampling edge the same current is
+steered into the gate node G, which hangs from BUF through R_G, so G drops by about 1 V
+and the sampler turns off. One current both releases H and lowers G, so the sampling
+instant needs no separate timing.
+
+When CLK falls, TRK falls first and opens the bypass of R_G. HLDB then falls and HLD
+rises, which moves the tail current from H to G and is the real sampling instant. When
+CLK rises the order is reversed, so the tail returns to H before the bypass closes. The
+phase bench at tt (`signoff sim signoff/wacsf.toml phase --corner tt`, extracted core)
+reads these times after the clock source falls through half the supply, the same in both
+modes:
+
+| Edge, at half the supply | Time |
+|---|---|
+| TRK falls | 0.4 ns |
+| HLDB falls | 3.8 ns |
+| HLD rises (sampling instant) | 3.9 ns |
+
+The gap from TRK to HLD is 3.48 ns, and the tail current breaks for 0.086 to 0.212 ns
+(neither steering device above 1 % of the tail) before it reaches G. The order at the
+rising edge is read from the phase generator's netlist and is not measured by a bench.
+
+The converter should take its sample from OUT at the end of hold. The benches read the
+held output 10 ns before CLK rises again.
+
+### Modes and currents
+
+MODE is a static pin. High (VDD) is scan mode, low (VSS) is low-power mode. Every bias
+current is mirrored from the 1 uA reference into IBIAS, and MODE switches whole legs of
+mirror units. The nominal currents below follow from the mirror ratios.
+
+| Branch, each half unless noted | Scan mode | Low-power mode |
+|---|---|---|
+| Input follower | 10 uA | 4 uA |
+| Sampler tail (from VDD in track, from BUF in hold) | 6 uA | 1.5 uA |
+| Replica drive L | 1 uA | 1 uA |
+| Output buffer | 7.5 uA | 1.9 uA |
+| Output buffer cascode bias, shared | 0.5 uA | 0.13 uA |
+| Bias block, reference included, shared | 7.3 uA | 3.5 uA |
+
+The input follower's current also feeds L, and the tail in hold, so the tail draws from
+VDD only while tracking. Averaged over a period the branches add up to 48.8 uA in scan
+mode and 16.9 uA in low-power mode, or 87.8 uW and 30.4 uW at 1.8 V. The power bench
+measures 87.1 uW and 30.9 uW at tt (`signoff sim signoff/wacsf.toml power --corner tt`,
+extracted core), within 1 % and 2 % of those sums.
+
+A mode change moves the levels, so the converter must allow for it. At mid-scale and tt
+the output common mode falls from 0.93 V in scan mode to 0.81 V in low-power mode.
+
+### Level chain
+
+Every stage is a follower, so OUTP follows INP with a gain of about 0.87, and the chain
+shifts the level up by a PMOS Vsg, down by the sampler's Vgs and up again by the output
+device's Vsg. The levels bench at tt in scan mode (`signoff sim signoff/wacsf.toml levels
+--corner tt`, extracted core) gives, for one half at the end of track:
+
+| Input INP | BUFP | HP | OUTP |
+|---|---|---|---|
+| 0.25 V (-FS) | 0.866 V | 0.311 V | 0.758 V |
+| 0.45 V (0) | 1.058 V | 0.489 V | 0.931 V |
+| 0.65 V (+FS) | 1.250 V | 0.668 V | 1.105 V |
+
+As a worked example take +FS, with INP at 0.65 V and INN at 0.25 V. BUFP sits 0.60 V
+above INP, HP 0.58 V below BUFP, and OUTP 0.44 V above HP, at 1.105 V. OUTN sits at
+0.758 V, so the differential output is 0.347 V for 0.4 V in, a gain of 0.87 in track
+(0.878 for the held samples). In hold at -FS, G sits 0.74 V below BUF at 0.057 V while H
+holds 0.31 V, so the sampler is well off. In low-power mode the same input gives 0.983 V
+and 0.642 V on the outputs, which is 0.341 V differential around 0.81 V.
+
+## Pins
+
+| Pin | Direction | Range | Notes |
+|---|---|---|---|
+| VDD | supply | 1.71 to 1.89 V | |
+| VSS | ground | 0 V | |
+| INP, INN | analog input | 0.25 to 0.65 V | 0.45 V common mode, 0.8 V peak-to-peak differential full scale |
+| CLK | digital input | 0 to VDD | high is track, the falling edge samples, 50 % duty at 1 MHz or 125 kHz |
+| MODE | digital input, static | 0 or VDD | VDD is scan mode, VSS is low-power mode |
+| IBIAS | current input | 1 uA | reference current from VDD flowing into the pin, which sinks it to VSS through a diode-connected NMOS |
+| OUTP, OUTN | analog output | 0.64 to 1.10 V at tt | OUTP - OUTN has the sign of INP - INN, 2 pF load each |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.71 to 1.89 V |
+| Temperature | -20 to 85 C |
+| Input full scale | 0.8 V peak-to-peak differential around 0.45 V |
+| Input source (the multiplexer, as in the benches) | 2 kOhm in series and 0.5 pF to VSS on each input |
+| Clock source (as in the benches) | 50 Ohm, 1 ns edges |
+| Load on each output | 2 pF (cap_mim_m3_1), the converter's sampling array |
+| Reference current | 1 uA into IBIAS |
+
+## Results
+
+Every figure below comes from one of these runs. In each of them the sampler core is the
+drawn core extracted from its layout (capacitance only), and the other leaves are their
+schematics with estimated wire loads, except where the table says schematic. No figure
+comes from a model.
+
+- Sign-off: `signoff run signoff/wacsf.toml` at commit ed45236, at tt (1.8 V, 25 C),
+  ss_cold and ff_hot, with 10 fixed-seed mismatch samples at tt. Droop runs at 85 C.
+- Core: `signoff run signoff/wacsf_core.toml` at the same commit, for the area.
+- Fresh: `make datasheet`, the plotted benches at tt (droop at 85 C), which repeat the
+  sign-off's typical figures.
+- Working runs: `signoff sim signoff/wacsf.toml BENCH --corner tt` of phase, power,
+  levels and function, on the same circuit as the sign-off.
+
+Typical is tt, 1.8 V, 25 C. The worst column gives the worse of the two modes and names
+its corner.
+
+| Figure | Bench | Scan, tt | Low power, tt | Worst | Limit | Run |
+|---|---|---|---|---|---|---|
+| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 68.4 dB | 67.3 dB | 67.2 dB (ss_cold, scan) | at least 54 dB | sign-off, fresh |
+| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0003 mV | 0.0019 mV | 0.0019 mV (tt, low power) | at most 0.4 mV | sign-off, fresh |
+| Hold-mode feed-through, 200 kHz full scale | feedthrough | -78.5 dB | -90.6 dB | -78.5 dB (tt, scan) | at most -50 dB | sign-off, fresh |
+| Feed-through, worst of 10 mismatch samples | feedthrough | | | -68.4 dB (tt, sample 8) | at most -50 dB | sign-off |
+| Droop over the 4 us hold, 85 C | droop | | 0.14 mV | 0.23 mV (ff_hot) | at most 0.4 mV | sign-off, fresh |
+| Held output after a full-scale input step in hold, 85 C | droop | | 0.50 mV | 0.61 mV (ff_hot) | at most 0.4 mV (project's own row, missed) | sign-off, fresh |
+| Sampling pedestal at full scale | pedestal | 4.0 mV | 1.6 mV | 5.4 mV (ss_cold, scan) | reported | sign-off |
+| Pedestal, departure from its straight line | pedestal | 0.022 mV | 0.011 mV | 0.18 mV (ss_cold, scan) | at most 0.1 mV (project's own row, missed) | sign-off |
+| Supply power, reference included | power | 87.1 uW | 30.9 uW | | at most 180 uW and 40 uW at tt | sign-off |
+| Output buffer phase margin, H from 0.15 to 0.7 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg | sign-off, output buffer and bias block as schematics |
+| Offset at the output, untrimmed | function | -0.13 mV | -0.13 mV | | reported | sign-off |
+| Offset, 10 mismatch samples | function | -18.4 to +24.1 mV | -18.3 to +24.4 mV | | reported | sign-off |
+| Gain error against a gain of 1, untrimmed | function | -12.2 % | -14.4 % | -18.3 % (ff_hot, low power) | reported | sign-off |
+| Gain error, 10 mismatch samples | function | -12.5 to -12.1 % | -14.9 to -14.1 % | | reported | working run |
+| Output common mode | function | 0.93 V | 0.81 V | 0.58 V (ff_hot, low power) | reported | sign-off |
+| Core area (samplers, replicas, steering, tail sinks, hold capacitors) | wacsf_core | 8032 um2 | | | reported | core |
+
+Two rows of the table are missed. The step in hold (droop_mux) and the pedestal's
+departure are met on the schematic core but not on the extracted one. Outside the locked
+corners, at fs, 1.71 V and 85 C, the level chain bottoms out at -FS and the output
+device leaves saturation. A scratch run of the SFDR benches read 34.5 dB in scan mode and
+29.1 dB in low-power mode there, which is not mended yet.
+
+### Spectra
+
+Each spectrum is taken from the held samples of a full-scale sine at bin 29 of a 64-point
+record, read 10 ns before the end of each hold (fresh run). The third harmonic (bin 23) is the largest spur, 68 dB
+below the signal in scan mode and 67 dB in low-power mode.
+
+![Held output spectrum, scan mode](datasheet_sfdr_scan.png)
+
+![Held output spectrum, low-power mode](datasheet_sfdr_lp.png)
+
+### Acquisition
+
+The input steps from -FS to +FS at the start of a track phase, and the output is shown
+against its held value four periods later (fresh run). The held sample is within 2 uV of
+its settled value after one track phase in both modes. The steps of about 4 mV (scan) and 1.5 mV
+(low power) at each edge are the sampling pedestal, whose straight-line part over the
+input range is a gain error.
+
+![Acquisition of a full-scale step](datasheet_acq.png)
+
+### Feed-through
+
+The clock is stopped in hold at 20 us while a 200 kHz full-scale sine drives the input
+(fresh run). The held output carries about 40 uV of the input in scan mode and 15 uV in
+low-power mode (amplitude).
+
+![Hold-mode feed-through](datasheet_feedthrough.png)
+
+### Droop
+
+The plot shows the three held levels in the 4 us hold of low-power mode at 85 C (fresh
+run). The first
+0.5 us is the output buffer settling from the pedestal, and the droop figure is read from
+0.5 us to the end of hold, scaled to 4 us.
+
+![Droop in low-power mode](datasheet_droop.png)
+
+## Layout
+
+The core holds both samplers with their replicas, the steering devices, the tail sinks
+and the hold capacitors, mirrored about one axis, with each hold capacitor drawn as four
+common-centroid units. It is clean in DRC and LVS and measures 8032 um2 (core run). The
+input buffers, gate networks, output buffers, bias block and phase generator are not drawn
+and are simulated as schematics.
+
+![wacsf core layout](wacsf_core_layout.png)
+
+The plots are made by `make datasheet` (doc/datasheet_plots.tcl) and the layout picture by
+`make layout-png`.

@@ -93,15 +93,24 @@ module wacsf #(
     real edge_time = 0.0;
     real output_difference = 0.0;
     logic holding = 1'b0;
-    integer seed = SEED;
+    int unsigned state = (SEED == 0) ? 32'd1 : SEED;
 
     function automatic real transfer(input real x);
         return offset + gain * x + second * x * x + third * x * x * x;
     endfunction
 
-    // Gaussian draw in units of one sigma, from the integer $dist_normal
+    // Seeded draws that repeat in any simulator: xorshift32, then Box-Muller
+    function automatic real uniform();
+        state = state ^ (state << 13);
+        state = state ^ (state >> 17);
+        state = state ^ (state << 5);
+        return (real'(state) + 1.0) / 4294967297.0;
+    endfunction
+
     function automatic real gaussian();
-        return $dist_normal(seed, 0, 1000000) * 1.0e-6;
+        real radius;
+        radius = $sqrt(-2.0 * $ln(uniform()));
+        return radius * $cos(6.283185307179586 * uniform());
     endfunction
 
     function automatic real pedestal_step(input real v);

@@ -126,7 +126,7 @@ from TRK (caught by feedthrough), and a replica wired to its own half's L in the
 ## Running it
 
 A fresh machine needs the kit under $PDK_ROOT, make, tclsh with tcllib, ngspice, xschem,
-Magic, netgen, KLayout and Icarus Verilog (`iverilog -g2012`), which .ci/run installs
+Magic, netgen, KLayout, Icarus Verilog (`iverilog -g2012`) and Verilator, which .ci/run installs
 where they are missing. Two commands do everything. The first builds the netlists and
 runs the function bench at tt, printing the held samples.
 The second builds the netlists and the core's layout from source, runs the whole

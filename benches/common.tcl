@@ -23,20 +23,29 @@ proc period_argument {} {
     return $period
 }
 
+# Points of a waveform from one instant to another: the times, then each list given
+proc window {time from to args} {
+    set columns [lrepeat [expr {[llength $args] + 1}] {}]
+    foreach instant $time index [lsearch -all $time *] {
+        if {$instant >= $from && $instant <= $to} {
+            lset columns 0 end+1 $instant
+            set column 1
+            foreach values $args {
+                lset columns $column end+1 [lindex $values $index]
+                incr column
+            }
+        }
+    }
+    return $columns
+}
+
 # Held over tracked amplitude, dB
 proc held_to_tracked_db {name label} {
     lassign [waveform $name 1] time values
 
     # The windows assume track until 20 us and hold after, as both feed-through decks run.
     foreach {from to} {5e-6 15e-6 21e-6 41e-6} {
-        set window_times {}
-        set window_values {}
-        foreach instant $time value $values {
-            if {$instant >= $from && $instant <= $to} {
-                lappend window_times $instant
-                lappend window_values $value
-            }
-        }
+        lassign [window $time $from $to $values] window_times window_values
         lappend amplitudes [dict get [meas::fit_sine_line $window_times $window_values 200e3] amplitude]
     }
     lassign $amplitudes tracked held

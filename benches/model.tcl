@@ -206,14 +206,7 @@ proc mode_parameters {mode level period} {
     # the step to -FS at the start of the last track phase
     set start [expr {19.5 * $period}]
     set stop [expr {20 * $period - 10e-9}]
-    set step_times {}
-    set step_values {}
-    foreach t $time v $output {
-        if {$t >= $start && $t <= $stop} {
-            lappend step_times $t
-            lappend step_values $v
-        }
-    }
+    lassign [window $time $start $stop $output] step_times step_values
     set final [lindex $tracked 0]
     set size [expr {abs([lindex $tracked end] - $final)}]
     dict set result tau [fits::settling_tau $step_times $step_values $final \
@@ -257,16 +250,8 @@ proc mode_parameters {mode level period} {
     run_spice feedthrough feedthrough_$mode [dict merge $parameters [list settle $settle]]
     lassign [waveform feedthrough_$mode.txt 1 3] time input output
     set from [expr {3 * $period + $settle}]
-    set window_times {}
-    set window_inputs {}
-    set window_outputs {}
-    foreach t $time x $input y $output {
-        if {$t >= $from && $t <= $from + 10e-6} {
-            lappend window_times $t
-            lappend window_inputs $x
-            lappend window_outputs $y
-        }
-    }
+    lassign [window $time $from [expr {$from + 10e-6}] $input $output] \
+        window_times window_inputs window_outputs
     dict set result feedthrough [fits::feedthrough $window_times $window_inputs \
         $window_outputs 200e3]
 

@@ -100,6 +100,42 @@ cancellation is worth 14 to 21 dB.
 
 ![wacsf_core layout](doc/wacsf_core_layout.png)
 
+## Real-number model
+
+model/wacsf.sv models the whole track-and-hold with the top level's ports: INP, INN, OUTP
+and OUTN are real, CLK and MODE are logic. IBIAS has no port, because every parameter is
+taken with the benches' 1 uA reference. Each mode has its own set of parameters. In track,
+the differential output follows
+
+    y(x) = offset + gain x + second x^2 + third x^3
+
+through one pole whose time constant moves with the level,
+tau(x) = tau + tau_first x + tau_second x^2. The falling edge of CLK samples it and adds
+the pedestal, a cubic in the tracked value, and a noise draw. In hold the output drifts
+at the droop rate and takes feedthrough times the input's change since the edge. OUTP and
+OUTN sit at the output common mode plus and minus half of it. The noise draws come from a
+seeded generator inside the model, so a run repeats and Icarus and Verilator give the
+same samples (tests/model.test runs both).
+
+The model bench (benches/model.tcl, the bench `model` of signoff/wacsf.toml) takes the
+parameters from transistor runs at the corner it is run at, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, with the core extracted as in every other bench. In each mode it runs a
+staircase of nine levels and a full-scale step (cubic, pedestal, droop, tau), 24 held
+samples of a full-scale sine at 0.31 of the sampling rate (the level-dependent delay that
+sets tau_first and tau_second), the clock stopped in hold under a 200 kHz full-scale input
+(feed-through), and two .noise runs. The fits are in meas/fits.tcl. Icarus then runs the
+model on 1024-point coherent records at bin 461 (0.450 MHz at 1 MS/s, 56.3 kHz at
+125 kS/s), which give sndr_scan_db and sndr_lp_db. The bench also runs the sfdr_scan record
+on the transistors and the model on the same 64 samples, without its noise term because
+ngspice's transistors make no noise in a transient, and prints the difference of the two
+SFDRs as sfdr_delta_db. A corner takes about 7 minutes.
+
+The noise term is an estimate. It counts each source once: kT/C of C_H (read from the
+core's netlist and sized by an AC run of the same capacitor), the input buffer's and gate
+block's .noise at H in track, scaled by the output buffer's gain, and the output buffer's
+.noise at OUT with H held on C_H alone. The multiplexer's 2 kOhm source resistors are left
+out, and so is the bias block, whose noise is common to both halves.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the chip machines
@@ -118,10 +154,13 @@ project's own rows in signoff/wacsf.toml name:
 | core_feedthrough (signoff/wacsf_core.toml) | tt, ss_cold and ff_hot, on the extracted core alone |
 
 Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending the
-last line reads SIGNOFF OPEN. Each configuration plants its own fault in a copy of the
-project: a label slip that gates the PMOS half of the R_G bypass
-from TRK (caught by feedthrough), and a replica wired to its own half's L in the layout
-(caught by LVS).
+last line reads SIGNOFF OPEN. Three faults are planted, each in a copy of the project:
+
+| Fault | Kind | Caught by |
+|---|---|---|
+| The PMOS half of the R_G bypass gated from TRK, a label slip | circuit | feedthrough |
+| The scan-mode leg of the sampler tail's bias mirror drawn with one unit instead of four | circuit, moves the model's figures | model_agreement |
+| A replica wired to its own half's L | layout | LVS (signoff/wacsf_core.toml) |
 
 ## Running it
 
@@ -155,11 +194,12 @@ working. CI runs `.ci/run`, which installs what is missing and calls `make check
 | xschem/ | leaf cells: wacsf_inbuf, wacsf_gate, wacsf_core, wacsf_outbuf, wacsf_bias, wacsf_phase |
 | spice/ | wacsf.spice, the top level with the estimated wire loads |
 | layout/ | wacsf_core.tcl, the Magic script of the core, and the script of its picture |
-| benches/ | ngspice decks and their Tcl post scripts |
-| meas/ | the Tcl measurement package (spectrum, settling, sine and line fits) |
-| tests/ | tcltest cases of meas/, inputs in tests/cases/, planted faults in tests/faults/ |
+| model/ | wacsf.sv, the real-number model, and its testbench |
+| benches/ | ngspice decks and their Tcl post scripts; benches/model/ holds the model bench's decks |
+| meas/ | the Tcl measurement package (spectrum, settling, sine and line fits) and the model's parameter fits |
+| tests/ | tcltest cases of meas/ and of the model, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, their locked limits and the open items |
-| doc/ | design review, design notes, the crossings table and its generator, the core's picture |
+| doc/ | datasheet and its plots with their generator, design review, design notes, attempt records, the crossings table and its generator, the core's picture |
 
 The leaf schematics were first placed from the sized netlists by a throwaway placement
 script and are kept and edited as schematics.

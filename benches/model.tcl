@@ -1,6 +1,4 @@
-# model bench: the real-number model's parameters from transistor runs at this corner,
-# then its records in Icarus
-# usage: tclsh benches/model.tcl, from the project's root, as signoff's command bench
+# model bench command
 source [file join [file dirname [info script]] common.tcl]
 package require fits
 
@@ -13,7 +11,7 @@ set root [pwd]
 set directory $env(SIGNOFF_DIR)
 set boltzmann 1.380649e-23
 
-# The model's noise draws repeat from this seed.
+# noise draws of the model
 set seed 1
 
 # mode, MODE level and clock period
@@ -22,7 +20,7 @@ set modes {
     low {0 8e-6}
 }
 
-# Levels of the static run, differential V
+# static levels, differential V
 set levels {-0.4 -0.3 -0.2 -0.1 0.0 0.1 0.2 0.3 0.4}
 
 # Decks
@@ -89,8 +87,8 @@ proc printed {name vector} {
     error "model: no $vector in $name"
 }
 
-# Piecewise-linear sources of the static run: each level from the start of a track
-# phase for two periods, the first held for three more, then a step to -FS.
+# Staircase sources: each level for two periods from the start of a track phase, the
+# first for three more, then a step to -FS
 proc staircase {period sign} {
     global levels
     set points {}
@@ -110,7 +108,7 @@ proc staircase {period sign} {
     return "pwl([join $points])"
 }
 
-# C_H per side from the core's netlist: count, W and L of the MIM units on HP
+# C_H units on HP: W, L and count
 
 proc hold_capacitor {} {
     global env
@@ -152,7 +150,7 @@ proc hold_capacitor {} {
     return [list {*}[lindex $sizes 0] $count]
 }
 
-# Static held value of the model and its slope: the tracked cubic plus the pedestal
+# Model's static held value and slope
 
 proc static_held {result x} {
     dict with result {
@@ -255,8 +253,7 @@ proc mode_parameters {mode level period} {
     dict set result feedthrough [fits::feedthrough $window_times $window_inputs \
         $window_outputs 200e3]
 
-    # Noise estimate: kT/C of C_H for the sampler, the input buffer's and gate block's
-    # .noise at H in track, and the output buffer's .noise at OUT with H held, once each
+    # noise estimate, each source once
     run_spice noise_track noise_track_$mode $parameters
     if {[printed noise_track_${mode}_levels.txt v(xdut.trk)] < 0.9} {
         error "model: TRK is low in the track operating point ($mode)"
@@ -355,7 +352,7 @@ foreach part {ktc input_buffer gate output_buffer capacitance} {
         [dict get $fits scan noise_parts $part] [dict get $fits low noise_parts $part]]
 }
 
-# SNDR of the model, 1024 points, with its noise estimate
+# model SNDR, 1024 points
 write_model_parameters wacsf_parameters.svh $fits 1
 set scan [run_model record_scan wacsf_parameters.svh \
     {SCAN 1 PERIOD 1e-6 STEP 1e-9 SAMPLES 1024 BIN 461}]

@@ -1,4 +1,4 @@
-# Parameter fits of the wacsf real-number model, from transistor waveforms
+# Parameter fits of the real-number model
 
 package require Tcl 8.6-
 package require meas
@@ -111,7 +111,7 @@ proc fits::level_delay {levels slopes held predicted gains} {
         residual_rms [expr {sqrt($sum / [llength $errors])}]]
 }
 
-# Time constant of the tail of a step
+# Tail time constant of a step
 
 proc fits::settling_tau {times values final upper lower} {
     meas::same_length $times $values settling_tau

@@ -1,9 +1,8 @@
-// wacsf real-number model, one set of parameters for each mode.
-// In track the differential output follows a cubic of the input through one pole, whose
-// time constant moves with the input level. The falling edge of CLK samples it, adds the
-// differential pedestal and a noise draw, and in hold the output drifts at the droop rate
-// and takes the input's change through the feed-through. IBIAS has no port: every
-// parameter is taken with the benches' 1 uA.
+// Real-number model of the wacsf track-and-hold, with one set of parameters for each mode.
+// In track the differential output follows a cubic of the input through one pole whose
+// time constant moves with the level. The falling edge of CLK samples it and adds the
+// pedestal and a noise draw, and in hold the output drifts and takes the feed-through.
+// IBIAS has no port, because every parameter is taken with the benches' 1 uA.
 `timescale 1ns / 1ps
 
 module wacsf #(

@@ -183,11 +183,28 @@ low-power mode (amplitude).
 ### Droop
 
 The plot shows the three held levels in the 4 us hold of low-power mode at 85 C (fresh
-run). The first
-0.5 us is the output buffer settling from the pedestal, and the droop figure is read from
-0.5 us to the end of hold, scaled to 4 us.
+run). The first 0.5 us is the output buffer settling from the pedestal, and the droop
+figure is read from 0.5 us to the end of hold, scaled to 4 us.
 
 ![Droop in low-power mode](datasheet_droop.png)
+
+### Noise and the model
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so
+the noise of the held output is an estimate. The model bench counts each source once:
+kT/C of the hold capacitor for the sampler, the input buffer's and gate block's .noise at
+H in track (scaled by the output buffer's gain of about 0.97), and the output buffer's
+.noise at OUT with H held. Differential rms at the output, from the sign-off's model
+bench at tt:
+
+@NOISE_TABLE@
+
+The SNDR rows come from the real-number model (model/wacsf.sv), whose gain, second- and
+third-order terms, pedestal, level-dependent time constant, feed-through, droop and noise
+are taken from transistor runs at the same corner, with the core extracted. It runs
+1024-point coherent records at bin 461, which is 0.450 MHz at 1 MS/s and 56.3 kHz at
+125 kS/s. On the sfdr_scan record the model gives @MODEL_SFDR@ dB against the
+transistors' @TRANSISTOR_SFDR@ dB at tt.
 
 ## Layout
 

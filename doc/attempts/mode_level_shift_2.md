@@ -47,7 +47,7 @@ run.
 Low-power mode paid for it. sfdr_lp at ff_hot fell from 74.4 to 62.5 dB (the same bench
 on the circuit before this attempt), with the third harmonic as the largest spur. The
 pedestal departure at ss_cold in low-power mode rose from 0.059 to 0.249 mV, the droop at
-tt and 85 C from 0.14 to 0.22 mV, and droop_mux from 0.50, 0.47 and 0.61 mV to 0.56, 0.51
+85 C from 0.14 to 0.22 mV at tt and from 0.16 to 0.26 mV at ss_cold, and droop_mux from 0.50, 0.47 and 0.61 mV to 0.56, 0.51
 and 0.65 mV at tt, ss_cold and ff_hot. The least gate drop at ff_hot went from 0.53 to
 0.56 V. A likely cause is the single unit's lower transconductance in low-power mode
 (BUF then moves more with the current that G and L draw), but no run has tested it yet.

@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} -40 -80 0 0 {name=l1 sig_type=std_logic lab=VBPI}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 80 0 0 {name=MFP
 L=0.5
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 840 -80 0 1 {name=l6 sig_type=std_logic lab=VBPI}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 80 0 1 {name=MFN
 L=0.5
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -111,20 +111,21 @@ T {40 units of the VBPI diode (5 units),
 10 uA in scan and 4 uA in low power,
 covers I_S + I_L + the follower} 240 -125 0 0 0.2 0.2 {layer=8}
 T {lvt, body on source, one unit of three.
-Moderate inversion lifts BUF about 0.6 V
-above the input at tt, so H clears the
-tail stack at ff_hot} 240 -20 0 0 0.2 0.2 {layer=8}
+Low-power mode runs on this unit alone,
+at the density and level of a single
+W = 3 follower} 240 -20 0 0 0.2 0.2 {layer=8}
 T {two more units, switched in for scan mode.
 One unit carries the 3 uA of low-power mode and
 three the 9 uA of scan mode, so the density,
-and BUF, stay put across a mode change} 40 260 0 0 0.2 0.2 {layer=8}
+and BUF, stay put across a mode change.
+Scan mode gives up about 0.12 V under H} 40 260 0 0 0.2 0.2 {layer=8}
 T {switch on the drain side, so no source node
 floats in low-power mode. Minimum length,
 about 3 mV at 6 uA} 40 350 0 0 0.2 0.2 {layer=8}
 N 300 110 300 170 {lab=DFP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 80 0 0 {name=MFMP
 L=0.5
-W=1
+W=3
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -160,7 +161,7 @@ C {devices/lab_pin.sym} 300 200 0 1 {name=l17 sig_type=std_logic lab=VSS}
 N 1000 110 1000 170 {lab=DFN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 80 0 1 {name=MFMN
 L=0.5
-W=1
+W=3
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"

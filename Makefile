@@ -20,7 +20,7 @@ NETLISTS = $(patsubst xschem/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
 
 # port order of each leaf, checked against the .subckt line
 PORTS_wacsf_phase = VDD VSS CLK TRK TRKB HLD HLDB
-PORTS_wacsf_inbuf = VDD VSS INP INN BUFP BUFN VBPI MODE
+PORTS_wacsf_inbuf = VDD VSS INP INN BUFP BUFN VBPI
 PORTS_wacsf_gate = VDD VSS BUFP BUFN GP GN LP LN TRK TRKB MODE VBNL
 PORTS_wacsf_core = VDD VSS GP GN LP LN HP HN HLD HLDB VBNS
 PORTS_wacsf_outbuf = VDD VSS HP HN OUTP OUTN VBPO VBNO XPA XPB XNA XNB

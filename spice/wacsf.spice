@@ -1,6 +1,6 @@
 * wacsf top level
 .subckt wacsf VDD VSS INP INN CLK MODE IBIAS OUTP OUTN
-Xinbuf VDD VSS INP INN BUFP BUFN VBPI MODE wacsf_inbuf
+Xinbuf VDD VSS INP INN BUFP BUFN VBPI wacsf_inbuf
 Xgate VDD VSS BUFP BUFN GP GN LP LN TRK TRKB MODE VBNL wacsf_gate
 Xcore VDD VSS GP GN LP LN HP HN HLD HLDB VBNS wacsf_core
 Xoutbuf VDD VSS HP HN OUTP OUTN VBPO VBNO XP XP XN XN wacsf_outbuf

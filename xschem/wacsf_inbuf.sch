@@ -110,89 +110,6 @@ T {N half} 860 -260 0 1 0.4 0.4 {}
 T {40 units of the VBPI diode (5 units),
 10 uA in scan and 4 uA in low power,
 covers I_S + I_L + the follower} 240 -125 0 0 0.2 0.2 {layer=8}
-T {lvt, body on source, one unit of three.
-Low-power mode runs on this unit alone,
-at the density and level of a single
-W = 3 follower} 240 -20 0 0 0.2 0.2 {layer=8}
-T {two more units, switched in for scan mode.
-One unit carries the 3 uA of low-power mode and
-three the 9 uA of scan mode, so the density,
-and BUF, stay put across a mode change.
-Scan mode gives up about 0.12 V under H} 40 260 0 0 0.2 0.2 {layer=8}
-T {switch on the drain side, so no source node
-floats in low-power mode. Minimum length,
-about 3 mV at 6 uA} 40 350 0 0 0.2 0.2 {layer=8}
-N 300 110 300 170 {lab=DFP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 80 0 0 {name=MFMP
-L=0.5
-W=3
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 260 80 0 0 {name=l11 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 300 50 0 1 {name=l12 sig_type=std_logic lab=BUFP}
-C {devices/lab_pin.sym} 300 80 0 1 {name=l13 sig_type=std_logic lab=BUFP}
-C {devices/lab_pin.sym} 300 140 0 1 {name=l14 sig_type=std_logic lab=DFP}
-C {sky130_fd_pr/nfet_01v8.sym} 280 200 0 0 {name=MWP
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 260 200 0 0 {name=l15 sig_type=std_logic lab=MODE}
-C {devices/lab_pin.sym} 300 230 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 300 200 0 1 {name=l17 sig_type=std_logic lab=VSS}
-N 1000 110 1000 170 {lab=DFN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 80 0 1 {name=MFMN
-L=0.5
-W=3
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1040 80 0 1 {name=l18 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1000 50 0 0 {name=l19 sig_type=std_logic lab=BUFN}
-C {devices/lab_pin.sym} 1000 80 0 0 {name=l20 sig_type=std_logic lab=BUFN}
-C {devices/lab_pin.sym} 1000 140 0 0 {name=l21 sig_type=std_logic lab=DFN}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 200 0 1 {name=MWN
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1040 200 0 1 {name=l22 sig_type=std_logic lab=MODE}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1000 200 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {devices/ipin.sym} -420 130 0 0 {name=p8 lab=MODE}
-T {as MFMP and MWP} 1080 250 0 0 0.2 0.2 {layer=8}
+T {lvt, body on source, moderate inversion.
+BUF sits about 0.6 V above the input
+at tt, so H clears the tail stack at ff_hot} 240 45 0 0 0.2 0.2 {layer=8}

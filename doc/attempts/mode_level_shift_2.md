@@ -54,3 +54,7 @@ and 0.65 mV at tt, ss_cold and ff_hot. The least gate drop at ff_hot went from 0
 
 Kept: OUT moves by 16 mV or less at the three corners, and every row that held still
 holds. pedestal_departure and droop_mux were missed before and are missed by more now.
+
+This circuit was later returned to the single W = 3 follower. Most of the low-power loss
+came from the low-power levels, which sit about 0.1 V higher, and not from the single
+unit's transconductance (Mode level shift, attempt 3, first section).

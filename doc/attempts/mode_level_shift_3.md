@@ -105,7 +105,9 @@ attempt 2's. The old follower with the input common mode lowered by 0.1 V reads 
 scan mode at ss_cold (scratch), against 55.9 dB for this attempt, and the third harmonic
 is again on H while it tracks. At the crossing fs, 1.71 V, 85 C the tail sink leaves
 saturation at -FS in scan mode. The input buffer, the Makefile and the top level are back
-to the single W = 3 follower.
+to the single W = 3 follower. After the return, `signoff sim` reads 74.4 dB for sfdr_lp at
+ff_hot and 0.184 and 0.059 mV for the pedestal departure at ss_cold, and the level table
+at tt moves BUF, H and OUT by 110, 44 and 119 mV again.
 
 ## Two other sizings
 

@@ -86,8 +86,23 @@ moderate inversion (see above) the level table at tt reads 110 mV on BUF, 44 mV 
 and the output device each change their current by a different ratio (3, 4 and 4). Every
 row holds in both modes at every corner, and m1_headroom covers the output device, so
 nothing fails. The converter sees its input common mode move from 0.93 V to 0.81 V,
-which it must tolerate or the buffer must be re-centred. This stays open in
-signoff/pending.
+which it must tolerate or the buffer must be re-centred. Two more attempts follow below
+and in the attempt records, and the shift stays open in signoff/pending.
+
+## Follower density moves each mode's H, and its distortion with it
+
+Switching the input follower in units held BUF, and with it OUT, across a mode change,
+but each mode's distortion follows where H sits in that mode. With one W = 1 unit in
+low-power mode (three in scan mode) OUT moved by 14, 16 and 9 mV at tt, ss_cold and
+ff_hot, but the low-power levels rose by about 0.1 V, and sfdr_lp at ff_hot fell from
+74.4 to 62.5 dB, the droop at tt, 85 C from 0.14 to 0.22 mV and the pedestal departure at
+ss_cold from 0.059 to 0.249 mV. The old follower with the input common mode raised by
+0.105 V gave 65.5 dB, 0.229 mV and 0.316 mV, so the level accounts for most of it and
+the unit's lower transconductance for the rest. Units of W = 3 kept low-power mode where
+it was and moved scan mode down instead, which cost sfdr_scan 11 dB at ss_cold (55.9 dB)
+and 12 dB at ff_hot, and at fs, 1.71 V, 85 C the tail sink left saturation at -FS. The
+single W = 3 follower stays. The figures are from `signoff sim` and scratch runs of the
+extracted core, and both attempts are recorded in Mode level shift, attempts 2 and 3.
 
 ## HLD's edge kicked G through a large hold-side device
 

@@ -25,6 +25,12 @@ set tail_row_pitch 7
 set steer_pitch 3
 set cap_gap 3.5
 
+# Cross-coupling finger lengths, set from the extracted couplings (see below)
+set cross_tail_hp 14.3
+set cross_tail_hn 6.5
+set cross_gate_hp 9.2
+set cross_gate_hn 9.3
+
 if {$tail_columns % 2 != 0 || (2 * $tail_units) % $tail_columns != 0} {
     error "tail_columns must be even and divide both halves' tail units"
 }
@@ -500,6 +506,26 @@ foreach sign {-1 1} {
     set x [expr {$sign * $outer_edge}]
     wire met2 0.3 $x [expr {$port_y - 0.15}] $x $gate_track_y
     via via2 $x $gate_track_y
+}
+
+# Cross couplings onto H
+# In hold, G and T of each half reach their own H through the sampler's gate wiring,
+# the track-side device's strips and the H track (about 0.4 and 0.4 to 0.65 fF), and
+# the replica can't cancel that while G and T are still falling after a multiplexer
+# step, because L hardly moves. Each H therefore gets met4 fingers over the other
+# half's tail and gate tracks, long enough that both halves' T and G reach it equally,
+# so the coupling cancels in the difference. Re-tune the lengths from the extraction
+# whenever the steering row or its tracks move.
+set cross_x 6.0
+foreach {sign own_y own_end tail_y tail_length gate_length} [list \
+        1 $track_hp_y [tcl::mathfunc::max {*}$hp_span] $tail_tn_y $cross_tail_hp $cross_gate_hp \
+        -1 $track_hn_y [tcl::mathfunc::min {*}$hn_span] $tail_tp_y $cross_tail_hn $cross_gate_hn] {
+    set x [expr {$sign * $cross_x}]
+    wire met3 0.4 $own_end $own_y $x $own_y
+    via via3 $x $own_y
+    wire met4 0.4 $x $own_y $x $gate_track_y
+    wire met4 0.4 $x $tail_y [expr {$x + $sign * $tail_length}] $tail_y
+    wire met4 0.4 $x $gate_track_y [expr {$x + $sign * $gate_length}] $gate_track_y
 }
 
 # Tail sinks

@@ -7,7 +7,7 @@ set replica_w 2.0
 set replica_l 0.15
 set track_w 1
 set track_units 2
-set hold_w 0.42
+set hold_w 0.84
 set hold_units 1
 set steer_l 0.15
 set tail_w 2
@@ -429,7 +429,10 @@ set gate_track_y [expr {$steer_y - 7.0}]
 set steer_ring_x [expr {($steer_count / 2.0) * $steer_pitch + 0.8}]
 
 set hldb_y [expr {$steer_y + [lindex [dict get $track gate] 3] - 0.115}]
-set hld_y [expr {$steer_y + [lindex [dict get $hold gate] 1] + 0.115}]
+# Hold-side devices sit lower when they are taller than the track-side ones, so that
+# their strips stay clear of the HLDB rail.
+set hold_y [expr {$steer_y + min(0, [dict get $track top] - [dict get $hold top])}]
+set hld_y [expr {$hold_y + [lindex [dict get $hold gate] 1] + 0.115}]
 set hldb_span {}
 set hld_span {}
 set hp_span {}
@@ -464,13 +467,13 @@ for {set index 0} {$index < $steer_count} {incr index} {
             lappend [expr {$name eq "THP" ? "tp_span" : "tn_span"}] $via_x
         }
         TGP - TGN {
-            place wacsf_core_hold $x $steer_y
+            place wacsf_core_hold $x $hold_y
             lappend hld_span $x
-            lassign [strip_via $hold $drain_side $x $steer_y] via_x via_y
+            lassign [strip_via $hold $drain_side $x $hold_y] via_x via_y
             wire met2 0.32 $via_x $via_y $via_x $gate_track_y
             via via2 $via_x $gate_track_y
             set gate_end($name) $via_x
-            lassign [strip_via $hold $source_side $x $steer_y] via_x via_y
+            lassign [strip_via $hold $source_side $x $hold_y] via_x via_y
             set track_y [expr {$name eq "TGP" ? $tail_tp_y : $tail_tn_y}]
             wire met2 0.32 $via_x $via_y $via_x $track_y
             via via2 $via_x $track_y

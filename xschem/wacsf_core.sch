@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=HLDB}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 1 {name=MTGP
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 1280 0 0 1 {name=l14 sig_type=std_logic lab=HLDB}
 C {devices/lab_pin.sym} 1140 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 0 0 0 {name=MTGN
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -23,14 +23,15 @@ femtofarad that couples G or T onto its own H then reaches H uncancelled.
 | G to own H deleted (0.42 and 0.41 fF) | 0.451 mV |
 | tn to HP set equal to tp to HP, and tp to HN equal to tn to HN | 0.437 mV |
 | as above, and G of the other half equal to own G onto each H | 0.307 mV |
-| as above, and L of the own half equal to L of the other half | 0.344 mV |
+| as above, and each H also coupled to its own half's L like the other half's | 0.344 mV |
 | T and G crossed, M_C at 1.5 um | 0.344 mV |
 | T, G and L crossed, M_C at 1.5 um | 0.381 mV |
 
-The couplings of G and T onto their own H (about 0.4 fF each, beyond the devices'
-own 0.04 fF of gate to source) are the cause, and the extra wiring capacitance of G
-and T to VSS is a smaller part. Coupling the other half's G and T equally onto each H
+The couplings of G and T onto their own H (0.36 to 0.63 fF each, of which the
+sampler's own gate to source gives only 0.04 fF) are the cause, and the extra wiring
+capacitance of G and T to VSS is a smaller part. Coupling the other half's G and T equally onto each H
 brings the figure back to the schematic's. The rest, about 0.3 mV at the end of the
 hold, is in the schematic too and grows with time. It is the sampler's leakage, which
-changes with the step because G moves by 37 mV. The replica at 2 um and L's own
-coupling slow that growth, so they stay. Nothing was changed in the drawing here.
+changes with the step because G moves by 37 mV. The replica's excess over the
+sampler offsets part of it (the last rows of the table), so M_C stays at 2 um. Nothing
+was changed in the drawing here.

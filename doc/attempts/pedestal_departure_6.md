@@ -12,7 +12,7 @@ lone copies in the phase bench follow. The taller device sits 0.23 um lower in t
 steering row so that its strips stay clear of the HLDB rail, and the cross-coupling
 fingers of droop_mux attempt 5 still balance within 1 % (extraction). The wider device
 lifts G at HLD's edge through twice the overlap, which is the reason it was once made
-small. On the extracted core (`signoff sim`, no mismatch samples) it read:
+small. On the extracted core (`signoff sim`, mismatch samples only where the table says) it read:
 
 | Bench, corner | Figure | Before | Now | Limit |
 |---|---|---|---|---|
@@ -24,6 +24,7 @@ small. On the extracted core (`signoff sim`, no mismatch samples) it read:
 | droop, ss_cold, 85 C | droop_mux | 0.220 mV | 0.225 mV | 0.4 mV |
 | feedthrough, tt | worst mode | -67.5 dB | -67.8 dB | -50 dB |
 | feedthrough, ss_cold | worst mode | -64.6 dB | -64.8 dB | -50 dB |
+| feedthrough, tt, 10 mismatch samples | worst sample | -68.4 dB | -63.7 dB | -50 dB |
 | core_feedthrough | worst | | -64.8 dB | -50 dB |
 | sfdr_scan, tt / ss_cold | SFDR | 68.4 / 67.2 dB | 68.1 / 67.7 dB | 54 dB |
 | sfdr_lp, tt / ss_cold | SFDR | 67.3 dB / above 67.2 dB | 67.1 / 65.5 dB | 54 dB |

@@ -11,8 +11,9 @@ MTGP and MTGN are now W = 0.84 um, L = 0.15 in the schematic and the drawing, an
 lone copies in the phase bench follow. The taller device sits 0.23 um lower in the
 steering row so that its strips stay clear of the HLDB rail, and the cross-coupling
 fingers of droop_mux attempt 5 still balance within 1 % (extraction). The wider device
-lifts G at HLD's edge through twice the overlap, which is the reason it was once made
-small. On the extracted core (`signoff sim`, mismatch samples only where the table says) it read:
+lifts G at HLD's edge through twice the overlap, which is why it was once made small.
+That lift was not measured on its own, but the benches below include it. On the
+extracted core (`signoff sim`, mismatch samples only where the table says) it read:
 
 | Bench, corner | Figure | Before | Now | Limit |
 |---|---|---|---|---|

@@ -25,3 +25,13 @@ ss_cold, against -78.5 and -79.2 dB before and the limit of -50 dB. A replica of
 
 With the wider hold-side device of the pedestal departure's attempt 6, droop_mux reads
 0.320, 0.240 and 0.225 mV at ff_hot, tt and ss_cold.
+
+The replica width trades the two rows. Hand reruns of the final extracted netlist with
+M_C edited (feedthrough at tt, scan mode, through the bench's own post script, and the
+droop step case at ff_hot, 85 C) read:
+
+| M_C | feedthrough, tt, scan | droop_mux, ff_hot |
+|---|---|---|
+| 2.0 um (drawn) | -67.8 dB | 0.309 mV |
+| 1.75 um | -69.9 dB | 0.327 mV |
+| 1.5 um | -72.7 dB | 0.346 mV |

@@ -13,8 +13,8 @@ equally:
 | G onto HN | 0.410 fF | 0.016 fF | 0.407 fF |
 
 The droop bench (extracted core, 85 C) then read 0.317 mV at ff_hot, 0.237 mV at tt and
-0.220 mV at ss_cold, against 0.4 mV, where it had read 0.614, 0.50 and 0.47 mV. The
-droop row read 0.199, 0.109 and 0.124 mV.
+0.220 mV at ss_cold, against 0.4 mV, where it had read 0.614 mV (and 0.50 and 0.47 mV
+as recorded before). The droop row read 0.199, 0.109 and 0.124 mV.
 
 The cost is in the static feed-through. The wiring of G and T onto H used to offset
 the replica's excess over the sampler, and now cancels itself, so the replica covers

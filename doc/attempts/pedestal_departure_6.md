@@ -38,5 +38,5 @@ extracted core (`signoff sim`, mismatch samples only where the table says) it re
 
 The "before" figures are those of the README's table, or of attempt 5 where the fingers
 had moved them. sfdr_lp at ss_cold fell by at least 1.7 dB. It was not run between the
-two changes, so we don't know which of them moved it. `signoff run signoff/wacsf_core.toml` passed DRC, LVS, the fault and
-core_feedthrough. Kept.
+two changes, so we don't know which of them moved it. `signoff run
+signoff/wacsf_core.toml` passed DRC, LVS, the fault and core_feedthrough. Kept.

@@ -7,7 +7,7 @@ set replica_w 2.0
 set replica_l 0.15
 set track_w 1
 set track_units 2
-set hold_w 0.42
+set hold_w 0.84
 set hold_units 1
 set steer_l 0.15
 set tail_w 2
@@ -24,6 +24,12 @@ set tail_pitch 3.5
 set tail_row_pitch 7
 set steer_pitch 3
 set cap_gap 3.5
+
+# Cross-coupling finger lengths, set from the extracted couplings (see below)
+set cross_tail_hp 14.3
+set cross_tail_hn 6.5
+set cross_gate_hp 9.2
+set cross_gate_hn 9.3
 
 if {$tail_columns % 2 != 0 || (2 * $tail_units) % $tail_columns != 0} {
     error "tail_columns must be even and divide both halves' tail units"
@@ -423,7 +429,10 @@ set gate_track_y [expr {$steer_y - 7.0}]
 set steer_ring_x [expr {($steer_count / 2.0) * $steer_pitch + 0.8}]
 
 set hldb_y [expr {$steer_y + [lindex [dict get $track gate] 3] - 0.115}]
-set hld_y [expr {$steer_y + [lindex [dict get $hold gate] 1] + 0.115}]
+# Hold-side devices sit lower when they are taller than the track-side ones, so that
+# their strips stay clear of the HLDB rail.
+set hold_y [expr {$steer_y + min(0, [dict get $track top] - [dict get $hold top])}]
+set hld_y [expr {$hold_y + [lindex [dict get $hold gate] 1] + 0.115}]
 set hldb_span {}
 set hld_span {}
 set hp_span {}
@@ -458,13 +467,13 @@ for {set index 0} {$index < $steer_count} {incr index} {
             lappend [expr {$name eq "THP" ? "tp_span" : "tn_span"}] $via_x
         }
         TGP - TGN {
-            place wacsf_core_hold $x $steer_y
+            place wacsf_core_hold $x $hold_y
             lappend hld_span $x
-            lassign [strip_via $hold $drain_side $x $steer_y] via_x via_y
+            lassign [strip_via $hold $drain_side $x $hold_y] via_x via_y
             wire met2 0.32 $via_x $via_y $via_x $gate_track_y
             via via2 $via_x $gate_track_y
             set gate_end($name) $via_x
-            lassign [strip_via $hold $source_side $x $steer_y] via_x via_y
+            lassign [strip_via $hold $source_side $x $hold_y] via_x via_y
             set track_y [expr {$name eq "TGP" ? $tail_tp_y : $tail_tn_y}]
             wire met2 0.32 $via_x $via_y $via_x $track_y
             via via2 $via_x $track_y
@@ -500,6 +509,26 @@ foreach sign {-1 1} {
     set x [expr {$sign * $outer_edge}]
     wire met2 0.3 $x [expr {$port_y - 0.15}] $x $gate_track_y
     via via2 $x $gate_track_y
+}
+
+# Cross couplings onto H
+# In hold, G and T of each half reach their own H through the sampler's gate wiring,
+# the track-side device's strips and the H track (about 0.4 and 0.4 to 0.65 fF), and
+# the replica can't cancel that while G and T are still falling after a multiplexer
+# step, because L hardly moves. Each H therefore gets met4 fingers over the other
+# half's tail and gate tracks, long enough that both halves' T and G reach it equally,
+# so the coupling cancels in the difference. Re-tune the lengths from the extraction
+# whenever the steering row or its tracks move.
+set cross_x 6.0
+foreach {sign own_y own_end tail_y tail_length gate_length} [list \
+        1 $track_hp_y [tcl::mathfunc::max {*}$hp_span] $tail_tn_y $cross_tail_hp $cross_gate_hp \
+        -1 $track_hn_y [tcl::mathfunc::min {*}$hn_span] $tail_tp_y $cross_tail_hn $cross_gate_hn] {
+    set x [expr {$sign * $cross_x}]
+    wire met3 0.4 $own_end $own_y $x $own_y
+    via via3 $x $own_y
+    wire met4 0.4 $x $own_y $x $gate_track_y
+    wire met4 0.4 $x $tail_y [expr {$x + $sign * $tail_length}] $tail_y
+    wire met4 0.4 $x $gate_track_y [expr {$x + $sign * $gate_length}] $gate_track_y
 }
 
 # Tail sinks

@@ -96,7 +96,7 @@ the schematic at tt unless stated.
      - ΔV is 0.93 V or more at ff_hot (case 6). The droop bench also steps the input to the
        opposite full scale 20 ns after the sampling edge, judged by the project's own row
        droop_mux.
-     - droop_mux (0.61 mV at ff_hot, 85 C, extracted core, open; see case 15), gate_drop
+     - droop_mux (0.32 mV at ff_hot, 85 C, extracted core; see case 15), gate_drop
 
 Review of the first circuit
 ---------------------------
@@ -123,8 +123,10 @@ corner, unless stated.
        unloaded M_S charged H by up to 11 mV per side, with a square-law part.
      - risks SFDR under mismatch and the gain match between modes
      - Break before make with the shortest gap that holds, HLD and HLDB from equal final
-       stages with equal loads, and one W = 0.42 hold-side device.
-     - pedestal_departure (0.18 mV at ss_cold, open), phase_break (0.048 ns at ff_hot)
+       stages with equal loads, and one hold-side device, first W = 0.42 and then
+       W = 0.84 for the extracted core's tail wiring.
+     - pedestal_departure (0.069 mV at ss_cold, extracted core), phase_break (0.048 ns
+       at ff_hot)
    * - 13
      - The phase timing quoted in the schematics was measured by no bench.
      - risks every row at corners
@@ -146,7 +148,7 @@ corner, unless stated.
      - hides a droop error
      - droop_mux compares the step run with the run without it, at the same instants,
        from the step to the end of the low-power hold.
-     - droop_mux (0.61 mV at ff_hot, 85 C, open)
+     - droop_mux (0.32 mV at ff_hot, 85 C, extracted core)
    * - 16
      - gate_drop printed I_S R_G from the track current, while BUF - G in hold is smaller,
        because G clips at its tail stack's floor.

@@ -117,7 +117,8 @@ gates in the phase generator give both the same load. The phase bench reads a br
 0.047 to 0.21 ns (1 % of the tail current, ±FS, both modes) and a TRK to HLD gap of 3.0 to
 4.4 ns over the three corners. With the old L network still in place the pedestal bench
 read a departure of 0.088 mV at tt, 0.067 mV at ss_cold and 0.047 mV at ff_hot
-(`signoff sim ... pedestal`, schematic core).
+(`signoff sim ... pedestal`, schematic core). The device was later doubled to
+W = 0.84 um for the pedestal on the extracted core (below).
 
 ## A replica the size of the sampler was one overlap too large
 
@@ -230,7 +231,18 @@ ss_cold` on the extracted core:
 The last one is kept. It reads 0.015 mV at tt and 0.003 mV at ff_hot, but the ss_cold
 row is still missed. The tail nodes still carry about 38 fF to VSS and 0.6 to 0.85 fF to
 each G, and the track-side devices' own drain and source strips put 0.36 to 0.63 fF
-between T and H. This stays open in signoff/pending.
+between T and H.
+
+Scratch runs then showed that the rest followed the tail nodes' wiring capacitance, about
+0.066 mV plus 0.0025 mV per fF, and not any coupling onto H. When HLD rises, the
+hold-side device joins G, still about 0.68 V above H, to T, and T's 47 fF of wiring takes
+its charge from G through that device while the sampler keeps charging H. At ss_cold the
+device's overdrive falls to about 0.4 V at the top of the range, so the delay depends on
+the level. The hold-side device is now W = 0.84 um (0.190, 0.071 and 0.038 mV at 0.42,
+0.84 and 1.68 um in scratch runs). The pedestal bench reads 0.069 and 0.007 mV (scan,
+low power) at ss_cold, 0.032 mV at tt and 0.007 mV at ff_hot, and the phase break stays
+at least 0.048 ns (`signoff sim`, extracted core). The tries are recorded in
+pedestal_departure, attempts 1 to 6.
 
 ## The replica also has to cover T
 
@@ -243,13 +255,23 @@ same run reads -79.2 dB at ss_cold and -85.1 dB at ff_hot in scan mode
 
 ## droop_mux on the extracted core
 
-droop_mux reads 0.63 to 0.65 mV at ff_hot, 85 C on the extracted core, against 0.356 mV
-on the schematic core (`signoff sim ... droop --corner ff_hot --schematic`). The
-difference against the run without the step peaks about 0.2 us after the step and then
-settles to about 0.24 mV. Giving G the same wiring capacitance to VSS as L left it
-unchanged in a scratch run of the extracted netlist, and widening the replica to cover
-the tail wiring took it only to 0.60 mV, so the cause is still open and the row stands
-in signoff/pending.
+droop_mux read 0.61 mV at ff_hot, 85 C on the extracted core against 0.31 mV on the
+schematic core. In hold, G and L sit near their tail stack's floor, so after a
+full-scale step they settle only 37 mV apart, and the replica cancels that. But G is still
+falling when the step comes 20 ns after the edge, and for the first microsecond G and T of
+each half differ from the no-step run by up to 0.2 V while L moves by 0.04 V. G reaches
+its own H through the sampler's gate wiring (0.42 fF) and T through the track-side
+device's strips and the H track (0.36 to 0.63 fF), and the replica can't cancel either
+while L stands still. Each H now has met4 fingers over the other half's tail and gate
+tracks, sized from the extraction so that both halves' G and T reach it equally, and the
+coupling cancels in the difference. droop_mux reads 0.32, 0.24 and 0.22 mV at ff_hot, tt
+and ss_cold (`signoff sim ... droop`, extracted core). The wiring used to offset the
+replica's excess over the sampler, so feedthrough now reads -67.8 dB at tt and -64.8 dB at
+ss_cold in scan mode, and a replica of 1.5 um would give -72.7 dB at tt but 0.346 mV of
+droop_mux (scratch reruns). The replica stays at 2.0 um. The rest of droop_mux, about
+0.3 mV at ff_hot, is in the schematic too and grows over the hold, like the sampler's
+leakage at 85 C after G's 37 mV step. The tries are recorded in droop_mux, attempts 1
+to 5.
 
 ## The level chain bottoms out at fs and 85 C
 

@@ -216,6 +216,7 @@ unset multiplot
 # The clock stops in hold at 20 us. The output is shown against its mean over the
 # window that the bench fits, from 21 to 41 us.
 set series {}
+set peak 0.0
 foreach {mode label} {1 scan 0 {low power}} {
     lassign [waveform feedthrough feedthrough_$mode.txt 1] time output
     set window {}
@@ -235,6 +236,7 @@ foreach {mode label} {1 scan 0 {low power}} {
     set rows {}
     foreach point $window {
         lassign $point t v
+        set peak [expr {max($peak, 1e6 * abs($v - $mean))}]
         lappend rows [list [format %.4f [expr {1e6 * $t}]] [format %.4f [expr {1e6 * ($v - $mean)}]]]
     }
     lappend series [write_data feedthrough_$mode.dat $rows] $label
@@ -242,12 +244,15 @@ foreach {mode label} {1 scan 0 {low power}} {
 lassign [printed feedthrough post.log feedthrough_scan_db] scanFeed
 lassign [printed feedthrough post.log feedthrough_lp_db] lpFeed
 lassign $series scanData scanLabel lpData lpLabel
+
+# headroom above the larger trace for the key
+set limit [expr {20 * ceil(1.6 * $peak / 20)}]
 draw datasheet_feedthrough [subst {
 set title "Held output with a 200 kHz full-scale input, clock stopped in hold, tt (extracted core)"
 set xlabel "time (us), hold from 20 us"
 set ylabel "output against its mean (uV)"
 set xrange \[21:41\]
-set yrange \[-50:70\]
+set yrange \[-[expr {$limit * 0.8}]:$limit\]
 set grid
 set key top right horizontal
 plot '$scanData' using 1:2 with lines lw 2 title "scan, [format %.1f $scanFeed] dB", '$lpData' using 1:2 with lines lw 2 dt 2 title "low power, [format %.1f $lpFeed] dB"

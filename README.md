@@ -89,14 +89,17 @@ layout/wacsf_core.tcl draws the sampler core in Magic from the kit's device gene
 the two halves mirrored about one axis, each half's sampler and replica in one p-well in
 deep n-well on its hold node, the steering devices and tail sinks interdigitated with
 dummies, and each hold capacitor as four cap_mim_m3_1 units in a common-centroid array.
-Each replica's L wire is a copy of the G wire it cancels. `signoff run
-signoff/wacsf_core.toml` checks it in DRC and LVS, extracts it, and runs core_feedthrough
-on the extracted core alone. In the same run the core measures 8032 um2, its four
-cancelling couplings read C(GP-HP) 0.42, C(LN-HP) 0.45, C(GN-HN) 0.41 and C(LP-HN) 0.45 fF,
-and core_feedthrough reads -78.5, -79.2 and -85.1 dB in scan mode at tt, ss_cold and ff_hot
-(-90.6, -86.6 and -93.0 dB in low-power mode). With the replicas deleted from the
-extracted netlist, the feedthrough run at tt reads -64.7 and -69.3 dB, so the
-cancellation is worth 14 to 21 dB.
+Each replica's L wire is a copy of the G wire it cancels, and each H carries met4 fingers
+over the other half's tail and gate tracks, so that both halves' G and T reach it
+equally. `signoff run signoff/wacsf_core.toml` checks it in DRC and LVS, extracts it,
+and runs core_feedthrough on the extracted core alone. In that run, on the circuit of
+commit 0833ea4, the core measures 8032 um2, its four cancelling couplings read C(GP-HP)
+0.42, C(LN-HP) 0.45, C(GN-HN) 0.41 and C(LP-HN) 0.45 fF, and core_feedthrough reads
+-67.8, -64.8 and -74.2 dB in scan mode at tt, ss_cold and ff_hot (-73.9, -67.9 and
+-79.4 dB in low-power mode). The fingers cost about 11 dB of feed-through, because the
+replica now covers about 0.9 fF more than the sampler's coupling, but without them
+droop_mux read 0.61 mV at ff_hot (design notes). Before the fingers, deleting the
+replicas from the extracted netlist took feed-through at tt from -78.5 to -64.7 dB.
 
 ![wacsf_core layout](doc/wacsf_core_layout.png)
 

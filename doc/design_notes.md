@@ -280,9 +280,19 @@ falls while the sampler's Vgs rises. At fs, 1.71 V, 85 C and -FS (make crossings
 at 0.05 to 0.09 V and the output buffer's fold node X rises with the slow NMOS, so M1 has
 -0.058 V of Vsd - Vdsat against the 0.05 V of m1_headroom. A scratch run of the SFDR
 benches there read 34.5 dB in scan mode and 29.1 dB in low-power mode. The output
-buffer's loop still keeps 63 degrees at H = 0.05 V. This is not mended yet. The chain
-must sit higher at fs, or X must follow H, and the output buffer's sink has only 37 mV of
-Vds - Vdsat at sf, 85 C, which leaves little room to lower X.
+buffer's loop still keeps 63 degrees at H = 0.05 V.
+
+For M1 to keep 0.05 V of margin at the crossing, H must reach about 0.20 V at -FS, which
+is 0.11 V higher in scan mode and 0.15 V higher in low-power mode. The tail sink alone
+would need only 35 and 55 mV. At sf, 1.71 V, -20 C and +FS, BUF is only 0.263 V under
+VDD, so with BUF held 0.2 V under VDD the chain can rise by 63 mV. A narrower input
+follower lifts scan mode at sf more than it lifts low-power mode at fs, so no single
+sizing of the chain fits both ends. X can come down by about 60 mV at the crossing, but
+not at sf or ff_hot, where the output buffer's sink has 37 and 44 mV of margin. Three
+attempts are recorded in crossing_fs_hot, attempts 1 to 3: a narrower input follower
+(-0.043 V, 31.4 dB of sfdr_lp), a narrower M1 (-0.046 V) and a PMOS diode in the fold
+bias (the output buffer lost its operating point). None mended the crossing, and it
+stays open.
 
 ## A static model missed the SFDR at the corners
 

@@ -46,42 +46,46 @@ at tt (OUT in track at -FS and +FS, both modes).
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/wacsf.toml` on the leaf
-netlists built from the xschem sources, with the sampler core extracted from its layout
-(capacitance only) and estimated wire loads between the other leaves. The typical column is
-tt, 1.8 V, 25 C, and the worst column names the corner that gave it. The droop rows run at
-85 C as the specification asks. After a run, build/signoff/wacsf/spec/table.md holds every
-row.
+Every figure below comes from the run `signoff run signoff/wacsf.toml` on the circuit of
+commit 0833ea4: the leaf netlists built from the xschem sources, with the sampler core
+extracted from its layout (capacitance only) and estimated wire loads between the other
+leaves. The model's rows come from the same run, with the model's parameters taken from
+transistor runs at each corner. The typical column is tt, 1.8 V, 25 C, and the worst
+column names the corner that gave it. The droop rows run at 85 C as the specification
+asks. After a run, build/signoff/wacsf/spec/table.md holds every row.
 
 | Figure | Bench | Scan, tt | Low power, tt | Worst, either mode | Limit |
 |---|---|---|---|---|---|
-| Tracking error of held samples | function | 0.021 % | 0.024 % | 0.024 % (tt) | at most 0.5 % |
-| Tracking error, 10 mismatch samples | function | | | 0.032 % (tt, sample 5) | at most 0.5 % (own row) |
-| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 68.4 dB | 67.3 dB | 67.2 dB (ss_cold, scan) | at least 54 dB |
-| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0003 mV | 0.0019 mV | 0.0019 mV (tt, low power) | at most 0.4 mV |
-| Hold-mode feed-through, 200 kHz | feedthrough | -78.5 dB | -90.6 dB | -78.5 dB (tt, scan) | at most -50 dB |
-| Feed-through, worst of 10 mismatch samples | feedthrough | | | -68.4 dB (tt, sample 8) | at most -50 dB |
-| Droop over 4 us, 85 C | droop | | 0.14 mV | 0.23 mV (ff_hot) | at most 0.4 mV |
-| Held output with a full-scale input step in hold, against no step, 85 C | droop | | 0.50 mV | 0.61 mV (ff_hot) | at most 0.4 mV (own row, missed) |
-| Sampling pedestal at full scale | pedestal | 4.0 mV | 1.6 mV | 5.4 mV (ss_cold, scan) | reported |
-| Pedestal, departure from its straight line | pedestal | 0.022 mV | 0.011 mV | 0.18 mV (ss_cold, scan) | at most 0.1 mV (own row, missed) |
+| Tracking error of held samples | function | 0.025 % | 0.026 % | 0.029 % (ss_cold, low power) | at most 0.5 % |
+| Tracking error, 10 mismatch samples | function | | | 0.034 % (tt, sample 2) | at most 0.5 % (own row) |
+| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 68.1 dB | 67.1 dB | 65.5 dB (ss_cold, low power) | at least 54 dB |
+| SNDR of the model, 1024 points, bin 461 | model | 59.0 dB | 60.0 dB | 58.2 dB (ff_hot, scan) | at least 51 dB |
+| SFDR of the model against the transistors, sfdr_scan's record | model | 1.3 dB (66.8 against 68.1 dB) | | | at most 2 dB at tt |
+| Noise at the output, rms differential (estimate) | model | 266 uV | 228 uV | 300 uV (ff_hot, scan) | reported |
+| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0033 mV | 0.0001 mV | 0.0033 mV (tt, scan) | at most 0.4 mV |
+| Hold-mode feed-through, 200 kHz | feedthrough | -67.8 dB | -73.9 dB | -64.8 dB (ss_cold, scan) | at most -50 dB |
+| Feed-through, worst of 10 mismatch samples | feedthrough | | | -63.7 dB (tt, sample 6) | at most -50 dB |
+| Droop over 4 us, 85 C | droop | | 0.11 mV | 0.20 mV (ff_hot) | at most 0.4 mV |
+| Held output with a full-scale input step in hold, against no step, 85 C | droop | | 0.24 mV | 0.32 mV (ff_hot) | at most 0.4 mV (own row) |
+| Sampling pedestal at full scale | pedestal | 3.9 mV | 1.6 mV | 4.2 mV (ss_cold, scan) | reported |
+| Pedestal, departure from its straight line | pedestal | 0.032 mV | 0.019 mV | 0.069 mV (ss_cold, scan) | at most 0.1 mV (own row) |
 | Supply power, reference included | power | 87.1 uW | 30.9 uW | | 180 uW and 40 uW at tt |
 | Output buffer phase margin, worst of H from 0.15 to 0.7 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg |
-| TRK falling to HLD rising | phase | 3.48 ns | 3.48 ns | 3.02 ns (ff_hot) | at least 1 ns (own row) |
-| Break of the tail current at the sampling edge | phase | 0.107 ns | 0.086 ns | 0.048 ns (ff_hot, low power, -FS) | at least 0.02 ns (own row) |
-| Output device Vsd - Vdsat, worst of -FS, 0, +FS | levels | 0.41 V | 0.36 V | 0.22 V (ff_hot) | at least 0.05 V (own row) |
+| TRK falling to HLD rising | phase | 3.49 ns | 3.49 ns | 3.03 ns (ff_hot) | at least 1 ns (own row) |
+| Break of the tail current at the sampling edge | phase | 0.109 ns | 0.084 ns | 0.048 ns (ff_hot, low power) | at least 0.02 ns (own row) |
+| Output device Vsd - Vdsat, worst of -FS, 0, +FS | levels | 0.41 V | 0.36 V | 0.22 V (ff_hot, low power) | at least 0.05 V (own row) |
 | Gate drop BUF - G in hold, least, with the step cases | droop | 0.74 V | 0.70 V | 0.53 V (ff_hot, low power) | at least 0.9 V (own row, out of reach) |
-| Sampler Vgs - Vth in hold with a full-scale step, worst | droop | | | -0.37 V (ff_hot, 85 C) | reported |
-| Held gain, output over input | function | 0.878 | 0.856 | 0.817 (ff_hot, low power) | reported |
-| Offset at the output | function | -0.13 mV | -0.13 mV | | reported |
-| Offset, 10 mismatch samples | function | -18.4 to +24.1 mV | -18.3 to +24.4 mV | | reported |
-| Output common mode | function | 0.93 V | 0.81 V | 0.58 V (ff_hot, low power) | reported |
+| Sampler Vgs - Vth in hold with a full-scale step, worst | droop | | | -0.38 V (ff_hot, 85 C) | reported |
+| Held gain, output over input | function | 0.878 | 0.856 | 0.818 (ff_hot, low power) | reported |
+| Offset at the output | function | -0.23 mV | -0.22 mV | | reported |
+| Offset, 10 mismatch samples | function | -18.6 to +24.2 mV | -18.4 to +24.3 mV | | reported |
+| Output common mode | function | 0.93 V | 0.81 V | 0.58 to 1.15 V (ff_hot low power, ss_cold scan) | reported |
 
-pedestal_departure and droop_mux are missed on the extracted core while they are met on
-the schematic core, gate_drop is out of reach at -FS, and the model rows wait for the
-model. All of them stand in signoff/pending with their figures, so the verdict is SIGNOFF
-OPEN. At the crossings (doc/crossings.md) every row holds except m1_headroom at fs, 1.71 V,
-85 C.
+Only gate_drop is missed: BUF - G in hold can't reach 0.9 V at -FS, because BUF itself
+sits lower, and three attempts are recorded in its row (out_of_reach). The run's last
+line reads SIGNOFF OPEN because that row stands in signoff/pending. Outside the locked
+corners, doc/crossings.md lists the crossings, and at fs, 1.71 V, 85 C the level chain
+bottoms out at -FS (signoff/pending and the design notes).
 
 ## Drawn core
 

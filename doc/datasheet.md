@@ -24,7 +24,7 @@ instant needs no separate timing.
 When CLK falls, TRK falls first and opens the bypass of R_G. HLDB then falls and HLD
 rises, which moves the tail current from H to G and is the real sampling instant. When
 CLK rises the order is reversed, so the tail returns to H before the bypass closes. The
-phase bench at tt (`signoff sim signoff/wacsf.toml phase --corner tt`, extracted core)
+sign-off's phase run at tt (extracted core)
 reads these times after the clock source falls through half the supply, the same in both
 modes:
 
@@ -34,7 +34,7 @@ modes:
 | HLDB falls | 3.8 ns |
 | HLD rises (sampling instant) | 3.9 ns |
 
-The gap from TRK to HLD is 3.48 ns, and the tail current breaks for 0.086 to 0.212 ns
+The gap from TRK to HLD is 3.49 ns, and the tail current breaks for 0.084 to 0.205 ns
 (neither steering device above 1 % of the tail) before it reaches G. The order at the
 rising edge is read from the phase generator's netlist and is not measured by a bench.
 
@@ -58,9 +58,9 @@ mirror units. The nominal currents below follow from the mirror ratios.
 
 The input follower's current also feeds L, and the tail in hold, so the tail draws from
 VDD only while tracking. Averaged over a period the branches add up to 48.8 uA in scan
-mode and 16.9 uA in low-power mode, or 87.8 uW and 30.4 uW at 1.8 V. The power bench
-measures 87.1 uW and 30.9 uW at tt (`signoff sim signoff/wacsf.toml power --corner tt`,
-extracted core), within 1 % and 2 % of those sums.
+mode and 16.9 uA in low-power mode, or 87.8 uW and 30.4 uW at 1.8 V. The sign-off's power
+run measures 87.1 uW and 30.9 uW at tt (extracted core), within 1 % and 2 % of those
+sums.
 
 A mode change moves the levels, so the converter must allow for it. At mid-scale and tt
 the output common mode falls from 0.93 V in scan mode to 0.81 V in low-power mode.
@@ -69,8 +69,7 @@ the output common mode falls from 0.93 V in scan mode to 0.81 V in low-power mod
 
 Every stage is a follower, so OUTP follows INP with a gain of about 0.87, and the chain
 shifts the level up by a PMOS Vsg, down by the sampler's Vgs and up again by the output
-device's Vsg. The levels bench at tt in scan mode (`signoff sim signoff/wacsf.toml levels
---corner tt`, extracted core) gives, for one half at the end of track:
+device's Vsg. The sign-off's levels run at tt in scan mode (extracted core) gives, for one half at the end of track:
 
 | Input INP | BUFP | HP | OUTP |
 |---|---|---|---|
@@ -81,7 +80,7 @@ device's Vsg. The levels bench at tt in scan mode (`signoff sim signoff/wacsf.to
 As a worked example take +FS, with INP at 0.65 V and INN at 0.25 V. BUFP sits 0.60 V
 above INP, HP 0.58 V below BUFP, and OUTP 0.44 V above HP, at 1.105 V. OUTN sits at
 0.758 V, so the differential output is 0.347 V for 0.4 V in, a gain of 0.87 in track
-(0.878 for the held samples). In hold at -FS, G sits 0.74 V below BUF at 0.057 V while H
+(0.878 for the held samples). In hold at -FS, G sits 0.74 V below BUF at 0.052 V while H
 holds 0.31 V, so the sampler is well off. In low-power mode the same input gives 0.983 V
 and 0.642 V on the outputs, which is 0.341 V differential around 0.81 V.
 
@@ -113,50 +112,56 @@ and 0.642 V on the outputs, which is 0.341 V differential around 0.81 V.
 
 Every figure below comes from one of these runs. In each of them the sampler core is the
 drawn core extracted from its layout (capacitance only), and the other leaves are their
-schematics with estimated wire loads, except where the table says schematic. No figure
-comes from a model.
+schematics with estimated wire loads. The model's figures come from the real-number model
+with its parameters taken from transistor runs at the same corner, and the noise is an
+estimate.
 
-- Sign-off: `signoff run signoff/wacsf.toml` at commit ed45236, at tt (1.8 V, 25 C),
-  ss_cold and ff_hot, with 10 fixed-seed mismatch samples at tt. Droop runs at 85 C.
-- Core: `signoff run signoff/wacsf_core.toml` at the same commit, for the area.
-- Fresh: `make datasheet`, the plotted benches at tt (droop at 85 C), which repeat the
-  sign-off's typical figures.
-- Working runs: `signoff sim signoff/wacsf.toml BENCH --corner tt` of phase, power,
-  levels and function, on the same circuit as the sign-off.
+- Sign-off: `signoff run signoff/wacsf.toml` on the circuit of commit 0833ea4, at tt
+  (1.8 V, 25 C), ss_cold and ff_hot, with 10 fixed-seed mismatch samples at tt. Droop
+  runs at 85 C.
+- Core: `signoff run signoff/wacsf_core.toml` on the same circuit, for the area.
+- Fresh: `make datasheet` on the same circuit, the plotted benches at tt (droop at
+  85 C), which repeat the sign-off's typical figures.
 
 Typical is tt, 1.8 V, 25 C. The worst column gives the worse of the two modes and names
 its corner.
 
-| Figure | Bench | Scan, tt | Low power, tt | Worst | Limit | Run |
+| Figure | Bench | Scan, tt | Low power, tt | Worst | Limit | Source |
 |---|---|---|---|---|---|---|
-| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 68.4 dB | 67.3 dB | 67.2 dB (ss_cold, scan) | at least 54 dB | sign-off, fresh |
-| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0003 mV | 0.0019 mV | 0.0019 mV (tt, low power) | at most 0.4 mV | sign-off, fresh |
-| Hold-mode feed-through, 200 kHz full scale | feedthrough | -78.5 dB | -90.6 dB | -78.5 dB (tt, scan) | at most -50 dB | sign-off, fresh |
-| Feed-through, worst of 10 mismatch samples | feedthrough | | | -68.4 dB (tt, sample 8) | at most -50 dB | sign-off |
-| Droop over the 4 us hold, 85 C | droop | | 0.14 mV | 0.23 mV (ff_hot) | at most 0.4 mV | sign-off, fresh |
-| Held output after a full-scale input step in hold, 85 C | droop | | 0.50 mV | 0.61 mV (ff_hot) | at most 0.4 mV (project's own row, missed) | sign-off, fresh |
-| Sampling pedestal at full scale | pedestal | 4.0 mV | 1.6 mV | 5.4 mV (ss_cold, scan) | reported | sign-off |
-| Pedestal, departure from its straight line | pedestal | 0.022 mV | 0.011 mV | 0.18 mV (ss_cold, scan) | at most 0.1 mV (project's own row, missed) | sign-off |
-| Supply power, reference included | power | 87.1 uW | 30.9 uW | | at most 180 uW and 40 uW at tt | sign-off |
-| Output buffer phase margin, H from 0.15 to 0.7 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg | sign-off, output buffer and bias block as schematics |
-| Offset at the output, untrimmed | function | -0.13 mV | -0.13 mV | | reported | sign-off |
-| Offset, 10 mismatch samples | function | -18.4 to +24.1 mV | -18.3 to +24.4 mV | | reported | sign-off |
-| Gain error against a gain of 1, untrimmed | function | -12.2 % | -14.4 % | -18.3 % (ff_hot, low power) | reported | sign-off |
-| Gain error, 10 mismatch samples | function | -12.5 to -12.1 % | -14.9 to -14.1 % | | reported | working run |
-| Output common mode | function | 0.93 V | 0.81 V | 0.58 V (ff_hot, low power) | reported | sign-off |
-| Core area (samplers, replicas, steering, tail sinks, hold capacitors) | wacsf_core | 8032 um2 | | | reported | core |
+| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 68.1 dB | 67.1 dB | 65.5 dB (ss_cold, low power) | at least 54 dB | extracted core, sign-off and fresh |
+| SNDR, 1024 points, bin 461 | model | 59.0 dB | 60.0 dB | 58.2 dB (ff_hot, scan) | at least 51 dB | model, sign-off |
+| SFDR of the model against the transistors, sfdr_scan's record | model | 66.8 against 68.1 dB | | 1.3 dB (tt) | at most 2 dB at tt | model and extracted core, sign-off |
+| Noise at the output, rms differential | model | 266 uV | 228 uV | 300 uV (ff_hot, scan) | reported | estimate from .noise and kT/C, sign-off |
+| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0033 mV | 0.0001 mV | 0.0033 mV (tt, scan) | at most 0.4 mV | extracted core, sign-off and fresh |
+| Hold-mode feed-through, 200 kHz full scale | feedthrough | -67.8 dB | -73.9 dB | -64.8 dB (ss_cold, scan) | at most -50 dB | extracted core, sign-off and fresh |
+| Feed-through, worst of 10 mismatch samples | feedthrough | | | -63.7 dB (tt, sample 6) | at most -50 dB | extracted core, sign-off |
+| Droop over the 4 us hold, 85 C | droop | | 0.11 mV | 0.20 mV (ff_hot) | at most 0.4 mV | extracted core, sign-off and fresh |
+| Held output after a full-scale input step in hold, 85 C | droop | | 0.24 mV | 0.32 mV (ff_hot) | at most 0.4 mV (project's own row) | extracted core, sign-off and fresh |
+| Sampling pedestal at full scale | pedestal | 3.9 mV | 1.6 mV | 4.2 mV (ss_cold, scan) | reported | extracted core, sign-off |
+| Pedestal, departure from its straight line | pedestal | 0.032 mV | 0.019 mV | 0.069 mV (ss_cold, scan) | at most 0.1 mV (project's own row) | extracted core, sign-off |
+| Supply power, reference included | power | 87.1 uW | 30.9 uW | | at most 180 uW and 40 uW at tt | extracted core, sign-off |
+| Output buffer phase margin, H from 0.15 to 0.7 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg | schematic (output buffer and bias block), sign-off |
+| Offset at the output, untrimmed | function | -0.23 mV | -0.22 mV | | reported | extracted core, sign-off |
+| Offset, 10 mismatch samples | function | -18.6 to +24.2 mV | -18.4 to +24.3 mV | | reported | extracted core, sign-off |
+| Gain error against a gain of 1, untrimmed | function | -12.2 % | -14.4 % | -18.2 % (ff_hot, low power) | reported | extracted core, sign-off |
+| Gain error, 10 mismatch samples | function | -12.5 to -12.1 % | -14.8 to -14.1 % | | reported | extracted core, sign-off |
+| Output common mode | function | 0.93 V | 0.81 V | 0.58 V (ff_hot, low power) to 1.15 V (ss_cold, scan) | reported | extracted core, sign-off |
+| Core area (samplers, replicas, steering, tail sinks, hold capacitors) | wacsf_core | 8032 um2 | | | reported | layout, core run |
 
-Two rows of the table are missed. The step in hold (droop_mux) and the pedestal's
-departure are met on the schematic core but not on the extracted one. Outside the locked
-corners, at fs, 1.71 V and 85 C, the level chain bottoms out at -FS and the output
-device leaves saturation. A scratch run of the SFDR benches read 34.5 dB in scan mode and
-29.1 dB in low-power mode there, which is not mended yet.
+One row of the specification's plan is missed: the gate drop in hold (BUF - G) reaches
+only 0.53 V at ff_hot against the 0.9 V the plan asks for, because BUF itself sits low at
+-FS. The sampler still stays 0.38 V below its threshold with a full-scale input step in
+hold, and the droop with that step meets its limit. Outside the locked corners, at fs,
+1.71 V and 85 C, the level chain bottoms out at -FS and the output device leaves
+saturation, and sfdr_lp read 29.1 dB there. No single sizing of the chain fits that
+corner and the top of the range at sf, 1.71 V, -20 C. A mode change moves OUT by 119 mV
+at tt, so the converter must take a common mode that moves with MODE.
 
 ### Spectra
 
 Each spectrum is taken from the held samples of a full-scale sine at bin 29 of a 64-point
-record, read 10 ns before the end of each hold (fresh run). The third harmonic (bin 23) is the largest spur, 68 dB
-below the signal in scan mode and 67 dB in low-power mode.
+record, read 10 ns before the end of each hold (fresh run). The third harmonic (bin 23)
+is the largest spur, 68 dB below the signal in scan mode and 67 dB in low-power mode.
 
 ![Held output spectrum, scan mode](datasheet_sfdr_scan.png)
 
@@ -165,18 +170,20 @@ below the signal in scan mode and 67 dB in low-power mode.
 ### Acquisition
 
 The input steps from -FS to +FS at the start of a track phase, and the output is shown
-against its held value four periods later (fresh run). The held sample is within 2 uV of
-its settled value after one track phase in both modes. The steps of about 4 mV (scan) and 1.5 mV
-(low power) at each edge are the sampling pedestal, whose straight-line part over the
-input range is a gain error.
+against its held value four periods later (fresh run). The held sample is within 3.3 uV
+of its settled value after one track phase in scan mode and 0.1 uV in low-power mode.
+The steps of about 4 mV (scan) and 1.6 mV (low power) at each edge are the sampling
+pedestal, whose straight-line part over the input range is a gain error.
 
 ![Acquisition of a full-scale step](datasheet_acq.png)
 
 ### Feed-through
 
 The clock is stopped in hold at 20 us while a 200 kHz full-scale sine drives the input
-(fresh run). The held output carries about 40 uV of the input in scan mode and 15 uV in
-low-power mode (amplitude).
+(fresh run). The held output carries about 140 uV of the input in scan mode and 75 uV in
+low-power mode (amplitude). The replica covers a little more than the sampler's own
+coupling, because the drawn core also couples each half's gate and tail tracks onto both
+hold nodes equally, which keeps a full-scale input step in hold off the held value.
 
 ![Hold-mode feed-through](datasheet_feedthrough.png)
 
@@ -194,17 +201,27 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
 the noise of the held output is an estimate. The model bench counts each source once:
 kT/C of the hold capacitor for the sampler, the input buffer's and gate block's .noise at
 H in track (scaled by the output buffer's gain of about 0.97), and the output buffer's
-.noise at OUT with H held. Differential rms at the output, from the sign-off's model
-bench at tt:
+.noise at OUT with H held. From the sign-off's model bench at tt, differential rms, the
+first three referred to H (they reach the output through the output buffer's gain):
 
-@NOISE_TABLE@
+| Source | Scan | Low power |
+|---|---|---|
+| kT/C of C_H (0.99 pF per side) | 91 uV | 91 uV |
+| Input buffer, .noise at H in track | 151 uV | 108 uV |
+| Gate block, .noise at H in track | 70 uV | 46 uV |
+| Output buffer, .noise at OUT with H held | 191 uV | 177 uV |
+| Total at the output | 266 uV | 228 uV |
+
+The total is 59.4 dB below a full-scale sine at the output (0.35 V peak) in scan mode.
+At ff_hot it rises to 300 uV in scan mode, with kT/C at 107 uV.
 
 The SNDR rows come from the real-number model (model/wacsf.sv), whose gain, second- and
 third-order terms, pedestal, level-dependent time constant, feed-through, droop and noise
 are taken from transistor runs at the same corner, with the core extracted. It runs
 1024-point coherent records at bin 461, which is 0.450 MHz at 1 MS/s and 56.3 kHz at
-125 kS/s. On the sfdr_scan record the model gives @MODEL_SFDR@ dB against the
-transistors' @TRANSISTOR_SFDR@ dB at tt.
+125 kS/s. On the sfdr_scan record the model gives 66.8 dB against the
+transistors' 68.1 dB at tt, 68.5 against 67.7 dB at ss_cold and 75.7 against 74.7 dB at
+ff_hot.
 
 ## Layout
 

@@ -42,8 +42,8 @@ the schematic at tt unless stated.
      - risks feedthrough
      - L's stack is a copy of G's hold-side steering device over a sink at the tail
        sink's density in both modes, and I_L R_L = I_S R_G (see case 24).
-     - feedthrough (-78.5 dB at tt, extracted core), feedthrough_mc (-68.4 dB),
-       feedthrough_stretch
+     - feedthrough (-67.8 dB at tt, -64.8 dB at ss_cold, extracted core), feedthrough_mc
+       (-63.7 dB), feedthrough_stretch
    * - 5
      - The R_G bypass had no clock. Opened after the steering pair, it would carry the tail
        current and move the sampling instant.
@@ -139,9 +139,11 @@ corner, unless stated.
      - risks feedthrough once the core's wiring adds coupling
      - M_C is 1.5 um from an AC run at the hold bias, plus 0.5 um for the tail wiring's
        coupling onto H in the drawn core, and L's sink runs at the tail's density in both
-       modes. make levels prints both slopes.
-     - feedthrough (-78.5 dB at tt), feedthrough_mc (-68.4 dB), core_feedthrough (-78.5 dB at tt); with M_C
-       removed the same run reads -64.7 dB in scan mode and -69.3 dB in low-power mode at tt, against -78.5 and -90.6 dB with it
+       modes. make levels prints both slopes. The core's later cross-coupling fingers
+       leave M_C about 0.9 fF over, which it keeps for droop_mux's sake.
+     - feedthrough (-67.8 dB at tt), feedthrough_mc (-63.7 dB), core_feedthrough
+       (-67.8 dB at tt); before the fingers, with M_C removed the same run read -64.7 dB in
+       scan mode and -69.3 dB in low-power mode at tt, against -78.5 and -90.6 dB with it
    * - 15
      - A multiplexer step 20 ns after the edge moved the held output by about 0.25 mV
        before the droop window opened, and droop_mux did not see it.
@@ -156,7 +158,7 @@ corner, unless stated.
      - The droop bench measures BUF - G at the end of hold with the step cases, and the
        sampler's worst Vgs - Vth. The row's 0.9 V can't be met at -FS, where BUF itself
        is below it, and stands open with its attempts.
-     - gate_drop (0.53 V at ff_hot, open), sampler_vgs_vth_v (-0.37 V at ff_hot)
+     - gate_drop (0.53 V at ff_hot, out of reach), sampler_vgs_vth_v (-0.38 V at ff_hot)
    * - 17
      - Held values jumped by about 0.075 mV between periods at reltol = 1e-4.
      - risks droop and acquisition figures

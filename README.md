@@ -190,8 +190,10 @@ and L in hold) at the three corners in both modes. `make layout` draws the core 
 build/layout, and `make layout-png` redraws doc/wacsf_core_layout.png. `make crossings`
 runs the levels, phase, acq_scan and stability benches at the seven crossings of process,
 supply, temperature and passives that the locked corners leave out, two at a time (about
-15 minutes), and writes doc/crossings.md from its logs. It fails while a row is missed
-there. `signoff sim signoff/wacsf.toml BENCH --corner tt` runs one bench while
+25 minutes), and writes doc/crossings.md from its logs. It fails while a row is missed
+there. `make datasheet` reruns the plotted benches at tt and redraws the datasheet's
+plots (doc/datasheet_plots.tcl, which installs Debian's gnuplot-nox if gnuplot is
+missing). `signoff sim signoff/wacsf.toml BENCH --corner tt` runs one bench while
 working. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
 ## Layout of the repository

@@ -28,13 +28,13 @@ Each row's worst value and verdict, as `signoff sim` printed them.
 
 | Row | Crossing | Worst | Limit | Status |
 |---|---|---|---|---|
-| acq_scan | ff_hot_1v71 | 0.001767 mV | at most 0.4 | met on the schematic |
-| acq_scan | ff_hot_rc_high | 0.0006162 mV | at most 0.4 | met on the schematic |
-| acq_scan | fs_cold | 0.0001487 mV | at most 0.4 | met on the schematic |
-| acq_scan | fs_hot | 0.007272 mV | at most 0.4 | met on the schematic |
-| acq_scan | sf_cold | 0.004951 mV | at most 0.4 | met on the schematic |
-| acq_scan | sf_hot | 0.0002484 mV | at most 0.4 | met on the schematic |
-| acq_scan | ss_cold_rc_low | 0.0003376 mV | at most 0.4 | met on the schematic |
+| acq_scan | ff_hot_1v71 | 0.001526 mV | at most 0.4 | met on the schematic |
+| acq_scan | ff_hot_rc_high | 0.002292 mV | at most 0.4 | met on the schematic |
+| acq_scan | fs_cold | 0.0002201 mV | at most 0.4 | met on the schematic |
+| acq_scan | fs_hot | 0.007623 mV | at most 0.4 | met on the schematic |
+| acq_scan | sf_cold | 0.0004062 mV | at most 0.4 | met on the schematic |
+| acq_scan | sf_hot | 0.0001541 mV | at most 0.4 | met on the schematic |
+| acq_scan | ss_cold_rc_low | 0.004083 mV | at most 0.4 | met on the schematic |
 | m1_headroom | ff_hot_1v71 | 0.207 V | at least 0.05 | met on the schematic |
 | m1_headroom | ff_hot_rc_high | 0.2276 V | at least 0.05 | met on the schematic |
 | m1_headroom | fs_cold | 0.07979 V | at least 0.05 | met on the schematic |
@@ -42,20 +42,20 @@ Each row's worst value and verdict, as `signoff sim` printed them.
 | m1_headroom | sf_cold | 0.7963 V | at least 0.05 | met on the schematic |
 | m1_headroom | sf_hot | 0.6097 V | at least 0.05 | met on the schematic |
 | m1_headroom | ss_cold_rc_low | 0.5162 V | at least 0.05 | met on the schematic |
-| phase_break | ff_hot_1v71 | 0.066 ns | at least 0.02 | met on the schematic |
-| phase_break | ff_hot_rc_high | 0.049 ns | at least 0.02 | met on the schematic |
-| phase_break | fs_cold | 0.076 ns | at least 0.02 | met on the schematic |
-| phase_break | fs_hot | 0.035 ns | at least 0.02 | met on the schematic |
-| phase_break | sf_cold | 0.191 ns | at least 0.02 | met on the schematic |
-| phase_break | sf_hot | 0.134 ns | at least 0.02 | met on the schematic |
-| phase_break | ss_cold_rc_low | 0.172 ns | at least 0.02 | met on the schematic |
-| phase_gap | ff_hot_1v71 | 3.709 ns | at least 1 | met on the schematic |
-| phase_gap | ff_hot_rc_high | 3.024 ns | at least 1 | met on the schematic |
-| phase_gap | fs_cold | 3.596 ns | at least 1 | met on the schematic |
-| phase_gap | fs_hot | 4.083 ns | at least 1 | met on the schematic |
-| phase_gap | sf_cold | 4.163 ns | at least 1 | met on the schematic |
-| phase_gap | sf_hot | 4.307 ns | at least 1 | met on the schematic |
-| phase_gap | ss_cold_rc_low | 4.412 ns | at least 1 | met on the schematic |
+| phase_break | ff_hot_1v71 | 0.067 ns | at least 0.02 | met on the schematic |
+| phase_break | ff_hot_rc_high | 0.048 ns | at least 0.02 | met on the schematic |
+| phase_break | fs_cold | 0.067 ns | at least 0.02 | met on the schematic |
+| phase_break | fs_hot | 0.03 ns | at least 0.02 | met on the schematic |
+| phase_break | sf_cold | 0.195 ns | at least 0.02 | met on the schematic |
+| phase_break | sf_hot | 0.14 ns | at least 0.02 | met on the schematic |
+| phase_break | ss_cold_rc_low | 0.165 ns | at least 0.02 | met on the schematic |
+| phase_gap | ff_hot_1v71 | 3.712 ns | at least 1 | met on the schematic |
+| phase_gap | ff_hot_rc_high | 3.027 ns | at least 1 | met on the schematic |
+| phase_gap | fs_cold | 3.599 ns | at least 1 | met on the schematic |
+| phase_gap | fs_hot | 4.086 ns | at least 1 | met on the schematic |
+| phase_gap | sf_cold | 4.166 ns | at least 1 | met on the schematic |
+| phase_gap | sf_hot | 4.311 ns | at least 1 | met on the schematic |
+| phase_gap | ss_cold_rc_low | 4.416 ns | at least 1 | met on the schematic |
 | stability | ff_hot_1v71 | 71.44 deg | at least 60 | met on the schematic |
 | stability | ff_hot_rc_high | 73.65 deg | at least 60 | met on the schematic |
 | stability | fs_cold | 69.29 deg | at least 60 | met on the schematic |
@@ -72,34 +72,34 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 
 | Bench | Figure | Crossing | Values |
 |---|---|---|---|
-| acq_scan | acq_error_mv | ff_hot_1v71 | 0.001767 |
-| acq_scan | acq_error_mv | ff_hot_rc_high | 0.0006162 |
-| acq_scan | acq_error_mv | fs_cold | 0.0001487 |
-| acq_scan | acq_error_mv | fs_hot | 0.007272 |
-| acq_scan | acq_error_mv | sf_cold | 0.004951 |
-| acq_scan | acq_error_mv | sf_hot | 0.0002484 |
-| acq_scan | acq_error_mv | ss_cold_rc_low | 0.0003376 |
-| acq_scan | acq_swing_v | ff_hot_1v71 | 0.6744 |
-| acq_scan | acq_swing_v | ff_hot_rc_high | 0.6715 |
-| acq_scan | acq_swing_v | fs_cold | 0.695 |
-| acq_scan | acq_swing_v | fs_hot | 0.6237 |
-| acq_scan | acq_swing_v | sf_cold | 0.7091 |
-| acq_scan | acq_swing_v | sf_hot | 0.7051 |
-| acq_scan | acq_swing_v | ss_cold_rc_low | 0.7226 |
-| levels | gate_slope_lower | ff_hot_1v71 | 0.07949 to 0.1366 |
-| levels | gate_slope_lower | ff_hot_rc_high | 0.04407 to 0.06901 |
-| levels | gate_slope_lower | fs_cold | 0.1129 to 0.2326 |
-| levels | gate_slope_lower | fs_hot | 0.05858 to 0.09683 |
-| levels | gate_slope_lower | sf_cold | 0.6486 to 0.7978 |
-| levels | gate_slope_lower | sf_hot | 0.11 to 0.2364 |
-| levels | gate_slope_lower | ss_cold_rc_low | 0.8218 to 0.8668 |
-| levels | gate_slope_upper | ff_hot_1v71 | 0.1506 to 0.318 |
-| levels | gate_slope_upper | ff_hot_rc_high | 0.0564 to 0.0918 |
-| levels | gate_slope_upper | fs_cold | 0.414 to 0.6385 |
-| levels | gate_slope_upper | fs_hot | 0.083 to 0.1451 |
-| levels | gate_slope_upper | sf_cold | 0.8132 to 0.8648 |
-| levels | gate_slope_upper | sf_hot | 0.3251 to 0.5951 |
-| levels | gate_slope_upper | ss_cold_rc_low | 0.857 to 0.8748 |
+| acq_scan | acq_error_mv | ff_hot_1v71 | 0.001526 |
+| acq_scan | acq_error_mv | ff_hot_rc_high | 0.002292 |
+| acq_scan | acq_error_mv | fs_cold | 0.0002201 |
+| acq_scan | acq_error_mv | fs_hot | 0.007623 |
+| acq_scan | acq_error_mv | sf_cold | 0.0004062 |
+| acq_scan | acq_error_mv | sf_hot | 0.0001541 |
+| acq_scan | acq_error_mv | ss_cold_rc_low | 0.004083 |
+| acq_scan | acq_swing_v | ff_hot_1v71 | 0.6746 |
+| acq_scan | acq_swing_v | ff_hot_rc_high | 0.6718 |
+| acq_scan | acq_swing_v | fs_cold | 0.6948 |
+| acq_scan | acq_swing_v | fs_hot | 0.6233 |
+| acq_scan | acq_swing_v | sf_cold | 0.7088 |
+| acq_scan | acq_swing_v | sf_hot | 0.7052 |
+| acq_scan | acq_swing_v | ss_cold_rc_low | 0.7203 |
+| levels | gate_slope_lower | ff_hot_1v71 | 0.07796 to 0.1328 |
+| levels | gate_slope_lower | ff_hot_rc_high | 0.04281 to 0.06431 |
+| levels | gate_slope_lower | fs_cold | 0.1119 to 0.2364 |
+| levels | gate_slope_lower | fs_hot | 0.05633 to 0.08864 |
+| levels | gate_slope_lower | sf_cold | 0.6512 to 0.8014 |
+| levels | gate_slope_lower | sf_hot | 0.1091 to 0.2396 |
+| levels | gate_slope_lower | ss_cold_rc_low | 0.8223 to 0.8661 |
+| levels | gate_slope_upper | ff_hot_1v71 | 0.1502 to 0.3261 |
+| levels | gate_slope_upper | ff_hot_rc_high | 0.05523 to 0.08787 |
+| levels | gate_slope_upper | fs_cold | 0.418 to 0.6522 |
+| levels | gate_slope_upper | fs_hot | 0.08106 to 0.1404 |
+| levels | gate_slope_upper | sf_cold | 0.8132 to 0.8637 |
+| levels | gate_slope_upper | sf_hot | 0.3282 to 0.6093 |
+| levels | gate_slope_upper | ss_cold_rc_low | 0.8559 to 0.8696 |
 | levels | m1_margin_v | ff_hot_1v71 | 0.207 to 0.5898 |
 | levels | m1_margin_v | ff_hot_rc_high | 0.2276 to 0.6097 |
 | levels | m1_margin_v | fs_cold | 0.07979 to 0.4786 |
@@ -107,20 +107,20 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 | levels | m1_margin_v | sf_cold | 0.7963 to 1.205 |
 | levels | m1_margin_v | sf_hot | 0.6097 to 1.007 |
 | levels | m1_margin_v | ss_cold_rc_low | 0.5162 to 0.9297 |
-| levels | replica_slope_lower | ff_hot_1v71 | 0.07974 to 0.128 |
-| levels | replica_slope_lower | ff_hot_rc_high | 0.04415 to 0.06256 |
-| levels | replica_slope_lower | fs_cold | 0.1138 to 0.2299 |
-| levels | replica_slope_lower | fs_hot | 0.05841 to 0.08621 |
-| levels | replica_slope_lower | sf_cold | 0.6528 to 0.8182 |
-| levels | replica_slope_lower | sf_hot | 0.1107 to 0.2165 |
+| levels | replica_slope_lower | ff_hot_1v71 | 0.07973 to 0.1277 |
+| levels | replica_slope_lower | ff_hot_rc_high | 0.04415 to 0.06253 |
+| levels | replica_slope_lower | fs_cold | 0.1137 to 0.2289 |
+| levels | replica_slope_lower | fs_hot | 0.0584 to 0.08609 |
+| levels | replica_slope_lower | sf_cold | 0.6527 to 0.8181 |
+| levels | replica_slope_lower | sf_hot | 0.1107 to 0.2158 |
 | levels | replica_slope_lower | ss_cold_rc_low | 0.8228 to 0.8777 |
-| levels | replica_slope_upper | ff_hot_1v71 | 0.1519 to 0.3302 |
-| levels | replica_slope_upper | ff_hot_rc_high | 0.05658 to 0.08522 |
-| levels | replica_slope_upper | fs_cold | 0.4194 to 0.6918 |
-| levels | replica_slope_upper | fs_hot | 0.08312 to 0.1403 |
-| levels | replica_slope_upper | sf_cold | 0.8136 to 0.8634 |
-| levels | replica_slope_upper | sf_hot | 0.3297 to 0.6421 |
-| levels | replica_slope_upper | ss_cold_rc_low | 0.857 to 0.8931 |
+| levels | replica_slope_upper | ff_hot_1v71 | 0.1519 to 0.3289 |
+| levels | replica_slope_upper | ff_hot_rc_high | 0.05657 to 0.08514 |
+| levels | replica_slope_upper | fs_cold | 0.4193 to 0.6909 |
+| levels | replica_slope_upper | fs_hot | 0.0831 to 0.1398 |
+| levels | replica_slope_upper | sf_cold | 0.8136 to 0.8633 |
+| levels | replica_slope_upper | sf_hot | 0.3295 to 0.6411 |
+| levels | replica_slope_upper | ss_cold_rc_low | 0.8569 to 0.8931 |
 | levels | sink_margin_v | ff_hot_1v71 | 0.04411 to 0.04769 |
 | levels | sink_margin_v | ff_hot_rc_high | 0.0434 to 0.04735 |
 | levels | sink_margin_v | fs_cold | 0.2422 to 0.2437 |
@@ -128,20 +128,20 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 | levels | sink_margin_v | sf_cold | 0.1699 to 0.1722 |
 | levels | sink_margin_v | sf_hot | 0.03703 to 0.04131 |
 | levels | sink_margin_v | ss_cold_rc_low | 0.2347 to 0.2365 |
-| phase | break_ns | ff_hot_1v71 | 0.066 to 0.189 |
-| phase | break_ns | ff_hot_rc_high | 0.049 to 0.143 |
-| phase | break_ns | fs_cold | 0.076 to 0.206 |
-| phase | break_ns | fs_hot | 0.035 to 0.166 |
-| phase | break_ns | sf_cold | 0.191 to 0.332 |
-| phase | break_ns | sf_hot | 0.134 to 0.274 |
-| phase | break_ns | ss_cold_rc_low | 0.172 to 0.335 |
-| phase | gap_ns | ff_hot_1v71 | 3.709 |
-| phase | gap_ns | ff_hot_rc_high | 3.024 to 3.025 |
-| phase | gap_ns | fs_cold | 3.596 to 3.597 |
-| phase | gap_ns | fs_hot | 4.083 |
-| phase | gap_ns | sf_cold | 4.163 |
-| phase | gap_ns | sf_hot | 4.307 to 4.308 |
-| phase | gap_ns | ss_cold_rc_low | 4.412 to 4.413 |
+| phase | break_ns | ff_hot_1v71 | 0.067 to 0.188 |
+| phase | break_ns | ff_hot_rc_high | 0.048 to 0.144 |
+| phase | break_ns | fs_cold | 0.067 to 0.188 |
+| phase | break_ns | fs_hot | 0.03 to 0.157 |
+| phase | break_ns | sf_cold | 0.195 to 0.34 |
+| phase | break_ns | sf_hot | 0.14 to 0.278 |
+| phase | break_ns | ss_cold_rc_low | 0.165 to 0.319 |
+| phase | gap_ns | ff_hot_1v71 | 3.712 |
+| phase | gap_ns | ff_hot_rc_high | 3.027 |
+| phase | gap_ns | fs_cold | 3.599 to 3.6 |
+| phase | gap_ns | fs_hot | 4.086 to 4.087 |
+| phase | gap_ns | sf_cold | 4.166 to 4.167 |
+| phase | gap_ns | sf_hot | 4.311 |
+| phase | gap_ns | ss_cold_rc_low | 4.416 |
 | phase | hld_rise | ff_hot_1v71 | 1.005e-06 to 8.005e-06 |
 | phase | hld_rise | ff_hot_rc_high | 1.004e-06 to 8.004e-06 |
 | phase | hld_rise | fs_cold | 1.005e-06 to 8.005e-06 |
@@ -163,13 +163,13 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 | phase | hold_on | sf_cold | 1.005e-06 to 8.005e-06 |
 | phase | hold_on | sf_hot | 1.005e-06 to 8.005e-06 |
 | phase | hold_on | ss_cold_rc_low | 1.006e-06 to 8.006e-06 |
-| phase | hold_skew_ns | ff_hot_1v71 | 0.111 to 0.112 |
-| phase | hold_skew_ns | ff_hot_rc_high | 0.1 |
-| phase | hold_skew_ns | fs_cold | 0.101 |
-| phase | hold_skew_ns | fs_hot | 0.104 to 0.105 |
-| phase | hold_skew_ns | sf_cold | 0.147 to 0.148 |
-| phase | hold_skew_ns | sf_hot | 0.143 to 0.144 |
-| phase | hold_skew_ns | ss_cold_rc_low | 0.142 |
+| phase | hold_skew_ns | ff_hot_1v71 | 0.114 to 0.115 |
+| phase | hold_skew_ns | ff_hot_rc_high | 0.102 to 0.103 |
+| phase | hold_skew_ns | fs_cold | 0.104 |
+| phase | hold_skew_ns | fs_hot | 0.108 |
+| phase | hold_skew_ns | sf_cold | 0.15 to 0.152 |
+| phase | hold_skew_ns | sf_hot | 0.147 |
+| phase | hold_skew_ns | ss_cold_rc_low | 0.145 to 0.146 |
 | phase | tail | ff_hot_1v71 | 1.292e-06 to 5.517e-06 |
 | phase | tail | ff_hot_rc_high | 1.304e-06 to 5.508e-06 |
 | phase | tail | fs_cold | 1.099e-06 to 5.002e-06 |

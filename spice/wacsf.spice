@@ -30,7 +30,7 @@ CWVBNO VBNO VSS 20f
 * The drawn core's extraction brings the hold nodes' wiring, and the p-well to
 * deep n-well junction of each sampler well as a fixed 7 fF or so to VDD (Magic's
 * 0.12 fF/um2). The kit's pw2dn model gives about 24 fF at this bias, so the rest
-* is added here. Its leakage (well under 1 pA) is left out.
+* is added here. Its leakage (about 1.2 pA at 85 C, 5 uV over a 4 us hold) is left out.
 CDWP HP VDD 17f
 CDWN HN VDD 17f
 .ends

@@ -5,16 +5,16 @@ set here [file dirname [file normalize [info script]]]
 # listed misses
 set misses [dict create]
 set channel [open [file join $here misses.txt] r]
-set lineNumber 0
+set line_number 0
 foreach line [split [read $channel] \n] {
-    incr lineNumber
+    incr line_number
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} {
         continue
     }
     regexp {^(\S+)\s*#?\s*(.*)$} $line -> name reason
     if {$reason eq ""} {
-        puts "misses.txt line $lineNumber: $name has no reason"
+        puts "misses.txt line $line_number: $name has no reason"
         exit 1
     }
     dict set misses $name $reason
@@ -84,18 +84,18 @@ foreach file $files {
 }
 
 # misses and the closing line
-set passCount 0
-set failCount [llength $broken]
+set pass_count 0
+set fail_count [llength $broken]
 set unexpected [llength $broken]
 dict for {name outcome} $results {
     if {$outcome eq "passed"} {
-        incr passCount
+        incr pass_count
         continue
     }
     if {$outcome eq "skipped"} {
         continue
     }
-    incr failCount
+    incr fail_count
     if {[dict exists $misses $name]} {
         puts "miss: $name ([dict get $misses $name])"
     } else {
@@ -113,7 +113,7 @@ dict for {name reason} $misses {
     }
 }
 
-set closing "$passCount passed, $failCount failed"
+set closing "$pass_count passed, $fail_count failed"
 if {$skipped > 0} {
     append closing ", $skipped skipped"
 }

@@ -216,13 +216,12 @@ proc mode_parameters {mode level period} {
     run_spice sine dynamic_$mode [dict merge $parameters [list fin $frequency periods 27]]
     lassign [waveform dynamic_$mode.txt 1] time output
     set omega [expr {2 * acos(-1) * $frequency}]
-    set ends {}
+    set ends [meas::hold_ends $period 3 24]
     set inputs {}
     set slopes {}
     set predicted {}
     set gains {}
     for {set k 3} {$k < 27} {incr k} {
-        lappend ends [expr {($k + 0.5) * $period - 10e-9}]
         set x [expr {0.4 * sin($omega * $k * $period)}]
         lappend inputs $x
         lappend slopes [expr {0.4 * $omega * cos($omega * $k * $period)}]
@@ -323,7 +322,7 @@ proc run_model {name parameters record} {
     exec iverilog -g2012 -I $include {*}$options -o [file join $include tb.vvp] \
         [file join $root model wacsf.sv] [file join $root model wacsf_tb.sv] 2>@1
     set out [file join $include held.txt]
-    set log [exec vvp -n [file join $include tb.vvp] +out=$out 2>@1]
+    exec vvp -n [file join $include tb.vvp] +out=$out 2>@1
     set rows [meas::read_table $out]
     set count [dict get $record SAMPLES]
     if {[llength $rows] != $count} {
@@ -364,11 +363,7 @@ set low [run_model record_low wacsf_parameters.svh \
 # term here.
 run_spice record record_transistors {period 1e-6 scan 1}
 lassign [waveform sfdr.txt 1] time output
-set ends {}
-for {set k 3} {$k < 67} {incr k} {
-    lappend ends [expr {($k + 0.5) * 1e-6 - 10e-9}]
-}
-set transistors [meas::spectrum [meas::sample $time $output $ends] 29]
+set transistors [meas::spectrum [meas::sample $time $output [meas::hold_ends 1e-6 3 64]] 29]
 write_model_parameters wacsf_parameters_quiet.svh $fits 0
 set model [run_model record_compare wacsf_parameters_quiet.svh \
     {SCAN 1 PERIOD 1e-6 STEP 1e-9 SAMPLES 64 BIN 29}]

@@ -4,11 +4,8 @@ source [file join [file dirname [info script]] common.tcl]
 set period [period_argument]
 lassign [waveform sfdr.txt 1] time output
 
-# Ends of 64 holds
-set ends {}
-for {set k 3} {$k < 67} {incr k} {
-    lappend ends [expr {$k * $period + $period / 2 - 10e-9}]
-}
+# 64 holds after three periods
+set ends [meas::hold_ends $period 3 64]
 set result [meas::spectrum [meas::sample $time $output $ends] 29]
 
 meas::report sfdr_db [dict get $result sfdr_db]

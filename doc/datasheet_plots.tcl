@@ -120,15 +120,11 @@ proc draw {name script} {
 
 # Held samples are read where benches/sfdr.tcl reads them, 10 ns before the end of
 # each hold, after two periods of settling.
-set fullScale 0.4
+set full_scale 0.4
 foreach {bench period label} {sfdr_scan 1e-6 {scan mode, 1 MS/s} sfdr_lp 8e-6 {low-power mode, 125 kS/s}} {
     lassign [waveform $bench sfdr.txt 1] time output
-    set ends {}
-    for {set k 3} {$k < 67} {incr k} {
-        lappend ends [expr {$k * $period + $period / 2 - 10e-9}]
-    }
-    set held [meas::sample $time $output $ends]
-    set bins [meas::bins_dbfs $held $fullScale]
+    set held [meas::sample $time $output [meas::hold_ends $period 3 64]]
+    set bins [meas::bins_dbfs $held $full_scale]
 
     # The plotted bins must give the figure that the bench printed.
     set sfdr [printed $bench post.log sfdr_db]
@@ -191,7 +187,7 @@ foreach {bench period label} {acq_scan 1e-6 scan acq_lp 8e-6 {low power}} {
     }
     lappend series [write_data $bench.dat $rows] $label [printed $bench post.log acq_error_mv]
 }
-lassign $series scanData scanLabel scanError lpData lpLabel lpError
+lassign $series scan_data scan_label scan_error lp_data lp_label lp_error
 draw datasheet_acq [subst {
 set multiplot layout 2,1 title "Full-scale step at the start of track, tt (extracted core)"
 set grid
@@ -201,13 +197,13 @@ set ylabel "output (V)"
 set format x ""
 set arrow from 0.5,graph 0 to 0.5,graph 1 nohead dt 2
 set arrow from 1,graph 0 to 1,graph 1 nohead dt 3 lc rgb "#808080"
-plot '$scanData' using 1:2 with lines lw 2 title "scan", '$lpData' using 1:2 with lines lw 2 dt 2 title "low power"
+plot '$scan_data' using 1:2 with lines lw 2 title "scan", '$lp_data' using 1:2 with lines lw 2 dt 2 title "low power"
 set format x "%g"
 set xlabel "clock periods after the step (sampling edge at 0.5, held value read just before 1)"
 set ylabel "against settled (mV)"
 set yrange \[-10:10\]
 set key top right
-plot '$scanData' using 1:3 with lines lw 2 title "scan, error [format %.4f $scanError] mV", '$lpData' using 1:3 with lines lw 2 dt 2 title "low power, error [format %.4f $lpError] mV"
+plot '$scan_data' using 1:3 with lines lw 2 title "scan, error [format %.4f $scan_error] mV", '$lp_data' using 1:3 with lines lw 2 dt 2 title "low power, error [format %.4f $lp_error] mV"
 unset multiplot
 }]
 
@@ -241,9 +237,9 @@ foreach {mode label} {1 scan 0 {low power}} {
     }
     lappend series [write_data feedthrough_$mode.dat $rows] $label
 }
-lassign [printed feedthrough post.log feedthrough_scan_db] scanFeed
-lassign [printed feedthrough post.log feedthrough_lp_db] lpFeed
-lassign $series scanData scanLabel lpData lpLabel
+lassign [printed feedthrough post.log feedthrough_scan_db] scan_feed
+lassign [printed feedthrough post.log feedthrough_lp_db] lp_feed
+lassign $series scan_data scan_label lp_data lp_label
 
 # headroom above the larger trace for the key
 set limit [expr {20 * ceil(1.6 * $peak / 20)}]
@@ -255,7 +251,7 @@ set xrange \[21:41\]
 set yrange \[-[expr {$limit * 0.8}]:$limit\]
 set grid
 set key top right horizontal
-plot '$scanData' using 1:2 with lines lw 2 title "scan, [format %.1f $scanFeed] dB", '$lpData' using 1:2 with lines lw 2 dt 2 title "low power, [format %.1f $lpFeed] dB"
+plot '$scan_data' using 1:2 with lines lw 2 title "scan, [format %.1f $scan_feed] dB", '$lp_data' using 1:2 with lines lw 2 dt 2 title "low power, [format %.1f $lp_feed] dB"
 }]
 
 # Droop
@@ -279,8 +275,8 @@ set droops [printed droop post.log droop_mv]
 if {[llength $droops] != 3} {
     fail "droop: [llength $droops] droop figures in post.log, expected 3"
 }
-lassign $series minusData minusLabel zeroData zeroLabel plusData plusLabel
-lassign $droops minusDroop zeroDroop plusDroop
+lassign $series minus_data minus_label zero_data zero_label plus_data plus_label
+lassign $droops minus_droop zero_droop plus_droop
 draw datasheet_droop [subst {
 set title "Held output in the 4 us hold of low-power mode, tt, 85 C (extracted core)"
 set xlabel "time after the sampling edge (us)"
@@ -290,5 +286,5 @@ set yrange \[-1:1\]
 set grid
 set key bottom right
 set arrow from 0.5,graph 0 to 0.5,graph 1 nohead dt 2
-plot '$minusData' using 1:2 with lines lw 2 title "-FS, droop [format %.3f $minusDroop] mV", '$zeroData' using 1:2 with lines lw 2 title "0 V, [format %.3f $zeroDroop] mV", '$plusData' using 1:2 with lines lw 2 title "+FS, [format %.3f $plusDroop] mV"
+plot '$minus_data' using 1:2 with lines lw 2 title "-FS, droop [format %.3f $minus_droop] mV", '$zero_data' using 1:2 with lines lw 2 title "0 V, [format %.3f $zero_droop] mV", '$plus_data' using 1:2 with lines lw 2 title "+FS, [format %.3f $plus_droop] mV"
 }]

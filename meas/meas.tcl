@@ -4,7 +4,7 @@ package require Tcl 8.6-
 package provide meas 1.0
 
 namespace eval meas {
-    namespace export read_table column sample spectrum bins_dbfs settling_error \
+    namespace export read_table column sample spectrum bins_dbfs hold_ends settling_error \
         fit_sine_line fit_line report
 }
 
@@ -314,6 +314,25 @@ proc meas::bins_dbfs {samples full_scale} {
 }
 
 # Held samples
+
+# The benches read a held sample 10 ns before the end of each hold. Holds start on the
+# falling clock edge at whole periods and last half a period.
+proc meas::hold_ends {period first count} {
+    set period [finite $period "hold_ends: period"]
+    if {$period <= 0.0} {
+        error "hold_ends: period must be positive"
+    }
+    foreach {value name} [list $first "first period" $count count] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "hold_ends: $name \"$value\" is not a whole number"
+        }
+    }
+    set ends {}
+    for {set k $first} {$k < $first + $count} {incr k} {
+        lappend ends [expr {$k * $period + $period / 2 - 10e-9}]
+    }
+    return $ends
+}
 
 proc meas::settling_error {held reference} {
     same_length $held $reference settling_error

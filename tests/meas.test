@@ -73,7 +73,7 @@ proc pick {dictionary args} {
 
 test package-1.1 {version and exported procedures} -body {
     list [package present meas] [lsort [namespace eval ::meas {namespace export}]]
-} -result {1.0 {bins_dbfs column fit_line fit_sine_line read_table report sample settling_error spectrum}}
+} -result {1.0 {bins_dbfs column fit_line fit_sine_line hold_ends read_table report sample settling_error spectrum}}
 
 test package-1.2 {post script idiom from the project root with a relative path} -body {
     exec [info nameofexecutable] << [list apply {{root} {
@@ -328,6 +328,36 @@ test bins_dbfs-1.12 {garbled full scale} -body {
     meas::bins_dbfs [record 16 0.0 {3 1.0}] 0.4V
 } -returnCodes error -match glob -result {*"0.4V" is not a finite number}
 
+
+# Tests of hold_ends
+
+test hold_ends-1.1 {10 ns before the end of the holds of periods 3 and 4 at 1 MS/s} -body {
+    meas::hold_ends 1e-6 3 2
+} -match near -result {3.49e-6 4.49e-6}
+
+test hold_ends-1.2 {a low-power period of 8 us} -body {
+    meas::hold_ends 8e-6 9 1
+} -match near -result 75.99e-6
+
+test hold_ends-1.3 {no holds} -body {
+    meas::hold_ends 1e-6 3 0
+} -result {}
+
+test hold_ends-1.4 {a garbled period} -body {
+    meas::hold_ends 1us 3 2
+} -returnCodes error -result {hold_ends: period: "1us" is not a finite number}
+
+test hold_ends-1.5 {a period that is not positive} -body {
+    meas::hold_ends -1e-6 3 2
+} -returnCodes error -result {hold_ends: period must be positive}
+
+test hold_ends-1.6 {a count that is not a whole number} -body {
+    meas::hold_ends 1e-6 3 2.5
+} -returnCodes error -result {hold_ends: count "2.5" is not a whole number}
+
+test hold_ends-1.7 {a negative first period} -body {
+    meas::hold_ends 1e-6 -1 2
+} -returnCodes error -result {hold_ends: first period "-1" is not a whole number}
 
 # Tests of settling_error
 

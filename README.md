@@ -102,8 +102,9 @@ commit 0833ea4, the core measures 8032 um2, its four cancelling couplings read C
 -67.8, -64.8 and -74.2 dB in scan mode at tt, ss_cold and ff_hot (-73.9, -67.9 and
 -79.4 dB in low-power mode). The fingers cost about 11 dB of feed-through, because the
 replica now covers about 0.9 fF more than the sampler's coupling, but without them
-droop_mux read 0.61 mV at ff_hot (design notes). Before the fingers, deleting the
-replicas from the extracted netlist took feed-through at tt from -78.5 to -64.7 dB.
+droop_mux read 0.61 mV at ff_hot (droop, extracted core, design notes). Before the
+fingers, deleting the replicas from the extracted netlist took feed-through at tt from
+-78.5 to -64.7 dB (feedthrough run on the circuit of commit ed45236, extracted core).
 
 ![wacsf_core layout](doc/wacsf_core_layout.png)
 

@@ -17,7 +17,7 @@ XTAIL tail_drain tail_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0
 
 .options reltol=1e-4
 .control
-save v(xdut.bufp) v(xdut.hp) v(xdut.gp) v(xdut.lp) v(outp) v(xdut.xcore.tp) v(xdut.xgate.tlp)
+save v(vdd) v(xdut.bufp) v(xdut.hp) v(xdut.gp) v(xdut.lp) v(outp) v(xdut.xcore.tp) v(xdut.xgate.tlp)
 * T_trk is the tail sink's drain under H and TL_hld the L sink's drain. The margins are
 * Vsd - Vdsat of the output device and Vds - Vdsat of the output buffer's sink, and dV is
 * I_S R_G with R_G taken from the tail current in hold.
@@ -64,6 +64,10 @@ foreach mode 1 0
     echo "$mode  $level  $&buffer_track  $&hold_track  $&output_track  $&tail_track  $&m1_margin  $&sink_margin  $&tail  $hold_levels  $&drop"
     echo "m1_margin_v = $&m1_margin"
     echo "sink_margin_v = $&sink_margin"
+    if $level = 0.4
+      let buffer_room = v(vdd)[last] - buffer_track
+      echo "buf_room_v = $&buffer_room"
+    end
   end
 
   * Slopes in hold

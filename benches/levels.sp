@@ -15,6 +15,11 @@ BTAILD tail_drain 0 v=v(xdut.xcore.tp)
 BTAILG tail_gate 0 v=v(xdut.vbns)
 XTAIL tail_drain tail_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=24 m=24
 
+* The same for the bias block's boost into VBPI
+BBOOSTD boost_drain 0 v=v(xdut.vbpi)
+BBOOSTG boost_gate 0 v=v(xdut.xbias.boost)
+XBOOST boost_drain boost_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=3 m=3
+
 .options reltol=1e-4
 .control
 save v(vdd) v(xdut.bufp) v(xdut.hp) v(xdut.gp) v(xdut.lp) v(outp) v(xdut.xcore.tp) v(xdut.xgate.tlp)
@@ -64,6 +69,8 @@ foreach mode 1 0
     echo "$mode  $level  $&buffer_track  $&hold_track  $&output_track  $&tail_track  $&m1_margin  $&sink_margin  $&tail  $hold_levels  $&drop"
     echo "m1_margin_v = $&m1_margin"
     echo "sink_margin_v = $&sink_margin"
+    let boost = @m.xboost.msky130_fd_pr__nfet_01v8[id]*1e6
+    echo "boost_ua = $&boost"
     if $level = 0.4
       let buffer_room = v(vdd)[last] - buffer_track
       echo "buf_room_v = $&buffer_room"

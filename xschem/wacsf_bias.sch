@@ -752,3 +752,134 @@ C {devices/lab_pin.sym} 620 1220 0 1 {name=l911 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 1280 0 1 {name=l912 sig_type=std_logic lab=SLB}
 C {devices/lab_pin.sym} 620 1250 0 1 {name=l913 sig_type=std_logic lab=VDD}
 T {leg switches, as MSIA} 640 1300 0 0 0.2 0.2 {layer=8}
+T {VBPI boost} 2300 -520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -300 0 0 {name=MBN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2280 -300 0 0 {name=l2001 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 -330 0 1 {name=l2002 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 -270 0 1 {name=l2003 sig_type=std_logic lab=vgs_copy}
+C {devices/lab_pin.sym} 2320 -300 0 1 {name=l2004 sig_type=std_logic lab=vgs_copy}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -100 0 0 {name=MBK
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2280 -100 0 0 {name=l2005 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 2320 -130 0 1 {name=l2006 sig_type=std_logic lab=vgs_copy}
+C {devices/lab_pin.sym} 2320 -70 0 1 {name=l2007 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2320 -100 0 1 {name=l2008 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -300 0 0 {name=MBP
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2680 -300 0 0 {name=l2009 sig_type=std_logic lab=vgs_copy}
+C {devices/lab_pin.sym} 2720 -330 0 1 {name=l2010 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2720 -270 0 1 {name=l2011 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} 2720 -300 0 1 {name=l2012 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -100 0 0 {name=MBT
+L=2
+W=2
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2680 -100 0 0 {name=l2013 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 2720 -130 0 1 {name=l2014 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} 2720 -70 0 1 {name=l2015 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 -100 0 1 {name=l2016 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -100 0 0 {name=MBD
+L=2
+W=2
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3080 -100 0 0 {name=l2017 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} 3120 -130 0 1 {name=l2018 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} 3120 -70 0 1 {name=l2019 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3120 -100 0 1 {name=l2020 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -100 0 0 {name=MBO
+L=2
+W=2
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3480 -100 0 0 {name=l2021 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} 3520 -130 0 1 {name=l2022 sig_type=std_logic lab=VBPI}
+C {devices/lab_pin.sym} 3520 -70 0 1 {name=l2023 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3520 -100 0 1 {name=l2024 sig_type=std_logic lab=VSS}
+T {copy of the sampler, lvt at its
+density in low-power mode, body on
+source as in the core (needs its own
+p-well in deep n-well when drawn)} 2360 -400 0 0 0.2 0.2 {layer=8}
+T {1 unit, 0.25 uA} 2360 -60 0 0 0.2 0.2 {layer=8}
+T {copy of the input follower, lvt, body on
+source. Its Vsg is the sampler copy's Vgs,
+so it carries little where the follower's
+Vsg exceeds the sampler's Vgs (tt, ss, sf)
+and several times more where a fast PMOS
+meets a slow NMOS (fs). L=1 halves the
+current at tt against L=0.5 and widens
+the ratio between tt and fs} 2760 -480 0 0 0.2 0.2 {layer=8}
+T {threshold, 3 units (0.75 uA). It takes
+all of MBP's current at tt, ss, sf and ff,
+85 C included, so MBD is off there} 2760 -40 0 0 0.2 0.2 {layer=8}
+T {excess over the threshold,
+2 units} 3160 -40 0 0 0.2 0.2 {layer=8}
+T {3 units: 1.5 times the excess
+into the VBPI diode, which the
+followers' sources copy 8 times
+in either mode} 3560 -40 0 0 0.2 0.2 {layer=8}

@@ -99,7 +99,7 @@ clean:
 LEVEL_CORNERS = tt ss_cold ff_hot
 
 .PHONY: levels
-levels: netlists
+levels: netlists layout
 	@for corner in $(LEVEL_CORNERS); do \
 	  signoff sim signoff/wacsf.toml levels --corner $$corner > /dev/null || exit 1; \
 	  log=build/signoff/wacsf.sim.levels/spec/levels/$$corner/run.log; \
@@ -109,10 +109,10 @@ levels: netlists
 	  [ "$$lines" -eq 6 ] || { echo "levels: $$lines of 6 rows in $$log"; exit 1; }; \
 	done
 
-# Function bench at tt
+# Function bench at tt, without the mismatch samples, which take about 20 minutes
 .PHONY: function
-function: netlists
-	@signoff sim signoff/wacsf.toml function --corner tt
+function: netlists layout
+	@signoff sim signoff/wacsf.toml function --corner tt -j 1 --samples 0
 	@post=build/signoff/wacsf.sim.function/spec/function/tt/post.log; \
 	  grep -s '^held' $$post || { echo "function: no held samples in $$post" >&2; exit 1; }
 

@@ -28,7 +28,7 @@ foreach mode scan lowpower
   if $lowpower ne 0
     alter vmode dc = 0
   end
-  foreach level 0.15 0.20 0.30 0.50 0.70
+  foreach level 0.15 0.20 0.30 0.50 0.70 0.80 0.90
     alter vhp dc = $level
     alter vhn dc = $level
     foreach half p n

@@ -257,9 +257,14 @@ proc mode_parameters {mode level period} {
     if {[printed noise_track_${mode}_levels.txt v(xdut.trk)] < 0.9} {
         error "model: TRK is low in the track operating point ($mode)"
     }
+    # M_S and M_C are the core's only lvt devices, and M_C has its drain on its source.
     set track_noise [fits::noise_by_block [read_file noise_track_$mode.txt] {
-        input_buffer *.xdut.xinbuf.* gate *.xdut.xgate.* core *.xdut.xcore.*
+        input_buffer *.xdut.xinbuf.* gate *.xdut.xgate.* sampler *.xdut.xcore.*_lvt
+        tail *.xdut.xcore.*
     }]
+    if {[dict get $track_noise sampler] == 0.0 || [dict get $track_noise tail] == 0.0} {
+        error "model: no sampler or tail devices in the track .noise ($mode)"
+    }
     lassign [hold_capacitor] hold_w hold_l hold_count
     run_spice noise_held noise_held_$mode [dict merge $parameters [list \
         h_positive [printed noise_track_${mode}_levels.txt v(xdut.hp)] \
@@ -277,7 +282,10 @@ proc mode_parameters {mode level period} {
     set sampled [expr {sqrt($ktc ** 2 + [dict get $track_noise input_buffer] ** 2
         + [dict get $track_noise gate] ** 2)}]
     dict set result noise [expr {hypot($gain * $sampled, [dict get $held_noise output_buffer])}]
-    dict set result noise_parts [list ktc $ktc input_buffer [dict get $track_noise input_buffer] \
+    dict set result noise_parts [list ktc $ktc \
+        core [expr {hypot([dict get $track_noise sampler], [dict get $track_noise tail])}] \
+        sampler [dict get $track_noise sampler] tail [dict get $track_noise tail] \
+        input_buffer [dict get $track_noise input_buffer] \
         gate [dict get $track_noise gate] output_buffer [dict get $held_noise output_buffer] \
         capacitance $capacitance]
     return $result
@@ -346,7 +354,7 @@ foreach field {offset gain second third residual_rms pedestal pedestal_gain pede
     puts [format "%-16s %-14.6g %-14.6g" $field \
         [dict get $fits scan $field] [dict get $fits low $field]]
 }
-foreach part {ktc input_buffer gate output_buffer capacitance} {
+foreach part {ktc core sampler tail input_buffer gate output_buffer capacitance} {
     puts [format "noise %-10s %-14.6g %-14.6g" $part \
         [dict get $fits scan noise_parts $part] [dict get $fits low noise_parts $part]]
 }

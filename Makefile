@@ -109,7 +109,7 @@ levels: netlists layout
 	  [ "$$lines" -eq 6 ] || { echo "levels: $$lines of 6 rows in $$log"; exit 1; }; \
 	done
 
-# Function bench at tt, without the mismatch samples, which take about 20 minutes
+# Function bench at tt, without the mismatch samples
 .PHONY: function
 function: netlists layout
 	@signoff sim signoff/wacsf.toml function --corner tt -j 1 --samples 0

@@ -176,10 +176,10 @@ A fresh machine needs the kit under $PDK_ROOT, make, tclsh with tcllib, ngspice,
 Magic, netgen, KLayout, Icarus Verilog (`iverilog -g2012`) and Verilator, which .ci/run installs
 where they are missing. Two commands do everything. The first builds the netlists and
 the core's layout, runs the function bench at tt alone on one core (without the 10
-mismatch samples, which take about 20 minutes), and prints the held samples. The second
-builds the netlists and the core's layout from source, runs the whole sign-off of both
-configurations (wacsf and wacsf_core) and the measurement tests, and prints the open
-items.
+mismatch samples, which run the bench ten more times), and prints the held samples.
+The second builds the netlists and the core's layout from source, runs the whole
+sign-off of both configurations (wacsf and wacsf_core) and the measurement tests, and
+prints the open items.
 
 ```
 make function
@@ -188,14 +188,13 @@ make check
 
 On a fresh clone of commit bd15ac8 with an empty HOME, `make function` took 1 min 7 s
 and `make levels` 3 min 24 s (wall clock, `/usr/bin/time`, on a machine shared with
-other runs). Neither needs anything outside the clone. The time of `make check` on a
-fresh clone has not been recorded yet.
+other runs). The time of `make check` on a fresh clone has not been recorded yet.
 
 `make levels` also builds the netlists and the core's layout, and prints the level table
 of the design notes (BUF, H, OUT, G and L in hold, the stack floors, the output device's
 and sink's margins, I_S R_G, and the slopes of G and L in hold) at the three corners in
-both modes. `make layout` draws the core into
-build/layout, and `make layout-png` redraws doc/wacsf_core_layout.png. `make crossings`
+both modes. `make layout` draws the core into build/layout, and `make layout-png`
+redraws doc/wacsf_core_layout.png. `make crossings`
 runs the levels, phase, acq_scan and stability benches at the seven crossings of process,
 supply, temperature and passives that the locked corners leave out, two at a time (about
 25 minutes), and writes doc/crossings.md from its logs. It fails while a row is missed

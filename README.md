@@ -70,7 +70,7 @@ asks. After a run, build/signoff/wacsf/spec/table.md holds every row.
 | Sampling pedestal at full scale | pedestal | 3.9 mV | 1.6 mV | 4.2 mV (ss_cold, scan) | reported |
 | Pedestal, departure from its straight line | pedestal | 0.032 mV | 0.019 mV | 0.069 mV (ss_cold, scan) | at most 0.1 mV (own row) |
 | Supply power, reference included | power | 87.1 uW | 30.9 uW | | 180 uW and 40 uW at tt |
-| Output buffer phase margin, worst of H from 0.15 to 0.7 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg |
+| Output buffer phase margin, worst of H from 0.15 to 0.9 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg |
 | TRK falling to HLD rising | phase | 3.49 ns | 3.49 ns | 3.03 ns (ff_hot) | at least 1 ns (own row) |
 | Break of the tail current at the sampling edge | phase | 0.109 ns | 0.084 ns | 0.048 ns (ff_hot, low power) | at least 0.02 ns (own row) |
 | Output device Vsd - Vdsat, worst of -FS, 0, +FS | levels | 0.41 V | 0.36 V | 0.22 V (ff_hot, low power) | at least 0.05 V (own row) |
@@ -80,6 +80,13 @@ asks. After a run, build/signoff/wacsf/spec/table.md holds every row.
 | Offset at the output | function | -0.23 mV | -0.22 mV | | reported |
 | Offset, 10 mismatch samples | function | -18.6 to +24.2 mV | -18.4 to +24.3 mV | | reported |
 | Output common mode | function | 0.93 V | 0.81 V | 0.58 to 1.15 V (ff_hot low power, ss_cold scan) | reported |
+
+The stability row comes from `signoff sim signoff/wacsf.toml stability` at tt, ss_cold
+and ff_hot on commit 3cba187 (output buffer and bias block as schematics), which opens
+the loop at H up to 0.9 V, because H in track at +FS reaches 0.72 V at ss_cold (`make
+levels`) and 0.88 V at sf, 1.71 V, -20 C (levels in the sf_cold configuration of `make
+crossings`), both in scan mode with the core extracted. Its worst margins are those of
+the sign-off run, at H = 0.15 V.
 
 Only gate_drop is missed: BUF - G in hold can't reach 0.9 V at -FS, because BUF itself
 sits lower, and three attempts are recorded in its row (out_of_reach). The run's last

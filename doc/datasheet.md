@@ -122,6 +122,10 @@ estimate.
 - Core: `signoff run signoff/wacsf_core.toml` on the same circuit, for the area.
 - Fresh: `make datasheet` on the same circuit, the plotted benches at tt (droop at
   85 C), which repeat the sign-off's typical figures.
+- Stability: `signoff sim signoff/wacsf.toml stability --corner CORNER` at tt, ss_cold
+  and ff_hot on commit 3cba187, with the loop opened at H from 0.15 to 0.9 V. The
+  stability bench runs the output buffer and bias block alone, and neither has changed
+  since commit 0833ea4.
 
 Typical is tt, 1.8 V, 25 C. The worst column gives the worse of the two modes and names
 its corner.
@@ -140,7 +144,7 @@ its corner.
 | Sampling pedestal at full scale | pedestal | 3.9 mV | 1.6 mV | 4.2 mV (ss_cold, scan) | reported | extracted core, sign-off |
 | Pedestal, departure from its straight line | pedestal | 0.032 mV | 0.019 mV | 0.069 mV (ss_cold, scan) | at most 0.1 mV (project's own row) | extracted core, sign-off |
 | Supply power, reference included | power | 87.1 uW | 30.9 uW | | at most 180 uW and 40 uW at tt | extracted core, sign-off |
-| Output buffer phase margin, H from 0.15 to 0.7 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg | schematic (output buffer and bias block), sign-off |
+| Output buffer phase margin, H from 0.15 to 0.9 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg | schematic (output buffer and bias block), stability |
 | Offset at the output, untrimmed | function | -0.23 mV | -0.22 mV | | reported | extracted core, sign-off |
 | Offset, 10 mismatch samples | function | -18.6 to +24.2 mV | -18.4 to +24.3 mV | | reported | extracted core, sign-off |
 | Gain error against a gain of 1, untrimmed | function | -12.2 % | -14.4 % | -18.2 % (ff_hot, low power) | reported | extracted core, sign-off |

@@ -307,3 +307,29 @@ constant quadratic in the level, fitted from 24 held samples of a full-scale sin
 of the sampling rate, so the record it is judged on is not the one it is fitted to. The
 model bench then read 1.44, 0.74 and 1.15 dB of difference at tt, ss_cold and ff_hot
 (`signoff sim signoff/wacsf.toml model`, extracted core).
+
+## Output buffer loop at the top of the hold range
+
+The stability bench opened the output buffer's loop at H from 0.15 to 0.7 V, but at +FS
+in scan mode H reaches 0.72 V at ss_cold (`make levels`) and 0.88 V at sf, 1.71 V, -20 C
+(levels in the sf_cold configuration of `make crossings`). The bench now runs to 0.9 V.
+The margins below are from `signoff sim signoff/wacsf.toml stability` at each corner
+(output buffer and bias block as schematics), in degrees, the same for both halves:
+
+| H | tt, scan | tt, low power | ss_cold, scan | ss_cold, low power | ff_hot, scan | ff_hot, low power |
+|---|---|---|---|---|---|---|
+| 0.15 V | 71.0 | 75.0 | 71.2 | 73.8 | 71.8 | 76.7 |
+| 0.20 V | 71.2 | 75.2 | 71.4 | 74.0 | 72.0 | 77.0 |
+| 0.30 V | 71.6 | 75.7 | 71.7 | 74.4 | 72.3 | 77.3 |
+| 0.50 V | 72.3 | 76.5 | 72.5 | 75.3 | 72.8 | 78.0 |
+| 0.70 V | 73.0 | 77.4 | 73.5 | 76.2 | 73.3 | 78.6 |
+| 0.80 V | 73.4 | 77.9 | 74.6 | 76.8 | 73.6 | 79.0 |
+| 0.90 V | 74.0 | 78.4 | 79.9 | 77.7 | 73.8 | 79.3 |
+
+The margin only grows toward the top. Note that the jump at 0.9 V in scan mode is the
+loop losing gain and not a better loop. A scratch copy of the deck that also printed
+the DC loop gain read 16.6 at 0.8 V and 11.4 at 0.9 V at ss_cold, and at sf, 1.71 V,
+-20 C it read 13.4 and 4.5 while the margin went from 75.5 to 94.1 degrees. There OUT
+sits 0.18 V under VDD at +FS in track, which leaves little room for the output's current
+source from VDD. The bench judges the margin and checks only that the loop gain exceeds
+one, so it can't see this.

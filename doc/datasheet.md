@@ -184,10 +184,12 @@ pedestal, whose straight-line part over the input range is a gain error.
 ### Feed-through
 
 The clock is stopped in hold at 20 us while a 200 kHz full-scale sine drives the input
-(fresh run). The held output carries about 140 uV of the input in scan mode and 75 uV in
-low-power mode (amplitude). The replica covers a little more than the sampler's own
-coupling, because the drawn core also couples each half's gate and tail tracks onto both
-hold nodes equally, which keeps a full-scale input step in hold off the held value.
+(fresh run). The held output carries about 143 uV of the input in scan mode and 69 uV in
+low-power mode (amplitude), which is the feed-through row's -67.8 and -73.9 dB of the
+full-scale output, 0.351 and 0.342 V at the held gains of 0.878 and 0.856. The replica
+covers a little more than the sampler's own coupling, because the drawn core also
+couples each half's gate and tail tracks onto both hold nodes equally, which keeps a
+full-scale input step in hold off the held value.
 
 ![Hold-mode feed-through](datasheet_feedthrough.png)
 

@@ -149,7 +149,36 @@ The noise term is an estimate. It counts each source once: kT/C of C_H (read fro
 core's netlist and sized by an AC run of the same capacitor), the input buffer's and gate
 block's .noise at H in track, scaled by the output buffer's gain, and the output buffer's
 .noise at OUT with H held on C_H alone. The multiplexer's 2 kOhm source resistors are left
-out, and so is the bias block, whose noise is common to both halves.
+out, and so is the bias block, whose noise is common to both halves. kT/C stands for the
+core, and the bench prints the .noise of the core's devices at H in track beside it
+(noise core, split into sampler and tail). At tt that reads 146 uV in scan mode against
+91 uV of kT/C, because the tail sinks' current noise reaches H through the sampler (model
+bench at tt on commit 671d476, extracted core, and the datasheet's noise table).
+
+The model can't represent a sampler that stays partly on in hold. Its only path from the
+input to the held value is the feed-through, one share of the input's change since the
+edge, fitted in phase at 200 kHz, so it takes the size of a leak through the sampler's
+channel but not its distortion, which follows the level. The staircase that sets the
+droop holds the input still, so a leak toward the input doesn't show there either. The
+planted tail-bias fault shows the gap. With one unit in the scan-mode leg of the tail
+mirror the sampler is not turned off in hold, and the transistors read 36.9 dB of SFDR on
+sfdr_scan's record against 61.6 dB from the model refitted from them (model bench at tt
+on commit 671d476 with tests/faults/tail_bias_scan_leg_one_unit.patch applied, extracted
+core). Only model_agreement, which sets the two side by side, catches it. The model also
+leaves out the following:
+
+| Left out | What the model does instead |
+|---|---|
+| Input common mode | only INP - INN enters, the output common mode is one constant for each mode, and OUTP and OUTN are exactly symmetric |
+| Supply, temperature, IBIAS, source and load | the parameters hold for the corner they were fitted at and the benches' 2 kOhm, 0.5 pF and 2 pF |
+| Inputs beyond full scale | the cubics fitted over ±0.4 V are extrapolated, with no clipping and no bottoming of the level chain |
+| Slewing | one pole, whose time constant is fitted to a full-scale step from 2 % to 0.2 % of its size and moves with the level |
+| Sampling delay and jitter | the falling edge of CLK samples, with the track pole as the only delay |
+| Droop that follows the level or the temperature | one rate for each mode, the mean over the nine staircase levels at the corner's temperature (25 C at tt, while the droop row runs at 85 C) |
+| Feed-through against frequency and level | one share, taken from a full-scale 200 kHz sine with the clock stopped |
+| Noise in track, and flicker noise correlated from sample to sample | one white Gaussian draw for each held sample, from the estimate |
+| Mismatch | parameters from the nominal circuit, so the offset is the nominal one |
+| A MODE change or power-up | the parameters switch at once |
 
 ## Sign-off
 

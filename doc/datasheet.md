@@ -207,12 +207,16 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
 the noise of the held output is an estimate. The model bench counts each source once:
 kT/C of the hold capacitor for the sampler, the input buffer's and gate block's .noise at
 H in track (scaled by the output buffer's gain of about 0.97), and the output buffer's
-.noise at OUT with H held. From the sign-off's model bench at tt, differential rms, the
-first three referred to H (they reach the output through the output buffer's gain):
+.noise at OUT with H held. From the sign-off's model bench at tt, differential rms, all
+but the output buffer's referred to H (they reach the output through the output buffer's
+gain):
 
 | Source | Scan | Low power |
 |---|---|---|
 | kT/C of C_H (0.99 pF per side) | 91 uV | 91 uV |
+| Core, .noise at H in track (not in the total) | 146 uV | 134 uV |
+| Samplers alone, same run (not in the total) | 99 uV | 91 uV |
+| Tail sinks and steering devices, same run (not in the total) | 107 uV | 98 uV |
 | Input buffer, .noise at H in track | 151 uV | 108 uV |
 | Gate block, .noise at H in track | 70 uV | 46 uV |
 | Output buffer, .noise at OUT with H held | 191 uV | 177 uV |
@@ -220,6 +224,15 @@ first three referred to H (they reach the output through the output buffer's gai
 
 The total is 59.4 dB below a full-scale sine at the output (0.35 V peak) in scan mode.
 At ff_hot it rises to 300 uV in scan mode, with kT/C at 107 uV.
+
+The three core rows come from the .noise run in track that gives the input buffer's and
+gate block's rows, with the core's devices read apart, in `signoff sim signoff/wacsf.toml
+model --corner tt` on commit 671d476 (extracted core, the same circuit as the sign-off,
+whose other rows it repeats). The estimate counts kT/C for the core. The samplers alone
+come within 10 % of it, but the tail's devices add about as much again, because in track
+their current noise flows into H through the sampler, and the estimate leaves that out.
+With the core's row in place of kT/C the total at the output would be 288 uV in scan mode
+and 247 uV in low-power mode at tt.
 
 The SNDR rows come from the real-number model (model/wacsf.sv), whose gain, second- and
 third-order terms, pedestal, level-dependent time constant, feed-through, droop and noise

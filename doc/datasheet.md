@@ -242,6 +242,21 @@ are taken from transistor runs at the same corner, with the core extracted. It r
 transistors' 68.1 dB at tt, 68.5 against 67.7 dB at ss_cold and 75.7 against 74.7 dB at
 ff_hot.
 
+The model can't represent a sampler that stays partly on in hold. Its only path from the
+input to the held value is one feed-through share, fitted in phase at 200 kHz, so it
+takes the size of a leak through the sampler's channel but not the distortion that comes
+with it. With one unit in the scan-mode leg of the tail mirror (a planted fault) the
+sampler is not turned off in hold, and at tt the transistors read 36.9 dB of SFDR on the
+sfdr_scan record against 61.6 dB from the model refitted from them (model bench on
+commit 671d476 with the fault applied, extracted core). The model also takes no input
+common mode, supply, temperature, reference current, source or load of its own, and it
+holds only for the corner and the benches it was fitted at. It doesn't clip beyond full
+scale or slew, samples at the falling edge of CLK without the phase generator's delay or
+jitter, and uses one droop rate and one feed-through share for each mode at every level
+and frequency. Its droop is fitted at the corner's own temperature (25 C at tt), not at
+the 85 C of the droop row. Its noise is one white draw for each held sample, and its
+parameters carry no mismatch.
+
 ## Layout
 
 The core holds both samplers with their replicas, the steering devices, the tail sinks

@@ -70,7 +70,7 @@ asks. After a run, build/signoff/wacsf/spec/table.md holds every row.
 | Sampling pedestal at full scale | pedestal | 3.9 mV | 1.6 mV | 4.2 mV (ss_cold, scan) | reported |
 | Pedestal, departure from its straight line | pedestal | 0.032 mV | 0.019 mV | 0.069 mV (ss_cold, scan) | at most 0.1 mV (own row) |
 | Supply power, reference included | power | 87.1 uW | 30.9 uW | | 180 uW and 40 uW at tt |
-| Output buffer phase margin, worst of H from 0.15 to 0.7 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg |
+| Output buffer phase margin, worst of H from 0.15 to 0.9 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg |
 | TRK falling to HLD rising | phase | 3.49 ns | 3.49 ns | 3.03 ns (ff_hot) | at least 1 ns (own row) |
 | Break of the tail current at the sampling edge | phase | 0.109 ns | 0.084 ns | 0.048 ns (ff_hot, low power) | at least 0.02 ns (own row) |
 | Output device Vsd - Vdsat, worst of -FS, 0, +FS | levels | 0.41 V | 0.36 V | 0.22 V (ff_hot, low power) | at least 0.05 V (own row) |
@@ -80,6 +80,13 @@ asks. After a run, build/signoff/wacsf/spec/table.md holds every row.
 | Offset at the output | function | -0.23 mV | -0.22 mV | | reported |
 | Offset, 10 mismatch samples | function | -18.6 to +24.2 mV | -18.4 to +24.3 mV | | reported |
 | Output common mode | function | 0.93 V | 0.81 V | 0.58 to 1.15 V (ff_hot low power, ss_cold scan) | reported |
+
+The stability row comes from `signoff sim signoff/wacsf.toml stability` at tt, ss_cold
+and ff_hot on commit 3cba187 (output buffer and bias block as schematics), which opens
+the loop at H up to 0.9 V, because H in track at +FS reaches 0.72 V at ss_cold (`make
+levels`) and 0.88 V at sf, 1.71 V, -20 C (levels in the sf_cold configuration of `make
+crossings`), both in scan mode with the core extracted. Its worst margins are those of
+the sign-off run, at H = 0.15 V.
 
 Only gate_drop is missed: BUF - G in hold can't reach 0.9 V at -FS, because BUF itself
 sits lower, and three attempts are recorded in its row (out_of_reach). The run's last
@@ -142,7 +149,36 @@ The noise term is an estimate. It counts each source once: kT/C of C_H (read fro
 core's netlist and sized by an AC run of the same capacitor), the input buffer's and gate
 block's .noise at H in track, scaled by the output buffer's gain, and the output buffer's
 .noise at OUT with H held on C_H alone. The multiplexer's 2 kOhm source resistors are left
-out, and so is the bias block, whose noise is common to both halves.
+out, and so is the bias block, whose noise is common to both halves. kT/C stands for the
+core, and the bench prints the .noise of the core's devices at H in track beside it
+(noise core, split into sampler and tail). At tt that reads 146 uV in scan mode against
+91 uV of kT/C, because the tail sinks' current noise reaches H through the sampler (model
+bench at tt on commit 671d476, extracted core, and the datasheet's noise table).
+
+The model can't represent a sampler that stays partly on in hold. Its only path from the
+input to the held value is the feed-through, one share of the input's change since the
+edge, fitted in phase at 200 kHz, so it takes the size of a leak through the sampler's
+channel but not its distortion, which follows the level. The staircase that sets the
+droop holds the input still, so a leak toward the input doesn't show there either. The
+planted tail-bias fault shows the gap. With one unit in the scan-mode leg of the tail
+mirror the sampler is not turned off in hold, and the transistors read 36.9 dB of SFDR on
+sfdr_scan's record against 61.6 dB from the model refitted from them (model bench at tt
+on commit 671d476 with tests/faults/tail_bias_scan_leg_one_unit.patch applied, extracted
+core). Only model_agreement, which sets the two side by side, catches it. The model also
+leaves out the following:
+
+| Left out | What the model does instead |
+|---|---|
+| Input common mode | only INP - INN enters, the output common mode is one constant for each mode, and OUTP and OUTN are exactly symmetric |
+| Supply, temperature, IBIAS, source and load | the parameters hold for the corner they were fitted at and the benches' 2 kOhm, 0.5 pF and 2 pF |
+| Inputs beyond full scale | the cubics fitted over ±0.4 V are extrapolated, with no clipping and no bottoming of the level chain |
+| Slewing | one pole, whose time constant is fitted to a full-scale step from 2 % to 0.2 % of its size and moves with the level |
+| Sampling delay and jitter | the falling edge of CLK samples, with the track pole as the only delay |
+| Droop that follows the level or the temperature | one rate for each mode, the mean over the nine staircase levels at the corner's temperature (25 C at tt, while the droop row runs at 85 C) |
+| Feed-through against frequency and level | one share, taken from a full-scale 200 kHz sine with the clock stopped |
+| Noise in track, and flicker noise correlated from sample to sample | one white Gaussian draw for each held sample, from the estimate |
+| Mismatch | parameters from the nominal circuit, so the offset is the nominal one |
+| A MODE change or power-up | the parameters switch at once |
 
 ## Sign-off
 
@@ -175,7 +211,8 @@ last line reads SIGNOFF OPEN. Three faults are planted, each in a copy of the pr
 A fresh machine needs the kit under $PDK_ROOT, make, tclsh with tcllib, ngspice, xschem,
 Magic, netgen, KLayout, Icarus Verilog (`iverilog -g2012`) and Verilator, which .ci/run installs
 where they are missing. Two commands do everything. The first builds the netlists and
-runs the function bench at tt, printing the held samples.
+the core's layout, runs the function bench at tt alone on one core (without the 10
+mismatch samples, which run the bench ten more times), and prints the held samples.
 The second builds the netlists and the core's layout from source, runs the whole
 sign-off of both configurations (wacsf and wacsf_core) and the measurement tests, and
 prints the open items.
@@ -185,10 +222,15 @@ make function
 make check
 ```
 
-`make levels` prints the level table of the design notes (BUF, H, OUT, G and L in hold,
-the stack floors, the output device's and sink's margins, I_S R_G, and the slopes of G
-and L in hold) at the three corners in both modes. `make layout` draws the core into
-build/layout, and `make layout-png` redraws doc/wacsf_core_layout.png. `make crossings`
+On a fresh clone of commit bd15ac8 with an empty HOME, `make function` took 1 min 7 s
+and `make levels` 3 min 24 s (wall clock, `/usr/bin/time`, on a machine shared with
+other runs). The time of `make check` on a fresh clone has not been recorded yet.
+
+`make levels` also builds the netlists and the core's layout, and prints the level table
+of the design notes (BUF, H, OUT, G and L in hold, the stack floors, the output device's
+and sink's margins, I_S R_G, and the slopes of G and L in hold) at the three corners in
+both modes. `make layout` draws the core into build/layout, and `make layout-png`
+redraws doc/wacsf_core_layout.png. `make crossings`
 runs the levels, phase, acq_scan and stability benches at the seven crossings of process,
 supply, temperature and passives that the locked corners leave out, two at a time (about
 25 minutes), and writes doc/crossings.md from its logs. It fails while a row is missed

@@ -122,6 +122,10 @@ estimate.
 - Core: `signoff run signoff/wacsf_core.toml` on the same circuit, for the area.
 - Fresh: `make datasheet` on the same circuit, the plotted benches at tt (droop at
   85 C), which repeat the sign-off's typical figures.
+- Stability: `signoff sim signoff/wacsf.toml stability --corner CORNER` at tt, ss_cold
+  and ff_hot on commit 3cba187, with the loop opened at H from 0.15 to 0.9 V. The
+  stability bench runs the output buffer and bias block alone, and neither has changed
+  since commit 0833ea4.
 
 Typical is tt, 1.8 V, 25 C. The worst column gives the worse of the two modes and names
 its corner.
@@ -140,7 +144,7 @@ its corner.
 | Sampling pedestal at full scale | pedestal | 3.9 mV | 1.6 mV | 4.2 mV (ss_cold, scan) | reported | extracted core, sign-off |
 | Pedestal, departure from its straight line | pedestal | 0.032 mV | 0.019 mV | 0.069 mV (ss_cold, scan) | at most 0.1 mV (project's own row) | extracted core, sign-off |
 | Supply power, reference included | power | 87.1 uW | 30.9 uW | | at most 180 uW and 40 uW at tt | extracted core, sign-off |
-| Output buffer phase margin, H from 0.15 to 0.7 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg | schematic (output buffer and bias block), sign-off |
+| Output buffer phase margin, H from 0.15 to 0.9 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg | schematic (output buffer and bias block), stability |
 | Offset at the output, untrimmed | function | -0.23 mV | -0.22 mV | | reported | extracted core, sign-off |
 | Offset, 10 mismatch samples | function | -18.6 to +24.2 mV | -18.4 to +24.3 mV | | reported | extracted core, sign-off |
 | Gain error against a gain of 1, untrimmed | function | -12.2 % | -14.4 % | -18.2 % (ff_hot, low power) | reported | extracted core, sign-off |
@@ -180,10 +184,12 @@ pedestal, whose straight-line part over the input range is a gain error.
 ### Feed-through
 
 The clock is stopped in hold at 20 us while a 200 kHz full-scale sine drives the input
-(fresh run). The held output carries about 140 uV of the input in scan mode and 75 uV in
-low-power mode (amplitude). The replica covers a little more than the sampler's own
-coupling, because the drawn core also couples each half's gate and tail tracks onto both
-hold nodes equally, which keeps a full-scale input step in hold off the held value.
+(fresh run). The held output carries about 143 uV of the input in scan mode and 69 uV in
+low-power mode (amplitude), which is the feed-through row's -67.8 and -73.9 dB of the
+full-scale output, 0.351 and 0.342 V at the held gains of 0.878 and 0.856. The replica
+covers a little more than the sampler's own coupling, because the drawn core also
+couples each half's gate and tail tracks onto both hold nodes equally, which keeps a
+full-scale input step in hold off the held value.
 
 ![Hold-mode feed-through](datasheet_feedthrough.png)
 
@@ -201,12 +207,16 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
 the noise of the held output is an estimate. The model bench counts each source once:
 kT/C of the hold capacitor for the sampler, the input buffer's and gate block's .noise at
 H in track (scaled by the output buffer's gain of about 0.97), and the output buffer's
-.noise at OUT with H held. From the sign-off's model bench at tt, differential rms, the
-first three referred to H (they reach the output through the output buffer's gain):
+.noise at OUT with H held. From the sign-off's model bench at tt, differential rms, all
+but the output buffer's referred to H (they reach the output through the output buffer's
+gain):
 
 | Source | Scan | Low power |
 |---|---|---|
 | kT/C of C_H (0.99 pF per side) | 91 uV | 91 uV |
+| Core, .noise at H in track (not in the total) | 146 uV | 134 uV |
+| Samplers alone, same run (not in the total) | 99 uV | 91 uV |
+| Tail sinks and steering devices, same run (not in the total) | 107 uV | 98 uV |
 | Input buffer, .noise at H in track | 151 uV | 108 uV |
 | Gate block, .noise at H in track | 70 uV | 46 uV |
 | Output buffer, .noise at OUT with H held | 191 uV | 177 uV |
@@ -215,6 +225,15 @@ first three referred to H (they reach the output through the output buffer's gai
 The total is 59.4 dB below a full-scale sine at the output (0.35 V peak) in scan mode.
 At ff_hot it rises to 300 uV in scan mode, with kT/C at 107 uV.
 
+The three core rows come from the .noise run in track that gives the input buffer's and
+gate block's rows, with the core's devices read apart, in `signoff sim signoff/wacsf.toml
+model --corner tt` on commit 671d476 (extracted core, the same circuit as the sign-off,
+whose other rows it repeats). The estimate counts kT/C for the core. The samplers alone
+come within 10 % of it, but the tail's devices add about as much again, because in track
+their current noise flows into H through the sampler, and the estimate leaves that out.
+With the core's row in place of kT/C the total at the output would be 288 uV in scan mode
+and 247 uV in low-power mode at tt.
+
 The SNDR rows come from the real-number model (model/wacsf.sv), whose gain, second- and
 third-order terms, pedestal, level-dependent time constant, feed-through, droop and noise
 are taken from transistor runs at the same corner, with the core extracted. It runs
@@ -222,6 +241,21 @@ are taken from transistor runs at the same corner, with the core extracted. It r
 125 kS/s. On the sfdr_scan record the model gives 66.8 dB against the
 transistors' 68.1 dB at tt, 68.5 against 67.7 dB at ss_cold and 75.7 against 74.7 dB at
 ff_hot.
+
+The model can't represent a sampler that stays partly on in hold. Its only path from the
+input to the held value is one feed-through share, fitted in phase at 200 kHz, so it
+takes the size of a leak through the sampler's channel but not the distortion that comes
+with it. With one unit in the scan-mode leg of the tail mirror (a planted fault) the
+sampler is not turned off in hold, and at tt the transistors read 36.9 dB of SFDR on the
+sfdr_scan record against 61.6 dB from the model refitted from them (model bench on
+commit 671d476 with the fault applied, extracted core). The model also takes no input
+common mode, supply, temperature, reference current, source or load of its own, and it
+holds only for the corner and the benches it was fitted at. It doesn't clip beyond full
+scale or slew, samples at the falling edge of CLK without the phase generator's delay or
+jitter, and uses one droop rate and one feed-through share for each mode at every level
+and frequency. Its droop is fitted at the corner's own temperature (25 C at tt), not at
+the 85 C of the droop row. Its noise is one white draw for each held sample, and its
+parameters carry no mismatch.
 
 ## Layout
 

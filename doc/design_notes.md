@@ -294,6 +294,47 @@ attempts are recorded in crossing_fs_hot, attempts 1 to 3: a narrower input foll
 bias (the output buffer lost its operating point). None mended the crossing, and it
 stays open.
 
+## A boost for the input followers where the PMOS is fast
+
+The chain's offset H - IN is the input follower's Vsg less the sampler's Vgs. Lone devices
+at the scan-mode currents (follower 10 uA, sampler 5.5 uA, scratch operating points) put
+it at +0.014 V at tt and 25 C, -0.22 V at fs and 85 C, -0.15 V at fs and -20 C and
++0.24 V at sf and -20 C. So the two skews pull the chain apart by 0.46 V, and only the
+fs end needs more current. The reference current stays the followers' floor at every
+corner, because a follower pinned to an NMOS Vgs starves at ss and sf.
+
+The bias block now senses the offset with two small copies. MBN is an lvt NMOS at about
+the sampler's low-power density with its body on its source, and MBP an lvt PMOS
+(W = 0.42, L = 1) whose Vsg is MBN's Vgs. MBP's current rises steeply where a fast PMOS
+meets a slow NMOS: 0.33 uA at tt and 25 C, 0.50 uA at tt and 85 C, 0.69 uA at ff and
+85 C, 0.11 uA or less at ss and sf and -20 C, but 2.1 uA at fs and 85 C and 1.8 uA at
+fs and -20 C (scratch operating points at 1.71 V, 1.89 V for ff). Three reference units
+(0.75 uA) take it all at every corner but fs. The excess flows in a diode and is copied
+1.5 times into the VBPI diode, so each follower gets eight times that on top of its
+reference current in either mode. The addition is the same in both modes, which suits
+the fs corner, where low-power mode needs about 3.4 times its current and scan mode
+about 2.1 times. Every branch hangs from the reference mirror and none feeds back, so
+there is no loop to compensate and no second operating point to start from. A first cut
+with L = 0.5 and a 1.5 uA threshold worked as well but drew 1.1 uA at tt (2.7 uW), and
+L = 1 also widened the ratio between fs and tt from 4.4 to 6.4.
+
+| Corner (levels, extracted core) | Boost into VBPI | H at -FS, scan / low power | M1 margin | VDD - BUF at +FS |
+|---|---|---|---|---|
+| tt | 0.5 pA | 0.311 / 0.270 V | 0.364 V | 0.550 V |
+| ss_cold | 4 fA | 0.354 / 0.316 V | 0.519 V | 0.310 V |
+| ff_hot | 6 nA | 0.295 / 0.254 V | 0.225 V | 0.807 V |
+| fs, 1.71 V, 85 C | 2.04 uA | 0.264 / 0.281 V (0.089 / 0.049 V before) | 0.116 V (-0.058 V before) | 0.485 V |
+| fs, 1.71 V, -20 C | 1.51 uA | | 0.236 V | 0.409 V |
+| sf, 1.71 V, -20 C | 17 fA | 0.519 / 0.481 V | 0.796 V | 0.263 V |
+
+At fs, 1.71 V, 85 C sfdr_scan now reads 60.4 dB and sfdr_lp 63.3 dB, where a scratch run
+read 34.5 and 29.1 dB before. The sf end is untouched (68.3 and 76.5 dB). tt, 85 C,
+ss, 85 C, ff, -20 C and sf, 85 C keep M1 at 0.26 V or more with no boost to speak of.
+Power at tt is 88.2 and 32.1 uW, against 87.1 and 30.9 uW, which the two copies draw.
+The figures come from `signoff run signoff/wacsf_skew.toml` and `signoff sim` of levels and
+power on commit 87e558f, before L got its own follower. The mode shift at tt is what it
+was, because the boost is off there.
+
 ## A static model missed the SFDR at the corners
 
 The first model took its cubic from the held levels of a staircase and its pedestal as a

@@ -324,7 +324,7 @@ L = 1 also widened the ratio between fs and tt from 4.4 to 6.4.
 | ss_cold | 4 fA | 0.354 / 0.316 V | 0.519 V | 0.310 V |
 | ff_hot | 6 nA | 0.295 / 0.254 V | 0.225 V | 0.807 V |
 | fs, 1.71 V, 85 C | 2.04 uA | 0.264 / 0.281 V (0.089 / 0.049 V before) | 0.116 V (-0.058 V before) | 0.485 V |
-| fs, 1.71 V, -20 C | 1.51 uA | | 0.236 V | 0.409 V |
+| fs, 1.71 V, -20 C | 1.51 uA | 0.266 / 0.269 V | 0.236 V | 0.409 V |
 | sf, 1.71 V, -20 C | 17 fA | 0.519 / 0.481 V | 0.796 V | 0.263 V |
 
 At fs, 1.71 V, 85 C sfdr_scan now reads 60.4 dB and sfdr_lp 63.3 dB, where a scratch run

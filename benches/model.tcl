@@ -279,8 +279,10 @@ proc mode_parameters {mode level period} {
     set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
     set ktc [expr {sqrt(2 * $boltzmann * $kelvin / $capacitance)}]
     set gain [dict get $result buffer_gain]
-    set sampled [expr {sqrt($ktc ** 2 + [dict get $track_noise input_buffer] ** 2
-        + [dict get $track_noise gate] ** 2)}]
+    # kT/C stands for the samplers' own channel noise, but the tail sinks' current noise
+    # also reaches H through the sampler in track, so their .noise is added on top.
+    set sampled [expr {sqrt($ktc ** 2 + [dict get $track_noise tail] ** 2
+        + [dict get $track_noise input_buffer] ** 2 + [dict get $track_noise gate] ** 2)}]
     dict set result noise [expr {hypot($gain * $sampled, [dict get $held_noise output_buffer])}]
     dict set result noise_parts [list ktc $ktc \
         core [expr {hypot([dict get $track_noise sampler], [dict get $track_noise tail])}] \

@@ -4,7 +4,7 @@ package require Tcl 8.6-
 package provide meas 1.0
 
 namespace eval meas {
-    namespace export read_table column sample spectrum bins_dbfs hold_ends settling_error \
+    namespace export read_table column sample spectrum bins_dbfs harmonics hold_ends settling_error \
         fit_sine_line fit_line report
 }
 
@@ -309,6 +309,55 @@ proc meas::bins_dbfs {samples full_scale} {
         } else {
             lappend result [expr {20.0 * log10($magnitude / $full_scale)}]
         }
+    }
+    return $result
+}
+
+# Level of each harmonic from the second to the highest order against the signal, in
+# dBc, with the bin it folds into: a list of order, bin and level. A harmonic that folds
+# onto the signal can't be told apart from it, so it is an error. An empty bin reads
+# -400 dBc.
+proc meas::harmonics {samples signal_bin highest} {
+    set count [llength $samples]
+    if {$count < 16 || ($count & ($count - 1)) != 0} {
+        error "harmonics: record length $count is not a power of two of at least 16"
+    }
+    set samples [numbers $samples "harmonics: sample"]
+    set nyquist [expr {$count / 2}]
+    if {![string is integer -strict $signal_bin] || $signal_bin < 1 || $signal_bin >= $nyquist} {
+        error "harmonics: signal bin \"$signal_bin\" outside 1 to [expr {$nyquist - 1}]"
+    }
+    if {![string is integer -strict $highest] || $highest < 2} {
+        error "harmonics: highest order \"$highest\" is not a whole number of at least 2"
+    }
+
+    lassign [fft $samples [lrepeat $count 0.0]] real imaginary
+    set signal [expr {hypot([lindex $real $signal_bin], [lindex $imaginary $signal_bin])}]
+    if {$signal == 0.0} {
+        error "harmonics: no signal in bin $signal_bin"
+    }
+
+    set result {}
+    for {set order 2} {$order <= $highest} {incr order} {
+        set bin [expr {($order * $signal_bin) % $count}]
+        if {$bin > $nyquist} {
+            set bin [expr {$count - $bin}]
+        }
+        if {$bin == $signal_bin} {
+            error "harmonics: order $order folds onto bin $bin"
+        }
+
+        # Nyquist has no mirror, so its one-sided amplitude is half that of other bins.
+        set magnitude [expr {hypot([lindex $real $bin], [lindex $imaginary $bin])}]
+        if {$bin == $nyquist} {
+            set magnitude [expr {$magnitude / 2.0}]
+        }
+        if {$magnitude == 0.0} {
+            set level -400.0
+        } else {
+            set level [expr {20.0 * log10($magnitude / $signal)}]
+        }
+        lappend result $order $bin $level
     }
     return $result
 }

@@ -73,7 +73,7 @@ proc pick {dictionary args} {
 
 test package-1.1 {version and exported procedures} -body {
     list [package present meas] [lsort [namespace eval ::meas {namespace export}]]
-} -result {1.0 {bins_dbfs column fit_line fit_sine_line hold_ends read_table report sample settling_error spectrum}}
+} -result {1.0 {bins_dbfs column fit_line fit_sine_line harmonics hold_ends read_table report sample settling_error spectrum}}
 
 test package-1.2 {post script idiom from the project root with a relative path} -body {
     exec [info nameofexecutable] << [list apply {{root} {
@@ -328,6 +328,70 @@ test bins_dbfs-1.12 {garbled full scale} -body {
     meas::bins_dbfs [record 16 0.0 {3 1.0}] 0.4V
 } -returnCodes error -match glob -result {*"0.4V" is not a finite number}
 
+
+# Tests of harmonics
+
+test harmonics-1.1 {second and third harmonics 80 and 60 dB down, bin 29 of 64, with dc} -body {
+    meas::harmonics [record 64 0.45 {29 0.4} {58 4e-5 0.2} {87 4e-4 1.1}] 29 3
+} -match near -result {2 6 -80.0 3 23 -60.0}
+
+test harmonics-1.2 {fourth and fifth harmonics fold to bins 12 and 17} -body {
+    set levels [meas::harmonics [record 64 0.0 {29 1.0} {116 1e-2} {145 1e-3 0.5}] 29 5]
+    lrange $levels 6 11
+} -match near -result {4 12 -40.0 5 17 -60.0}
+
+test harmonics-1.3 {second harmonic on Nyquist counted once} -body {
+    meas::harmonics [record 16 0.0 {4 1.0} [list 8 0.01 [expr {acos(0.0)}]]] 4 2
+} -match near -result {2 8 -40.0}
+
+test harmonics-1.4 {a spur that is no harmonic is not reported} -body {
+    lassign [meas::harmonics [record 64 0.0 {29 1.0} {3 1e-2}] 29 3] - - second - - third
+    expr {$second < -200 && $third < -200}
+} -result 1
+
+test harmonics-1.5 {order folding onto the signal} -body {
+    meas::harmonics [record 16 0.0 {4 1.0}] 4 3
+} -returnCodes error -match glob -result {*order 3 folds onto bin 4}
+
+test harmonics-1.6 {no signal in the bin} -body {
+    meas::harmonics [lrepeat 64 0.5] 29 3
+} -returnCodes error -match glob -result {*no signal in bin 29}
+
+test harmonics-1.7 {signal bin on Nyquist} -body {
+    meas::harmonics [record 64 0.0 {29 1.0}] 32 3
+} -returnCodes error -match glob -result {*outside 1 to 31}
+
+test harmonics-1.8 {signal bin 0} -body {
+    meas::harmonics [record 64 0.0 {29 1.0}] 0 3
+} -returnCodes error -match glob -result {*outside 1 to 31}
+
+test harmonics-1.9 {highest order below 2} -body {
+    meas::harmonics [record 64 0.0 {29 1.0}] 29 1
+} -returnCodes error -match glob -result {*highest order "1"*}
+
+test harmonics-1.10 {garbled highest order} -body {
+    meas::harmonics [record 64 0.0 {29 1.0}] 29 three
+} -returnCodes error -match glob -result {*highest order "three"*}
+
+test harmonics-1.11 {highest order left out} -body {
+    meas::harmonics [record 64 0.0 {29 1.0}] 29
+} -returnCodes error -match glob -result {wrong # args*}
+
+test harmonics-1.12 {garbled sample} -body {
+    meas::harmonics [lreplace [record 64 0.0 {29 1.0}] 5 5 abc] 29 3
+} -returnCodes error -match glob -result {*"abc" is not a finite number}
+
+test harmonics-1.13 {nan sample} -body {
+    meas::harmonics [lreplace [record 64 0.0 {29 1.0}] 5 5 nan] 29 3
+} -returnCodes error -match glob -result {*"nan" is not a finite number}
+
+test harmonics-1.14 {empty record} -body {
+    meas::harmonics {} 29 3
+} -returnCodes error -match glob -result {*not a power of two*}
+
+test harmonics-1.15 {length not a power of two} -body {
+    meas::harmonics [record 48 0.0 {5 1.0}] 5 3
+} -returnCodes error -match glob -result {*not a power of two*}
 
 # Tests of hold_ends
 

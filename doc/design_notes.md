@@ -307,3 +307,25 @@ constant quadratic in the level, fitted from 24 held samples of a full-scale sin
 of the sampling rate, so the record it is judged on is not the one it is fitted to. The
 model bench then read 1.44, 0.74 and 1.15 dB of difference at tt, ss_cold and ff_hot
 (`signoff sim signoff/wacsf.toml model`, extracted core).
+
+## The SFDR records moved with the simulator's tolerance
+
+sfdr_scan and sfdr_lp ran at reltol = 1e-4. The third harmonic of a -6 dBFS record in
+scan mode then read -74.9 dBc at tt, against -78.0 dBc at 1e-6, and sfdr_lp lost 0.9 dB
+at full scale. At 1e-4 ngspice accepts an error of about 1e-4 of each node's voltage,
+some 50 to 100 uV on these nodes, while the third harmonic of a -6 dBFS record is about
+22 uV. The SFDR decks, and with them the model bench's transistor record, now run at
+reltol = 1e-6, which is the first tolerance where every figure moves by less than 0.2 dB
+when it is made ten times smaller. The table gives SFDR and the second harmonic (the
+third harmonic is the largest spur in every run, so it equals minus the SFDR). Each run
+is `signoff sim` of a scratch configuration with copies of the decks at tt, extracted
+core, and the low-power rows step at 40 ns as the deck now does.
+
+| Record | reltol = 1e-4 | 1e-5 | 1e-6 | 1e-7 |
+|---|---|---|---|---|
+| Scan mode, full scale | 68.14 dB, -88.2 dBc | 68.09 dB, -88.8 dBc | 68.00 dB, -88.8 dBc | 67.98 dB, -88.8 dBc |
+| Low-power mode, full scale | 67.14 dB, -94.0 dBc (5 ns step) | 68.07 dB, -94.2 dBc | 68.16 dB, -94.1 dBc | 68.16 dB, -94.1 dBc |
+| Scan mode, -6 dBFS | 74.85 dB, -95.0 dBc | 78.30 dB, -93.8 dBc | 78.00 dB, -93.8 dBc | 77.97 dB, -93.8 dBc |
+
+At 1e-5 the -6 dBFS record still moved by 0.30 dB, so 1e-5 was not enough. sfdr_scan
+now takes 190 s at tt instead of 64 s.

@@ -17,7 +17,6 @@ XTAIL tail_drain tail_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0
 
 .options reltol=1e-4
 .control
-save v(vdd) v(xdut.bufp) v(xdut.hp) v(xdut.gp) v(xdut.lp) v(outp) v(xdut.xcore.tp) v(xdut.xgate.tlp)
 * T_trk is the tail sink's drain under H and TL_hld the L sink's drain. The margins are
 * Vsd - Vdsat of the output device and Vds - Vdsat of the output buffer's sink, and dV is
 * I_S R_G with R_G taken from the tail current in hold.
@@ -28,18 +27,28 @@ foreach mode 1 0
     alterparam level=$level
     reset
 
-    * End of hold
+    * One run to the end of track, read at the end of hold too. Saved again after each
+    * reset, with the lone sink's current.
+    save v(vdd) v(xdut.bufp) v(xdut.hp) v(xdut.gp) v(xdut.lp) v(outp) v(xdut.xcore.tp) v(xdut.xgate.tlp)
+    save @m.xtail.msky130_fd_pr__nfet_01v8[id]
     if $mode = 1
-      tran 2n 3.49u
+      tran 2n 3.99u
+      let hold_end = 3.49e-6
     else
-      tran 10n 27.9u
+      tran 10n 31.9u
+      let hold_end = 27.9e-6
     end
-    let last = length(time) - 1
-    let buffer_hold = v(xdut.bufp)[last]
-    let gate_hold = v(xdut.gp)[last]
-    let replica_hold = v(xdut.lp)[last]
-    let replica_sink = v(xdut.xgate.tlp)[last]
-    let resistance = (buffer_hold - gate_hold)/@m.xtail.msky130_fd_pr__nfet_01v8[id]
+    let tail_current = @m.xtail.msky130_fd_pr__nfet_01v8[id]
+    let buffer_p = v(xdut.bufp)
+    let gate_p = v(xdut.gp)
+    let replica_p = v(xdut.lp)
+    let replica_sink_p = v(xdut.xgate.tlp)
+    meas tran buffer_hold find buffer_p at=$&hold_end
+    meas tran gate_hold find gate_p at=$&hold_end
+    meas tran replica_hold find replica_p at=$&hold_end
+    meas tran replica_sink find replica_sink_p at=$&hold_end
+    meas tran tail_hold find tail_current at=$&hold_end
+    let resistance = (buffer_hold - gate_hold)/tail_hold
     set hold_levels = "$&buffer_hold  $&gate_hold  $&replica_hold  $&replica_sink"
     set gate_resistance = "$&resistance"
     set buffer_$level = "$&buffer_hold"
@@ -47,11 +56,6 @@ foreach mode 1 0
     set replica_$level = "$&replica_hold"
 
     * End of track
-    if $mode = 1
-      tran 2n 3.99u
-    else
-      tran 10n 31.9u
-    end
     let last = length(time) - 1
     let buffer_track = v(xdut.bufp)[last]
     let hold_track = v(xdut.hp)[last]
@@ -59,8 +63,8 @@ foreach mode 1 0
     let tail_track = v(xdut.xcore.tp)[last]
     let m1_margin = abs(@m.xdut.xoutbuf.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xoutbuf.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let sink_margin = @m.xdut.xoutbuf.xmskp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xoutbuf.xmskp.msky130_fd_pr__nfet_01v8[vdsat]
-    let drop = @m.xtail.msky130_fd_pr__nfet_01v8[id]*$gate_resistance
-    let tail = @m.xtail.msky130_fd_pr__nfet_01v8[id]*1e6
+    let drop = tail_current[last]*$gate_resistance
+    let tail = tail_current[last]*1e6
     echo "$mode  $level  $&buffer_track  $&hold_track  $&output_track  $&tail_track  $&m1_margin  $&sink_margin  $&tail  $hold_levels  $&drop"
     echo "m1_margin_v = $&m1_margin"
     echo "sink_margin_v = $&sink_margin"

@@ -329,3 +329,26 @@ core, and the low-power rows step at 40 ns as the deck now does.
 
 At 1e-5 the -6 dBFS record still moved by 0.30 dB, so 1e-5 was not enough. sfdr_scan
 now takes 190 s at tt instead of 64 s.
+
+## Bench run times
+
+The SFDR decks' tighter tolerance made sfdr_scan about three times slower, so two benches
+were shortened where their figures don't move. The times are user plus system CPU of
+`signoff sim signoff/wacsf.toml BENCH --corner CORNER -j 1 --samples 0` (extracted core).
+
+sfdr_lp stepped at 5 ns, the scan record's step, for a record eight times as long. It
+now steps at period/200 like sfdr_scan, which is 40 ns in low-power mode. At reltol =
+1e-6 and ss_cold, the row's worst corner, the 5 ns and 40 ns steps read 65.657 and
+65.654 dB and took 295 and 160 s, and at reltol = 1e-5 and tt they read 68.079 and
+68.069 dB. With both changes sfdr_lp takes 189, 160 and 164 s at tt, ss_cold and
+ff_hot, against 186, 162 and 183 s before.
+
+levels ran each case twice from the operating point, once to the end of hold and once
+to the end of track. It now runs once to the end of track and reads the hold levels
+at the end of hold from the same run. m1_margin_v and buf_room_v are unchanged to the
+last printed digit at tt, ss_cold and ff_hot, the hold levels move by at most 2 uV, and
+the run takes 43, 31 and 37 s instead of 65, 65 and 66 s.
+
+Two other steps were tried and dropped. With a 20 ns step limit the function bench,
+which runs at reltol = 1e-4, lost its held samples (a tracking error of 63 %), and the
+droop bench's low-power runs stopped at 12 us. Both keep 5 ns.

@@ -349,6 +349,7 @@ at the end of hold from the same run. m1_margin_v and buf_room_v are unchanged t
 last printed digit at tt, ss_cold and ff_hot, the hold levels move by at most 2 uV, and
 the run takes 43, 31 and 37 s instead of 65, 65 and 66 s.
 
-Two other steps were tried and dropped. With a 20 ns step limit the function bench,
-which runs at reltol = 1e-4, lost its held samples (a tracking error of 63 %), and the
-droop bench's low-power runs stopped at 12 us. Both keep 5 ns.
+Two other steps were tried and dropped. With a 20 ns step limit and the 5 ns print step
+kept, the function bench (reltol = 1e-4) lost its held samples (a tracking error of 63 %),
+and the droop bench's low-power waveforms ended at 12 us of 28 us without an error. Both
+keep 5 ns.

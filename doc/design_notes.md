@@ -328,7 +328,10 @@ core, and the low-power rows step at 40 ns as the deck now does.
 | Scan mode, -6 dBFS | 74.85 dB, -95.0 dBc | 78.30 dB, -93.8 dBc | 78.00 dB, -93.8 dBc | 77.97 dB, -93.8 dBc |
 
 At 1e-5 the -6 dBFS record still moved by 0.30 dB, so 1e-5 was not enough. sfdr_scan
-now takes 190 s at tt instead of 64 s.
+now takes 190 s at tt instead of 64 s. The model bench's transistor record reads
+67.995 dB at tt instead of 68.143 dB, so sfdr_delta_db goes from 1.34 to 1.19 dB
+(`signoff sim signoff/wacsf.toml model --corner tt`, extracted core), and the bench takes
+381 s instead of 255 s.
 
 ## Bench run times
 

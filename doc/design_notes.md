@@ -352,7 +352,10 @@ at the end of hold from the same run. m1_margin_v and buf_room_v are unchanged t
 last printed digit at tt, ss_cold and ff_hot, the hold levels move by at most 2 uV, and
 the run takes 43, 31 and 37 s instead of 65, 65 and 66 s.
 
-Two other steps were tried and dropped. With a 20 ns step limit and the 5 ns print step
-kept, the function bench (reltol = 1e-4) lost its held samples (a tracking error of 63 %),
-and the droop bench's low-power waveforms ended at 12 us of 28 us without an error. Both
-keep 5 ns.
+Longer steps were also tried in function and droop, and both keep 5 ns. A 20 ns step
+limit under the 5 ns print step broke the function bench's held samples (a tracking
+error of 63 %) and ended the droop bench's low-power waveforms at 12 us of 28 us without
+an error. With the print step at 20 ns as well, function read 0.0266 % at tt and
+0.0285 % at ss_cold against 0.0263 % and 0.0292 %, and took 43 s instead of 75 s at tt,
+but single held samples moved by up to 0.067 mV. That is about the error that reltol =
+1e-4 leaves in them, but it is still a move of the held values.

@@ -374,3 +374,54 @@ the DC loop gain read 16.6 at 0.8 V and 11.4 at 0.9 V at ss_cold, and at sf, 1.7
 sits 0.18 V under VDD at +FS in track, which leaves little room for the output's current
 source from VDD. The bench judges the margin and checks only that the loop gain exceeds
 one, so it can't see this.
+## The SFDR records moved with the simulator's tolerance
+
+sfdr_scan and sfdr_lp ran at reltol = 1e-4. The third harmonic of a -6 dBFS record in
+scan mode then read -74.9 dBc at tt, against -78.0 dBc at 1e-6, and sfdr_lp lost 0.9 dB
+at full scale. At 1e-4 ngspice accepts an error of about 1e-4 of each node's voltage,
+some 50 to 100 uV on these nodes, while the third harmonic of a -6 dBFS record is about
+22 uV. The SFDR decks, and with them the model bench's transistor record, now run at
+reltol = 1e-6, which is the first tolerance where every figure moves by less than 0.2 dB
+when it is made ten times smaller. The table gives SFDR and the second harmonic (the
+third harmonic is the largest spur in every run, so it equals minus the SFDR). Each run
+is `signoff sim` of a scratch configuration with copies of the decks at tt, extracted
+core, and the low-power rows step at 40 ns as the deck now does.
+
+| Record | reltol = 1e-4 | 1e-5 | 1e-6 | 1e-7 |
+|---|---|---|---|---|
+| Scan mode, full scale | 68.14 dB, -88.2 dBc | 68.09 dB, -88.8 dBc | 68.00 dB, -88.8 dBc | 67.98 dB, -88.8 dBc |
+| Low-power mode, full scale | 67.14 dB, -94.0 dBc (5 ns step) | 68.07 dB, -94.2 dBc | 68.16 dB, -94.1 dBc | 68.16 dB, -94.1 dBc |
+| Scan mode, -6 dBFS | 74.85 dB, -95.0 dBc | 78.30 dB, -93.8 dBc | 78.00 dB, -93.8 dBc | 77.97 dB, -93.8 dBc |
+
+At 1e-5 the -6 dBFS record still moved by 0.30 dB, so 1e-5 was not enough. sfdr_scan
+now takes 190 s at tt instead of 64 s. The model bench's transistor record reads
+67.995 dB at tt instead of 68.143 dB, so sfdr_delta_db goes from 1.34 to 1.19 dB
+(`signoff sim signoff/wacsf.toml model --corner tt`, extracted core), and the bench takes
+381 s instead of 255 s.
+
+## Bench run times
+
+The SFDR decks' tighter tolerance made sfdr_scan about three times slower, so two benches
+were shortened where their figures don't move. The times are user plus system CPU of
+`signoff sim signoff/wacsf.toml BENCH --corner CORNER -j 1 --samples 0` (extracted core).
+
+sfdr_lp stepped at 5 ns, the scan record's step, for a record eight times as long. It
+now steps at period/200 like sfdr_scan, which is 40 ns in low-power mode. At reltol =
+1e-6 and ss_cold, the row's worst corner, the 5 ns and 40 ns steps read 65.657 and
+65.654 dB and took 295 and 160 s, and at reltol = 1e-5 and tt they read 68.079 and
+68.069 dB. With both changes sfdr_lp takes 189, 160 and 164 s at tt, ss_cold and
+ff_hot, against 186, 162 and 183 s before.
+
+levels ran each case twice from the operating point, once to the end of hold and once
+to the end of track. It now runs once to the end of track and reads the hold levels
+at the end of hold from the same run. m1_margin_v and buf_room_v are unchanged to the
+last printed digit at tt, ss_cold and ff_hot, the hold levels move by at most 2 uV, and
+the run takes 43, 31 and 37 s instead of 65, 65 and 66 s.
+
+Longer steps were also tried in function and droop, and both keep 5 ns. A 20 ns step
+limit under the 5 ns print step broke the function bench's held samples (a tracking
+error of 63 %) and ended the droop bench's low-power waveforms at 12 us of 28 us without
+an error. With the print step at 20 ns as well, function read 0.0266 % at tt and
+0.0285 % at ss_cold against 0.0263 % and 0.0292 %, and took 43 s instead of 75 s at tt,
+but single held samples moved by up to 0.067 mV. That is about the error that reltol =
+1e-4 leaves in them, but it is still a move of the held values.

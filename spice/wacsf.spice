@@ -1,7 +1,7 @@
 * wacsf top level
 .subckt wacsf VDD VSS INP INN CLK MODE IBIAS OUTP OUTN
-Xinbuf VDD VSS INP INN BUFP BUFN VBPI wacsf_inbuf
-Xgate VDD VSS BUFP BUFN GP GN LP LN TRK TRKB MODE VBNL wacsf_gate
+Xinbuf VDD VSS INP INN BUFP BUFN RBUFP RBUFN VBPI wacsf_inbuf
+Xgate VDD VSS BUFP BUFN RBUFP RBUFN GP GN LP LN TRK TRKB MODE VBNL wacsf_gate
 Xcore VDD VSS GP GN LP LN HP HN HLD HLDB VBNS wacsf_core
 Xoutbuf VDD VSS HP HN OUTP OUTN VBPO VBNO XP XP XN XN wacsf_outbuf
 Xbias VDD VSS IBIAS MODE VBPI VBNS VBNL VBPO VBNO wacsf_bias
@@ -11,6 +11,8 @@ Xphase VDD VSS CLK TRK TRKB HLD HLDB wacsf_phase
 * ones its extraction now carries.
 CWBUFP BUFP VSS 10f
 CWBUFN BUFN VSS 10f
+CWRBUFP RBUFP VSS 10f
+CWRBUFN RBUFN VSS 10f
 CWGP GP VSS 5f
 CWGN GN VSS 5f
 CWLP LP VSS 5f

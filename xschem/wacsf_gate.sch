@@ -33,7 +33,8 @@ N -640 -170 0 -170 {lab=BUFP}
 N 0 -170 900 -170 {lab=BUFP}
 N 900 -170 1180 -170 {lab=BUFP}
 N 1180 -170 1180 10 {lab=BUFP}
-N -640 -170 -640 -130 {lab=BUFP}
+N -640 -130 -640 -150 {lab=RBUFP}
+N -640 -150 -720 -150 {lab=RBUFP}
 N 0 -170 0 -130 {lab=BUFP}
 N 900 -170 900 10 {lab=BUFP}
 N 0 70 0 120 {lab=GP}
@@ -75,7 +76,8 @@ N 3540 -170 2900 -170 {lab=BUFN}
 N 2900 -170 2000 -170 {lab=BUFN}
 N 2000 -170 1720 -170 {lab=BUFN}
 N 1720 -170 1720 10 {lab=BUFN}
-N 3540 -170 3540 -130 {lab=BUFN}
+N 3540 -130 3540 -150 {lab=RBUFN}
+N 3540 -150 3620 -150 {lab=RBUFN}
 N 2900 -170 2900 -130 {lab=BUFN}
 N 2000 -170 2000 10 {lab=BUFN}
 N 2900 70 2900 120 {lab=GN}
@@ -110,14 +112,16 @@ C {devices/iopin.sym} -1180 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1180 -260 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -1180 -220 0 0 {name=p3 lab=BUFP}
 C {devices/ipin.sym} -1180 -180 0 0 {name=p4 lab=BUFN}
-C {devices/opin.sym} -1180 -140 0 0 {name=p5 lab=GP}
-C {devices/opin.sym} -1180 -100 0 0 {name=p6 lab=GN}
-C {devices/opin.sym} -1180 -60 0 0 {name=p7 lab=LP}
-C {devices/opin.sym} -1180 -20 0 0 {name=p8 lab=LN}
-C {devices/ipin.sym} -1180 20 0 0 {name=p9 lab=TRK}
-C {devices/ipin.sym} -1180 60 0 0 {name=p10 lab=TRKB}
-C {devices/ipin.sym} -1180 100 0 0 {name=p11 lab=MODE}
-C {devices/ipin.sym} -1180 140 0 0 {name=p12 lab=VBNL}
+C {devices/ipin.sym} -1180 -140 0 0 {name=p13 lab=RBUFP}
+C {devices/ipin.sym} -1180 -100 0 0 {name=p14 lab=RBUFN}
+C {devices/opin.sym} -1180 -60 0 0 {name=p5 lab=GP}
+C {devices/opin.sym} -1180 -20 0 0 {name=p6 lab=GN}
+C {devices/opin.sym} -1180 20 0 0 {name=p7 lab=LP}
+C {devices/opin.sym} -1180 60 0 0 {name=p8 lab=LN}
+C {devices/ipin.sym} -1180 100 0 0 {name=p9 lab=TRK}
+C {devices/ipin.sym} -1180 140 0 0 {name=p10 lab=TRKB}
+C {devices/ipin.sym} -1180 180 0 0 {name=p11 lab=MODE}
+C {devices/ipin.sym} -1180 220 0 0 {name=p12 lab=VBNL}
 C {sky130_fd_pr/res_high_po_0p35.sym} -640 -100 2 1 {name=RLP
 L=1050
 model=res_high_po_0p35
@@ -239,6 +243,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1120 40 0 0 {name=l17 sig_type=std_logic lab=TRKB}
 C {devices/lab_pin.sym} 1260 40 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -720 -170 0 0 {name=l19 sig_type=std_logic lab=BUFP}
+C {devices/lab_pin.sym} -720 -150 0 0 {name=l45 sig_type=std_logic lab=RBUFP}
 C {devices/lab_pin.sym} 1260 120 0 1 {name=l20 sig_type=std_logic lab=GP}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3540 -100 2 0 {name=RLN
 L=1050
@@ -361,6 +366,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1780 40 0 1 {name=l37 sig_type=std_logic lab=TRKB}
 C {devices/lab_pin.sym} 1640 40 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3620 -170 0 1 {name=l39 sig_type=std_logic lab=BUFN}
+C {devices/lab_pin.sym} 3620 -150 0 1 {name=l46 sig_type=std_logic lab=RBUFN}
 C {devices/lab_pin.sym} 1640 120 0 0 {name=l40 sig_type=std_logic lab=GN}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MIP
 L=0.15
@@ -395,6 +401,8 @@ C {devices/lab_pin.sym} 1420 -90 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1340 -230 0 0 {name=l43 sig_type=std_logic lab=MODE}
 C {devices/lab_pin.sym} 1480 -230 0 1 {name=l44 sig_type=std_logic lab=MODEB}
 T {6 times R_G, so I_L R_L = I_S R_G} -725 -108 0 1 0.2 0.2 {layer=8}
+T {from RBUFP, L's own follower on INP,
+so I_L stays off BUFP in track} -790 -135 0 1 0.2 0.2 {layer=8}
 T {gate on VDD, a copy of the
 hold-side steering device} -750 25 0 1 0.2 0.2 {layer=8}
 T {1 uA on a copy of VBNS, the tail sink's
@@ -417,6 +425,7 @@ T {R_G} -60 -260 0 0 0.4 0.4 {}
 T {segment short} 240 -260 0 0 0.4 0.4 {}
 T {track bypass} 820 -260 0 0 0.4 0.4 {}
 T {as RLP} 3625 -108 0 0 0.2 0.2 {layer=8}
+T {from RBUFN} 3690 -135 0 0 0.2 0.2 {layer=8}
 T {as MAP} 3650 33 0 0 0.2 0.2 {layer=8}
 T {as MKP} 3660 173 0 0 0.2 0.2 {layer=8}
 T {as RG1P} 2980 -108 0 0 0.2 0.2 {layer=8}

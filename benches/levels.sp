@@ -15,13 +15,26 @@ BTAILD tail_drain 0 v=v(xdut.xcore.tp)
 BTAILG tail_gate 0 v=v(xdut.vbns)
 XTAIL tail_drain tail_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=24 m=24
 
+* L's current through a lone copy of R_L from RBUFP to LP, and the signal follower's
+* through a lone copy of MFP at BUFP and INP, each read at a 0 V source.
+BLTOP l_top 0 v=v(xdut.rbufp)
+BLBOT l_bottom 0 v=v(xdut.lp)
+XRL l_top l_probe 0 sky130_fd_pr__res_high_po_0p35 L=1050 mult=1 m=1
+VRL l_probe l_bottom 0
+BFSRC follower_source 0 v=v(xdut.bufp)
+BFGATE follower_gate 0 v=v(inp)
+XFOL follower_drain follower_gate follower_source follower_source sky130_fd_pr__pfet_01v8_lvt L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
+VFOL follower_drain 0 0
+
 .options reltol=1e-4
 .control
 save v(vdd) v(xdut.bufp) v(xdut.hp) v(xdut.gp) v(xdut.lp) v(outp) v(xdut.xcore.tp) v(xdut.xgate.tlp)
+save v(xdut.rbufp) vrl#branch vfol#branch
 * T_trk is the tail sink's drain under H and TL_hld the L sink's drain. The margins are
 * Vsd - Vdsat of the output device and Vds - Vdsat of the output buffer's sink, and dV is
-* I_S R_G with R_G taken from the tail current in hold.
-echo "mode  input  BUF_trk  H_trk  OUT_trk  T_trk  M1_margin  sink_margin  I_S_uA  BUF_hld  G_hld  L_hld  TL_hld  dV"
+* I_S R_G with R_G taken from the tail current in hold. RBUF_trk is L's follower, I_L_uA
+* L's current and I_F_uA the signal follower's, both in track.
+echo "mode  input  BUF_trk  H_trk  OUT_trk  T_trk  M1_margin  sink_margin  I_S_uA  BUF_hld  G_hld  L_hld  TL_hld  dV  RBUF_trk  I_L_uA  I_F_uA"
 foreach mode 1 0
   foreach level -0.4 0 0.4
     alterparam scan=$mode
@@ -61,9 +74,14 @@ foreach mode 1 0
     let sink_margin = @m.xdut.xoutbuf.xmskp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xoutbuf.xmskp.msky130_fd_pr__nfet_01v8[vdsat]
     let drop = @m.xtail.msky130_fd_pr__nfet_01v8[id]*$gate_resistance
     let tail = @m.xtail.msky130_fd_pr__nfet_01v8[id]*1e6
-    echo "$mode  $level  $&buffer_track  $&hold_track  $&output_track  $&tail_track  $&m1_margin  $&sink_margin  $&tail  $hold_levels  $&drop"
+    let replica_buffer_track = v(xdut.rbufp)[last]
+    let replica_current = i(vrl)[last]*1e6
+    let follower_current = i(vfol)[last]*1e6
+    echo "$mode  $level  $&buffer_track  $&hold_track  $&output_track  $&tail_track  $&m1_margin  $&sink_margin  $&tail  $hold_levels  $&drop  $&replica_buffer_track  $&replica_current  $&follower_current"
     echo "m1_margin_v = $&m1_margin"
     echo "sink_margin_v = $&sink_margin"
+    echo "l_current_ua = $&replica_current"
+    echo "follower_current_ua = $&follower_current"
     if $level = 0.4
       let buffer_room = v(vdd)[last] - buffer_track
       echo "buf_room_v = $&buffer_room"

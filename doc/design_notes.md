@@ -307,3 +307,53 @@ constant quadratic in the level, fitted from 24 held samples of a full-scale sin
 of the sampling rate, so the record it is judged on is not the one it is fitted to. The
 model bench then read 1.44, 0.74 and 1.15 dB of difference at tt, ss_cold and ff_hot
 (`signoff sim signoff/wacsf.toml model`, extracted core).
+
+## L's current moved the signal follower's in track
+
+R_L hung from BUF, so in track the signal follower also carried L's current, and L sits
+only 0.04 to 0.10 V above its sink's floor at -FS. The sink leaves saturation there, and
+L's current moved with the signal: 0.77, 0.88 and 0.91 uA at -FS, 0 and +FS in scan mode
+and 0.69, 0.85 and 0.93 uA in low-power mode, so the follower's own current went from
+9.14 to 8.93 uA and from 3.39 to 3.12 uA (the levels bench's lone copies of R_L and MFP,
+run on the unchanged circuit, tt). Each input buffer now has a second follower for L
+alone: MLFP and MLFN, copies of MFP (pfet_01v8_lvt, W = 3, L = 0.5, body on its source)
+on the same input, each on 16 units of the VBPI line (4 uA in scan mode, 1.6 uA in
+low-power mode). R_L hangs from its output, the new ports RBUFP and RBUFN of wacsf_inbuf
+and wacsf_gate. The signal follower keeps its 40 units.
+
+The first sizing, W = 1, put RBUF 0.03 to 0.04 V under BUF in track in scan mode, and
+feedthrough read -63.3 dB in scan mode at tt against -67.8 dB before. BUF drops by 0.07
+to 0.09 V at the sampling edge in scan mode, when I_S moves onto R_G, but RBUF's current
+does not change, so L sat higher in hold than before and the replica covered more. L
+matters only in hold, so MLFP is sized for the hold level instead: at W = 1.5, 2 and 3
+scan mode read -65.8, -67.5 and -70.2 dB (scratch reruns of the feedthrough deck with
+the sizes edited). With W = 3, RBUF sits 0.04 to 0.05 V under BUF's hold level in scan
+mode and 0.09 to 0.10 V under it in low-power mode, because L's 0.6 to 0.9 uA is a
+larger part of 1.6 uA than of 4 uA. No sizing on the VBPI line fits both modes. L's
+hold slopes fall below G's (0.20 and 0.65 against 0.27 and 0.69 in scan mode, 0.09 and
+0.24 against 0.13 and 0.48 in low-power mode), and because the replica covers more than
+the sampler's coupling, feed-through improves.
+
+In track the signal follower now carries 9.92, 9.88 and 9.84 uA at -FS, 0 and +FS in scan
+mode and 4.08, 4.06 and 4.04 uA in low-power mode. L draws 0.68, 0.83 and 0.90 uA and
+0.61, 0.77 and 0.90 uA from RBUF (levels, tt). The held output's third harmonic went from
+-68.1 to -83.7 dBc in scan mode and from -67.1 to -78.6 dBc in low-power mode, and it is
+still the largest spur (sfdr_scan 83.7 dB, sfdr_lp 78.6 dB; the harmonics are read from
+sfdr.txt at the post script's 64 instants). At reltol = 1e-5 a scratch rerun of the
+sfdr_scan deck reads -85.9 dBc. feedthrough reads -70.2 and -90.9 dB at tt (scan, low
+power) against -67.8 and -73.9 dB, and -65.4 and -78.4 dB at ss_cold. The pedestal
+departure at tt went from 0.032 to 0.014 mV and acq_scan from 0.0033 to 0.0008 mV. The
+follower's extra current lifts BUF, H and OUT by 10 to 13 mV in scan mode and 16 to
+25 mV in low-power mode at tt. BUF's least room under VDD at +FS goes from 0.55 to
+0.54 V at tt and from 0.31 to 0.30 V at ss_cold, and M1's least margin at ff_hot goes
+from 0.224 to 0.238 V. The power reads 101.3 uW in scan mode and 36.8 uW in low-power mode
+at tt, against 87.1 and 30.9 uW. Every figure is from `signoff sim signoff/wacsf.toml` at
+tt, unless a corner is named, with the core extracted, before and after the change.
+
+This leaves droop_mux open. At ff_hot, 85 C, it reads 0.446 mV against a limit of 0.4 mV
+(droop, extracted core), where the same deck on the unchanged netlists reads 0.319 mV. Scratch reruns of the droop deck give
+0.428 mV with W = 1, 0.424 mV with the signal follower on 36 units, 0.407 mV with it on 32
+units, and 0.391 mV on 32 units with W = 1. The signal follower's hold current rose,
+since L no longer draws from BUF in hold, so G sits higher and the sampler leaks more.
+That explains part of the rise. The rest probably comes from L no longer following
+BUF's response after the step, which was not checked. Not fixed.

@@ -443,7 +443,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -1500 0 0 0 {name=MKLP
 L=2
 W=2
 nf=1
-mult=12
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -480,7 +480,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=MKLN
 L=2
 W=2
 nf=1
-mult=12
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -513,9 +513,11 @@ C {devices/lab_pin.sym} 4220 110 0 1 {name=l914 sig_type=std_logic lab=TLN}
 C {devices/lab_pin.sym} 4220 170 0 1 {name=l915 sig_type=std_logic lab=DKN}
 C {devices/lab_pin.sym} 4220 140 0 1 {name=l916 sig_type=std_logic lab=VSS}
 T {N half, low-power sink units} 4160 -80 0 0 0.4 0.4 {}
-T {12 more units of the L sink, switched in
-for low-power mode, so the 1 uA of I_L runs
-at the tail sink's density in both modes} -1440 -40 0 0 0.2 0.2 {layer=8}
+T {10 more units of the L sink, switched in
+for low-power mode at the tail sink's density.
+Two short of I_S's ratio, so L sits as high
+against its follower as G does against BUF
+in hold, which droop_mux needs} -1440 -40 0 0 0.2 0.2 {layer=8}
 T {leg switch on the drain side, so no
 node of the idle units floats} -1440 170 0 0 0.2 0.2 {layer=8}
 T {as the P half} 4260 -40 0 0 0.2 0.2 {layer=8}

@@ -467,10 +467,31 @@ from 0.224 to 0.238 V. The power reads 101.3 uW in scan mode and 36.8 uW in low-
 at tt, against 87.1 and 30.9 uW. Every figure is from `signoff sim signoff/wacsf.toml` at
 tt, unless a corner is named, with the core extracted, before and after the change.
 
-This leaves droop_mux open. At ff_hot, 85 C, it reads 0.446 mV against a limit of 0.4 mV
-(droop, extracted core), where the same deck on the unchanged netlists reads 0.319 mV. Scratch reruns of the droop deck give
-0.428 mV with W = 1, 0.424 mV with the signal follower on 36 units, 0.407 mV with it on 32
-units, and 0.391 mV on 32 units with W = 1. The signal follower's hold current rose,
-since L no longer draws from BUF in hold, so G sits higher and the sampler leaks more.
-That explains part of the rise. The rest probably comes from L no longer following
-BUF's response after the step, which was not checked. Not fixed.
+With this change alone, droop_mux read 0.446 mV at ff_hot and 85 C against its 0.4 mV
+(droop, extracted core), where the unchanged circuit read 0.319 mV. The step case holds
+-FS and then steps the input to +FS, so G and L of the half that rises must rise alike
+for the two replicas to cancel the step on the other half's H. In low-power mode RBUF sat
+0.09 V under BUF's hold level, so L stayed nearer its sink's floor and rose less than G.
+Scratch reruns of the droop deck at ff_hot, 85 C, with the netlists edited, tried both
+followers and L's sink:
+
+| Change | droop_mux | feedthrough at tt, scan / low power |
+|---|---|---|
+| as above (signal follower 40 units, MLFP W = 3 on 16 units, L's sink 4 + 12 units) | 0.446 mV | -70.2 / -90.9 dB |
+| signal follower on 32, 28 or 24 units | 0.407, 0.415, 0.425 mV | -65.9 dB (28 units) |
+| MLFP on 24 units, signal follower on 32 | 0.375 mV | -64.0 / -76.0 dB |
+| MLFP W = 1 on 24 units, signal follower on 32 | 0.330 mV | -59.4 / -68.5 dB |
+| L's sink 4 + 10 units | 0.363 mV | -70.2 / -68.2 dB |
+| L's sink 4 + 9 units | 0.260 mV | -70.2 / -63.2 dB |
+| L's sink 4 + 8 units | 0.088 mV | -70.2 / -60.1 dB |
+| L's sink 4 + 6 units | 0.466 mV | -70.2 / -57.2 dB |
+
+Fewer low-power units in L's sink lower I_L in low-power mode alone, so L rises against
+its follower there and scan mode is left as it was. The sign of the residual turns
+between 8 and 6 units. We kept ten units, which leaves droop_mux 10 % under its limit and
+the low-power feed-through near where it was before L got its own follower. With them,
+droop_mux reads 0.363, 0.247 and 0.214 mV at ff_hot, tt and ss_cold (85 C), and
+feedthrough -65.4 and -64.4 dB at ss_cold and -77.2 and -76.7 dB at ff_hot (scratch runs
+of the droop and feedthrough decks on the same netlists). A follower whose density tracks
+the signal follower's in hold in both modes (a VBNL sink on RBUF) was tried too, but its
+own current became a small difference of two larger ones and RBUF lost gain.

@@ -234,6 +234,11 @@ proc mode_parameters {mode level period} {
     dict set result delay [dict get $delay delay]
     dict set result tau_first [expr {-[dict get $delay first]}]
     dict set result tau_second [expr {-[dict get $delay second]}]
+    # The held samples of a moving input carry a cubic that the staircase does not show
+    # (in scan mode at tt it nearly cancels the static one), so it joins the pedestal's.
+    dict set result dynamic_third [expr {[dict get $delay third] / [dict get $result gain] ** 3}]
+    dict set result pedestal_third [expr {[dict get $result pedestal_third]
+        + [dict get $result dynamic_third]}]
     foreach x {-0.4 0.0 0.4} {
         set tau [expr {[dict get $result tau] + [dict get $result tau_first] * $x
             + [dict get $result tau_second] * $x * $x}]
@@ -351,7 +356,7 @@ dict for {mode setting} $modes {
 
 puts "parameter        scan           low-power"
 foreach field {offset gain second third residual_rms pedestal pedestal_gain pedestal_second
-        pedestal_third departure droop tau delay tau_first tau_second feedthrough common
+        pedestal_third dynamic_third departure droop tau delay tau_first tau_second feedthrough common
         buffer_gain noise} {
     puts [format "%-16s %-14.6g %-14.6g" $field \
         [dict get $fits scan $field] [dict get $fits low $field]]

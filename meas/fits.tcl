@@ -88,7 +88,7 @@ proc fits::level_delay {levels slopes held predicted gains} {
     set predicted [meas::numbers $predicted "level_delay: predicted"]
     set gains [meas::numbers $gains "level_delay: gain"]
 
-    set columns {{} {} {} {} {}}
+    set columns {{} {} {} {} {} {}}
     set errors {}
     foreach x $levels s $slopes h $held f $predicted g $gains {
         lset columns 0 end+1 1.0
@@ -96,18 +96,20 @@ proc fits::level_delay {levels slopes held predicted gains} {
         lset columns 2 end+1 [expr {$g * $s}]
         lset columns 3 end+1 [expr {$g * $s * $x}]
         lset columns 4 end+1 [expr {$g * $s * $x * $x}]
+        lset columns 5 end+1 [expr {$x * $x * $x}]
         lappend errors [expr {$h - $f}]
     }
     lassign [meas::least_squares $columns $errors level_delay] \
-        constant gain delay first second
+        constant gain delay first second third
 
     set sum 0.0
     foreach e $errors a [lindex $columns 1] b [lindex $columns 2] \
-            c [lindex $columns 3] d [lindex $columns 4] {
-        set fitted [expr {$constant + $gain * $a + $delay * $b + $first * $c + $second * $d}]
+            c [lindex $columns 3] d [lindex $columns 4] t [lindex $columns 5] {
+        set fitted [expr {$constant + $gain * $a + $delay * $b + $first * $c + $second * $d
+            + $third * $t}]
         set sum [expr {$sum + ($e - $fitted) ** 2}]
     }
-    return [dict create delay $delay first $first second $second \
+    return [dict create delay $delay first $first second $second third $third \
         residual_rms [expr {sqrt($sum / [llength $errors])}]]
 }
 

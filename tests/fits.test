@@ -135,8 +135,9 @@ test pedestal-4 {a curved pedestal comes back as a cubic, with its departure fro
 # level_delay
 
 # 24 held samples of a sine at 0.31 of the rate through F(x) = 0.87 x - 0.008 x^3,
-# with a delay quadratic in x, a small offset and a gain error
-proc delayed_samples {delay first second} {
+# with a delay quadratic in x, a small offset, a gain error and a cubic that the
+# static curve lacks
+proc delayed_samples {delay first second {cubic 0.0}} {
     set omega [expr {2 * acos(-1) * 0.31e6}]
     set result {{} {} {} {} {}}
     for {set k 3} {$k < 27} {incr k} {
@@ -145,7 +146,8 @@ proc delayed_samples {delay first second} {
         set s [expr {0.4 * $omega * cos($omega * $t)}]
         set f [expr {0.87 * $x - 0.008 * $x ** 3}]
         set g [expr {0.87 - 0.024 * $x ** 2}]
-        set h [expr {$f + $g * $s * ($delay + $first * $x + $second * $x ** 2) + 1e-5 + 1e-3 * $x}]
+        set h [expr {$f + $g * $s * ($delay + $first * $x + $second * $x ** 2) + 1e-5 + 1e-3 * $x
+            + $cubic * $x ** 3}]
         foreach index {0 1 2 3 4} value [list $x $s $h $f $g] {
             lset result $index end+1 $value
         }
@@ -160,6 +162,20 @@ test delay-1 {a lagging sample with a delay that falls at both ends} -body {
 test delay-2 {the signs of the level terms are kept} -body {
     pick [fits::level_delay {*}[delayed_samples 4e-9 -3e-10 2.5e-9]] delay first second
 } -match relative -result {4e-9 -3e-10 2.5e-9}
+
+test delay-7 {a cubic on the held samples is returned apart from the delay} -body {
+    pick [fits::level_delay {*}[delayed_samples -9e-9 2e-11 -1.5e-9 2.2e-3]] \
+        delay first second third
+} -match relative -result {-9e-9 2e-11 -1.5e-9 2.2e-3}
+
+test delay-8 {the cubic keeps its sign} -body {
+    pick [fits::level_delay {*}[delayed_samples 4e-9 -3e-10 2.5e-9 -6e-4]] third
+} -match relative -result -6e-4
+
+test delay-9 {no cubic reads as none} -body {
+    expr {abs([dict get [fits::level_delay {*}[delayed_samples -9e-9 2e-11 -1.5e-9]] third])
+        < 1e-12}
+} -result 1
 
 test delay-3 {seven samples are too few} -body {
     fits::level_delay {1 2 3 4 5 6 7} {1 2 3 4 5 6 7} {1 2 3 4 5 6 7} {1 2 3 4 5 6 7} \

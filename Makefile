@@ -125,12 +125,25 @@ test:
 CONFIGURATIONS = $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 .PHONY: check
+# The configurations run side by side, because the long one leaves cores idle in its
+# faults phase, and each log is printed whole once all have ended.
+CHECK_DIR = build/check
+
 check: netlists layout
 	@test -n "$(CONFIGURATIONS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	@rm -rf $(CHECK_DIR) && mkdir -p $(CHECK_DIR)
 	@for configuration in $(CONFIGURATIONS); do \
+	  name=$$(basename $$configuration .toml); \
+	  { signoff run $$configuration > $(CHECK_DIR)/$$name.log 2>&1; \
+	    echo $$? > $(CHECK_DIR)/$$name.status; } & \
+	done; wait
+	@failed=0; for configuration in $(CONFIGURATIONS); do \
+	  name=$$(basename $$configuration .toml); \
 	  echo "== signoff run $$configuration"; \
-	  signoff run $$configuration || exit 1; \
-	done
+	  cat $(CHECK_DIR)/$$name.log; \
+	  status=$$(cat $(CHECK_DIR)/$$name.status 2>/dev/null || echo missing); \
+	  [ "$$status" = 0 ] || { echo "== $$configuration ended with status $$status"; failed=1; }; \
+	done; [ $$failed = 0 ]
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	tclsh tests/all.tcl

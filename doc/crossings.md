@@ -28,34 +28,34 @@ Each row's worst value and verdict, as `signoff sim` printed them.
 
 | Row | Crossing | Worst | Limit | Status |
 |---|---|---|---|---|
-| acq_scan | ff_hot_1v71 | 0.001526 mV | at most 0.4 | met on the schematic |
-| acq_scan | ff_hot_rc_high | 0.002292 mV | at most 0.4 | met on the schematic |
-| acq_scan | fs_cold | 0.0002201 mV | at most 0.4 | met on the schematic |
-| acq_scan | fs_hot | 0.007623 mV | at most 0.4 | met on the schematic |
-| acq_scan | sf_cold | 0.0004062 mV | at most 0.4 | met on the schematic |
-| acq_scan | sf_hot | 0.0001541 mV | at most 0.4 | met on the schematic |
-| acq_scan | ss_cold_rc_low | 0.004083 mV | at most 0.4 | met on the schematic |
-| m1_headroom | ff_hot_1v71 | 0.207 V | at least 0.05 | met on the schematic |
-| m1_headroom | ff_hot_rc_high | 0.2276 V | at least 0.05 | met on the schematic |
-| m1_headroom | fs_cold | 0.07979 V | at least 0.05 | met on the schematic |
-| m1_headroom | fs_hot | -0.05772 V | at least 0.05 | missed on the schematic |
-| m1_headroom | sf_cold | 0.7963 V | at least 0.05 | met on the schematic |
-| m1_headroom | sf_hot | 0.6097 V | at least 0.05 | met on the schematic |
-| m1_headroom | ss_cold_rc_low | 0.5162 V | at least 0.05 | met on the schematic |
-| phase_break | ff_hot_1v71 | 0.067 ns | at least 0.02 | met on the schematic |
-| phase_break | ff_hot_rc_high | 0.048 ns | at least 0.02 | met on the schematic |
-| phase_break | fs_cold | 0.067 ns | at least 0.02 | met on the schematic |
-| phase_break | fs_hot | 0.03 ns | at least 0.02 | met on the schematic |
-| phase_break | sf_cold | 0.195 ns | at least 0.02 | met on the schematic |
-| phase_break | sf_hot | 0.14 ns | at least 0.02 | met on the schematic |
-| phase_break | ss_cold_rc_low | 0.165 ns | at least 0.02 | met on the schematic |
+| acq_scan | ff_hot_1v71 | 0.0001823 mV | at most 0.4 | met on the schematic |
+| acq_scan | ff_hot_rc_high | 0.0001739 mV | at most 0.4 | met on the schematic |
+| acq_scan | fs_cold | 0.001228 mV | at most 0.4 | met on the schematic |
+| acq_scan | fs_hot | 0.0001162 mV | at most 0.4 | met on the schematic |
+| acq_scan | sf_cold | 0.003048 mV | at most 0.4 | met on the schematic |
+| acq_scan | sf_hot | 0.0001583 mV | at most 0.4 | met on the schematic |
+| acq_scan | ss_cold_rc_low | 0.002667 mV | at most 0.4 | met on the schematic |
+| m1_headroom | ff_hot_1v71 | 0.2213 V | at least 0.05 | met on the schematic |
+| m1_headroom | ff_hot_rc_high | 0.2393 V | at least 0.05 | met on the schematic |
+| m1_headroom | fs_cold | 0.2433 V | at least 0.05 | met on the schematic |
+| m1_headroom | fs_hot | 0.1221 V | at least 0.05 | met on the schematic |
+| m1_headroom | sf_cold | 0.8142 V | at least 0.05 | met on the schematic |
+| m1_headroom | sf_hot | 0.6267 V | at least 0.05 | met on the schematic |
+| m1_headroom | ss_cold_rc_low | 0.5354 V | at least 0.05 | met on the schematic |
+| phase_break | ff_hot_1v71 | 0.071 ns | at least 0.02 | met on the schematic |
+| phase_break | ff_hot_rc_high | 0.049 ns | at least 0.02 | met on the schematic |
+| phase_break | fs_cold | 0.116 ns | at least 0.02 | met on the schematic |
+| phase_break | fs_hot | 0.1 ns | at least 0.02 | met on the schematic |
+| phase_break | sf_cold | 0.201 ns | at least 0.02 | met on the schematic |
+| phase_break | sf_hot | 0.143 ns | at least 0.02 | met on the schematic |
+| phase_break | ss_cold_rc_low | 0.171 ns | at least 0.02 | met on the schematic |
 | phase_gap | ff_hot_1v71 | 3.712 ns | at least 1 | met on the schematic |
 | phase_gap | ff_hot_rc_high | 3.027 ns | at least 1 | met on the schematic |
-| phase_gap | fs_cold | 3.599 ns | at least 1 | met on the schematic |
+| phase_gap | fs_cold | 3.6 ns | at least 1 | met on the schematic |
 | phase_gap | fs_hot | 4.086 ns | at least 1 | met on the schematic |
 | phase_gap | sf_cold | 4.166 ns | at least 1 | met on the schematic |
 | phase_gap | sf_hot | 4.311 ns | at least 1 | met on the schematic |
-| phase_gap | ss_cold_rc_low | 4.416 ns | at least 1 | met on the schematic |
+| phase_gap | ss_cold_rc_low | 4.415 ns | at least 1 | met on the schematic |
 | stability | ff_hot_1v71 | 71.44 deg | at least 60 | met on the schematic |
 | stability | ff_hot_rc_high | 73.65 deg | at least 60 | met on the schematic |
 | stability | fs_cold | 69.29 deg | at least 60 | met on the schematic |
@@ -72,76 +72,139 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 
 | Bench | Figure | Crossing | Values |
 |---|---|---|---|
-| acq_scan | acq_error_mv | ff_hot_1v71 | 0.001526 |
-| acq_scan | acq_error_mv | ff_hot_rc_high | 0.002292 |
-| acq_scan | acq_error_mv | fs_cold | 0.0002201 |
-| acq_scan | acq_error_mv | fs_hot | 0.007623 |
-| acq_scan | acq_error_mv | sf_cold | 0.0004062 |
-| acq_scan | acq_error_mv | sf_hot | 0.0001541 |
-| acq_scan | acq_error_mv | ss_cold_rc_low | 0.004083 |
-| acq_scan | acq_swing_v | ff_hot_1v71 | 0.6746 |
-| acq_scan | acq_swing_v | ff_hot_rc_high | 0.6718 |
-| acq_scan | acq_swing_v | fs_cold | 0.6948 |
-| acq_scan | acq_swing_v | fs_hot | 0.6233 |
-| acq_scan | acq_swing_v | sf_cold | 0.7088 |
-| acq_scan | acq_swing_v | sf_hot | 0.7052 |
-| acq_scan | acq_swing_v | ss_cold_rc_low | 0.7203 |
-| levels | gate_slope_lower | ff_hot_1v71 | 0.07796 to 0.1328 |
-| levels | gate_slope_lower | ff_hot_rc_high | 0.04281 to 0.06431 |
-| levels | gate_slope_lower | fs_cold | 0.1119 to 0.2364 |
-| levels | gate_slope_lower | fs_hot | 0.05633 to 0.08864 |
-| levels | gate_slope_lower | sf_cold | 0.6512 to 0.8014 |
-| levels | gate_slope_lower | sf_hot | 0.1091 to 0.2396 |
-| levels | gate_slope_lower | ss_cold_rc_low | 0.8223 to 0.8661 |
-| levels | gate_slope_upper | ff_hot_1v71 | 0.1502 to 0.3261 |
-| levels | gate_slope_upper | ff_hot_rc_high | 0.05523 to 0.08787 |
-| levels | gate_slope_upper | fs_cold | 0.418 to 0.6522 |
-| levels | gate_slope_upper | fs_hot | 0.08106 to 0.1404 |
-| levels | gate_slope_upper | sf_cold | 0.8132 to 0.8637 |
-| levels | gate_slope_upper | sf_hot | 0.3282 to 0.6093 |
-| levels | gate_slope_upper | ss_cold_rc_low | 0.8559 to 0.8696 |
-| levels | m1_margin_v | ff_hot_1v71 | 0.207 to 0.5898 |
-| levels | m1_margin_v | ff_hot_rc_high | 0.2276 to 0.6097 |
-| levels | m1_margin_v | fs_cold | 0.07979 to 0.4786 |
-| levels | m1_margin_v | fs_hot | -0.05772 to 0.2867 |
-| levels | m1_margin_v | sf_cold | 0.7963 to 1.205 |
-| levels | m1_margin_v | sf_hot | 0.6097 to 1.007 |
-| levels | m1_margin_v | ss_cold_rc_low | 0.5162 to 0.9297 |
-| levels | replica_slope_lower | ff_hot_1v71 | 0.07973 to 0.1277 |
-| levels | replica_slope_lower | ff_hot_rc_high | 0.04415 to 0.06253 |
-| levels | replica_slope_lower | fs_cold | 0.1137 to 0.2289 |
-| levels | replica_slope_lower | fs_hot | 0.0584 to 0.08609 |
-| levels | replica_slope_lower | sf_cold | 0.6527 to 0.8181 |
-| levels | replica_slope_lower | sf_hot | 0.1107 to 0.2158 |
-| levels | replica_slope_lower | ss_cold_rc_low | 0.8228 to 0.8777 |
-| levels | replica_slope_upper | ff_hot_1v71 | 0.1519 to 0.3289 |
-| levels | replica_slope_upper | ff_hot_rc_high | 0.05657 to 0.08514 |
-| levels | replica_slope_upper | fs_cold | 0.4193 to 0.6909 |
-| levels | replica_slope_upper | fs_hot | 0.0831 to 0.1398 |
-| levels | replica_slope_upper | sf_cold | 0.8136 to 0.8633 |
-| levels | replica_slope_upper | sf_hot | 0.3295 to 0.6411 |
-| levels | replica_slope_upper | ss_cold_rc_low | 0.8569 to 0.8931 |
-| levels | sink_margin_v | ff_hot_1v71 | 0.04411 to 0.04769 |
-| levels | sink_margin_v | ff_hot_rc_high | 0.0434 to 0.04735 |
-| levels | sink_margin_v | fs_cold | 0.2422 to 0.2437 |
-| levels | sink_margin_v | fs_hot | 0.108 to 0.1119 |
-| levels | sink_margin_v | sf_cold | 0.1699 to 0.1722 |
-| levels | sink_margin_v | sf_hot | 0.03703 to 0.04131 |
+| acq_scan | acq_error_mv | ff_hot_1v71 | 0.0001823 |
+| acq_scan | acq_error_mv | ff_hot_rc_high | 0.0001739 |
+| acq_scan | acq_error_mv | fs_cold | 0.001228 |
+| acq_scan | acq_error_mv | fs_hot | 0.0001162 |
+| acq_scan | acq_error_mv | sf_cold | 0.003048 |
+| acq_scan | acq_error_mv | sf_hot | 0.0001583 |
+| acq_scan | acq_error_mv | ss_cold_rc_low | 0.002667 |
+| acq_scan | acq_swing_v | ff_hot_1v71 | 0.6815 |
+| acq_scan | acq_swing_v | ff_hot_rc_high | 0.6794 |
+| acq_scan | acq_swing_v | fs_cold | 0.702 |
+| acq_scan | acq_swing_v | fs_hot | 0.695 |
+| acq_scan | acq_swing_v | sf_cold | 0.71 |
+| acq_scan | acq_swing_v | sf_hot | 0.709 |
+| acq_scan | acq_swing_v | ss_cold_rc_low | 0.7218 |
+| levels | boost_ua | ff_hot_1v71 | 0.001319 to 0.001332 |
+| levels | boost_ua | ff_hot_rc_high | 0.005969 to 0.006026 |
+| levels | boost_ua | fs_cold | 1.507 to 1.51 |
+| levels | boost_ua | fs_hot | 2.041 to 2.046 |
+| levels | boost_ua | sf_cold | 1.707e-08 to 1.725e-08 |
+| levels | boost_ua | sf_hot | 2.011e-05 to 2.031e-05 |
+| levels | boost_ua | ss_cold_rc_low | 4.424e-09 to 4.471e-09 |
+| levels | buf_room_v | ff_hot_1v71 | 0.6164 to 0.7311 |
+| levels | buf_room_v | ff_hot_rc_high | 0.7921 to 0.9076 |
+| levels | buf_room_v | fs_cold | 0.4016 to 0.4512 |
+| levels | buf_room_v | fs_hot | 0.4767 to 0.5321 |
+| levels | buf_room_v | sf_cold | 0.2521 to 0.3362 |
+| levels | buf_room_v | sf_hot | 0.3982 to 0.5025 |
+| levels | buf_room_v | ss_cold_rc_low | 0.2996 to 0.3862 |
+| levels | buffer_hold | ff_hot_1v71 | 0.5697 to 0.9928 |
+| levels | buffer_hold | ff_hot_rc_high | 0.5795 to 1.019 |
+| levels | buffer_hold | fs_cold | 0.8619 to 1.262 |
+| levels | buffer_hold | fs_hot | 0.7839 to 1.181 |
+| levels | buffer_hold | sf_cold | 0.9564 to 1.38 |
+| levels | buffer_hold | sf_hot | 0.7926 to 1.217 |
+| levels | buffer_hold | ss_cold_rc_low | 0.9039 to 1.329 |
+| levels | follower_current_ua | ff_hot_1v71 | 4.108 to 10.03 |
+| levels | follower_current_ua | ff_hot_rc_high | 4.225 to 10.3 |
+| levels | follower_current_ua | fs_cold | 15.84 to 21.55 |
+| levels | follower_current_ua | fs_hot | 20.25 to 26.13 |
+| levels | follower_current_ua | sf_cold | 3.904 to 9.576 |
+| levels | follower_current_ua | sf_hot | 4.059 to 9.916 |
+| levels | follower_current_ua | ss_cold_rc_low | 3.89 to 9.519 |
+| levels | gate_hold | ff_hot_1v71 | 0.02664 to 0.1334 |
+| levels | gate_hold | ff_hot_rc_high | 0.01837 to 0.05799 |
+| levels | gate_hold | fs_cold | 0.05207 to 0.3558 |
+| levels | gate_hold | fs_hot | 0.03711 to 0.1911 |
+| levels | gate_hold | sf_cold | 0.08241 to 0.4654 |
+| levels | gate_hold | sf_hot | 0.03783 to 0.228 |
+| levels | gate_hold | ss_cold_rc_low | 0.1587 to 0.5598 |
+| levels | gate_slope_lower | ff_hot_1v71 | 0.0826 to 0.1412 |
+| levels | gate_slope_lower | ff_hot_rc_high | 0.04368 to 0.0653 |
+| levels | gate_slope_lower | fs_cold | 0.4904 to 0.6227 |
+| levels | gate_slope_lower | fs_hot | 0.1169 to 0.1944 |
+| levels | gate_slope_lower | sf_cold | 0.7039 to 0.8129 |
+| levels | gate_slope_lower | sf_hot | 0.1223 to 0.2641 |
+| levels | gate_slope_lower | ss_cold_rc_low | 0.8335 to 0.8684 |
+| levels | gate_slope_upper | ff_hot_1v71 | 0.1816 to 0.3706 |
+| levels | gate_slope_upper | ff_hot_rc_high | 0.05751 to 0.09106 |
+| levels | gate_slope_upper | fs_cold | 0.796 to 0.8502 |
+| levels | gate_slope_upper | fs_hot | 0.3924 to 0.5408 |
+| levels | gate_slope_upper | sf_cold | 0.8186 to 0.8625 |
+| levels | gate_slope_upper | sf_hot | 0.4145 to 0.6539 |
+| levels | gate_slope_upper | ss_cold_rc_low | 0.8579 to 0.8671 |
+| levels | l_current_ua | ff_hot_1v71 | 0.4738 to 0.8853 |
+| levels | l_current_ua | ff_hot_rc_high | 0.3707 to 0.7129 |
+| levels | l_current_ua | fs_cold | 0.6777 to 0.8673 |
+| levels | l_current_ua | fs_hot | 0.5443 to 0.8699 |
+| levels | l_current_ua | sf_cold | 0.7569 to 0.8819 |
+| levels | l_current_ua | sf_hot | 0.6134 to 0.908 |
+| levels | l_current_ua | ss_cold_rc_low | 0.7736 to 0.8903 |
+| levels | m1_margin_v | ff_hot_1v71 | 0.2213 to 0.6028 |
+| levels | m1_margin_v | ff_hot_rc_high | 0.2393 to 0.6213 |
+| levels | m1_margin_v | fs_cold | 0.2433 to 0.6 |
+| levels | m1_margin_v | fs_hot | 0.1221 to 0.4824 |
+| levels | m1_margin_v | sf_cold | 0.8142 to 1.215 |
+| levels | m1_margin_v | sf_hot | 0.6267 to 1.019 |
+| levels | m1_margin_v | ss_cold_rc_low | 0.5354 to 0.9401 |
+| levels | replica_hold | ff_hot_1v71 | 0.02565 to 0.1064 |
+| levels | replica_hold | ff_hot_rc_high | 0.01799 to 0.04951 |
+| levels | replica_hold | fs_cold | 0.04906 to 0.2984 |
+| levels | replica_hold | fs_hot | 0.03241 to 0.1133 |
+| levels | replica_hold | sf_cold | 0.1012 to 0.446 |
+| levels | replica_hold | sf_hot | 0.03924 to 0.1965 |
+| levels | replica_hold | ss_cold_rc_low | 0.1706 to 0.5485 |
+| levels | replica_sink | ff_hot_1v71 | 0.02431 to 0.1038 |
+| levels | replica_sink | ff_hot_rc_high | 0.01701 to 0.04759 |
+| levels | replica_sink | fs_cold | 0.04703 to 0.2951 |
+| levels | replica_sink | fs_hot | 0.03038 to 0.11 |
+| levels | replica_sink | sf_cold | 0.09935 to 0.443 |
+| levels | replica_sink | sf_hot | 0.0374 to 0.1935 |
+| levels | replica_sink | ss_cold_rc_low | 0.1678 to 0.5409 |
+| levels | replica_slope_lower | ff_hot_1v71 | 0.08914 to 0.1194 |
+| levels | replica_slope_lower | ff_hot_rc_high | 0.04931 to 0.06095 |
+| levels | replica_slope_lower | fs_cold | 0.3728 to 0.4848 |
+| levels | replica_slope_lower | fs_hot | 0.1057 to 0.1063 |
+| levels | replica_slope_lower | sf_cold | 0.7701 to 0.8188 |
+| levels | replica_slope_lower | sf_hot | 0.1464 to 0.1909 |
+| levels | replica_slope_lower | ss_cold_rc_low | 0.8492 to 0.8876 |
+| levels | replica_slope_upper | ff_hot_1v71 | 0.2028 to 0.2873 |
+| levels | replica_slope_upper | ff_hot_rc_high | 0.06644 to 0.08149 |
+| levels | replica_slope_upper | fs_cold | 0.8039 to 0.8165 |
+| levels | replica_slope_upper | fs_hot | 0.2392 to 0.3206 |
+| levels | replica_slope_upper | sf_cold | 0.838 to 0.8738 |
+| levels | replica_slope_upper | sf_hot | 0.5185 to 0.6049 |
+| levels | replica_slope_upper | ss_cold_rc_low | 0.8702 to 0.9048 |
+| levels | sink_margin_v | ff_hot_1v71 | 0.04409 to 0.04768 |
+| levels | sink_margin_v | ff_hot_rc_high | 0.04339 to 0.04734 |
+| levels | sink_margin_v | fs_cold | 0.2421 to 0.2436 |
+| levels | sink_margin_v | fs_hot | 0.1078 to 0.1117 |
+| levels | sink_margin_v | sf_cold | 0.1696 to 0.1722 |
+| levels | sink_margin_v | sf_hot | 0.03702 to 0.04129 |
 | levels | sink_margin_v | ss_cold_rc_low | 0.2347 to 0.2365 |
-| phase | break_ns | ff_hot_1v71 | 0.067 to 0.188 |
-| phase | break_ns | ff_hot_rc_high | 0.048 to 0.144 |
-| phase | break_ns | fs_cold | 0.067 to 0.188 |
-| phase | break_ns | fs_hot | 0.03 to 0.157 |
-| phase | break_ns | sf_cold | 0.195 to 0.34 |
-| phase | break_ns | sf_hot | 0.14 to 0.278 |
-| phase | break_ns | ss_cold_rc_low | 0.165 to 0.319 |
+| levels | tail_hold | ff_hot_1v71 | 8.53e-07 to 5.357e-06 |
+| levels | tail_hold | ff_hot_rc_high | 6.598e-07 to 4.491e-06 |
+| levels | tail_hold | fs_cold | 1.185e-06 to 5.248e-06 |
+| levels | tail_hold | fs_hot | 1.035e-06 to 5.437e-06 |
+| levels | tail_hold | sf_cold | 1.278e-06 to 5.297e-06 |
+| levels | tail_hold | sf_hot | 1.046e-06 to 5.438e-06 |
+| levels | tail_hold | ss_cold_rc_low | 1.322e-06 to 5.339e-06 |
+| phase | break_ns | ff_hot_1v71 | 0.071 to 0.195 |
+| phase | break_ns | ff_hot_rc_high | 0.049 to 0.148 |
+| phase | break_ns | fs_cold | 0.116 to 0.24 |
+| phase | break_ns | fs_hot | 0.1 to 0.221 |
+| phase | break_ns | sf_cold | 0.201 to 0.337 |
+| phase | break_ns | sf_hot | 0.143 to 0.283 |
+| phase | break_ns | ss_cold_rc_low | 0.171 to 0.332 |
 | phase | gap_ns | ff_hot_1v71 | 3.712 |
 | phase | gap_ns | ff_hot_rc_high | 3.027 |
-| phase | gap_ns | fs_cold | 3.599 to 3.6 |
-| phase | gap_ns | fs_hot | 4.086 to 4.087 |
-| phase | gap_ns | sf_cold | 4.166 to 4.167 |
+| phase | gap_ns | fs_cold | 3.6 |
+| phase | gap_ns | fs_hot | 4.086 |
+| phase | gap_ns | sf_cold | 4.166 |
 | phase | gap_ns | sf_hot | 4.311 |
-| phase | gap_ns | ss_cold_rc_low | 4.416 |
+| phase | gap_ns | ss_cold_rc_low | 4.415 |
 | phase | hld_rise | ff_hot_1v71 | 1.005e-06 to 8.005e-06 |
 | phase | hld_rise | ff_hot_rc_high | 1.004e-06 to 8.004e-06 |
 | phase | hld_rise | fs_cold | 1.005e-06 to 8.005e-06 |
@@ -163,20 +226,20 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 | phase | hold_on | sf_cold | 1.005e-06 to 8.005e-06 |
 | phase | hold_on | sf_hot | 1.005e-06 to 8.005e-06 |
 | phase | hold_on | ss_cold_rc_low | 1.006e-06 to 8.006e-06 |
-| phase | hold_skew_ns | ff_hot_1v71 | 0.114 to 0.115 |
+| phase | hold_skew_ns | ff_hot_1v71 | 0.115 |
 | phase | hold_skew_ns | ff_hot_rc_high | 0.102 to 0.103 |
-| phase | hold_skew_ns | fs_cold | 0.104 |
-| phase | hold_skew_ns | fs_hot | 0.108 |
-| phase | hold_skew_ns | sf_cold | 0.15 to 0.152 |
+| phase | hold_skew_ns | fs_cold | 0.105 to 0.106 |
+| phase | hold_skew_ns | fs_hot | 0.111 |
+| phase | hold_skew_ns | sf_cold | 0.151 |
 | phase | hold_skew_ns | sf_hot | 0.147 |
 | phase | hold_skew_ns | ss_cold_rc_low | 0.145 to 0.146 |
-| phase | tail | ff_hot_1v71 | 1.292e-06 to 5.517e-06 |
-| phase | tail | ff_hot_rc_high | 1.304e-06 to 5.508e-06 |
-| phase | tail | fs_cold | 1.099e-06 to 5.002e-06 |
-| phase | tail | fs_hot | 1.049e-06 to 5.295e-06 |
-| phase | tail | sf_cold | 1.281e-06 to 5.573e-06 |
-| phase | tail | sf_hot | 1.362e-06 to 5.75e-06 |
-| phase | tail | ss_cold_rc_low | 1.219e-06 to 5.353e-06 |
+| phase | tail | ff_hot_1v71 | 1.299e-06 to 5.542e-06 |
+| phase | tail | ff_hot_rc_high | 1.309e-06 to 5.528e-06 |
+| phase | tail | fs_cold | 1.202e-06 to 5.288e-06 |
+| phase | tail | fs_hot | 1.342e-06 to 5.611e-06 |
+| phase | tail | sf_cold | 1.292e-06 to 5.584e-06 |
+| phase | tail | sf_hot | 1.37e-06 to 5.771e-06 |
+| phase | tail | ss_cold_rc_low | 1.229e-06 to 5.371e-06 |
 | phase | track_off | ff_hot_1v71 | 1.004e-06 to 8.004e-06 |
 | phase | track_off | ff_hot_rc_high | 1.004e-06 to 8.004e-06 |
 | phase | track_off | fs_cold | 1.004e-06 to 8.004e-06 |
@@ -191,23 +254,21 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 | phase | trk_fall | sf_cold | 1.001e-06 to 8.001e-06 |
 | phase | trk_fall | sf_hot | 1.001e-06 to 8.001e-06 |
 | phase | trk_fall | ss_cold_rc_low | 1.001e-06 to 8.001e-06 |
-| stability | phase_margin_deg | ff_hot_1v71 | 71.44 to 77.64 |
-| stability | phase_margin_deg | ff_hot_rc_high | 73.65 to 79.43 |
-| stability | phase_margin_deg | fs_cold | 69.29 to 73.62 |
-| stability | phase_margin_deg | fs_hot | 68.82 to 77.36 |
-| stability | phase_margin_deg | sf_cold | 70.81 to 76.33 |
-| stability | phase_margin_deg | sf_hot | 72.87 to 78.53 |
-| stability | phase_margin_deg | ss_cold_rc_low | 67.09 to 72.56 |
-| stability | unity_gain_mhz | ff_hot_1v71 | 2.086 to 8.518 |
-| stability | unity_gain_mhz | ff_hot_rc_high | 1.719 to 7.148 |
-| stability | unity_gain_mhz | fs_cold | 3.277 to 11.97 |
+| stability | phase_margin_deg | ff_hot_1v71 | 71.44 to 78.33 |
+| stability | phase_margin_deg | ff_hot_rc_high | 73.65 to 80.12 |
+| stability | phase_margin_deg | fs_cold | 69.29 to 74.53 |
+| stability | phase_margin_deg | fs_hot | 68.82 to 78.16 |
+| stability | phase_margin_deg | sf_cold | 70.81 to 94.14 |
+| stability | phase_margin_deg | sf_hot | 72.87 to 79.34 |
+| stability | phase_margin_deg | ss_cold_rc_low | 67.09 to 76.39 |
+| stability | unity_gain_mhz | ff_hot_1v71 | 2.062 to 8.518 |
+| stability | unity_gain_mhz | ff_hot_rc_high | 1.7 to 7.148 |
+| stability | unity_gain_mhz | fs_cold | 3.233 to 11.97 |
 | stability | unity_gain_mhz | fs_hot | 1.765 to 8.581 |
-| stability | unity_gain_mhz | sf_cold | 3.323 to 12.38 |
-| stability | unity_gain_mhz | sf_hot | 1.921 to 7.927 |
-| stability | unity_gain_mhz | ss_cold_rc_low | 3.697 to 13.8 |
+| stability | unity_gain_mhz | sf_cold | 3.195 to 12.38 |
+| stability | unity_gain_mhz | sf_hot | 1.893 to 7.927 |
+| stability | unity_gain_mhz | ss_cold_rc_low | 3.61 to 13.8 |
 
 ## Misses
 
-These rows are missed or these benches stopped, and stand open until mended:
-
-- m1_headroom at fs_hot: -0.05772 V (at least 0.05)
+Every row is met at every crossing.

@@ -222,3 +222,89 @@ corner, unless stated.
        prints the four couplings.
      - core_feedthrough (C(GP-HP) 0.42, C(LN-HP) 0.45, C(GN-HN) 0.41, C(LP-HN) 0.45 fF)
 
+
+A second review read the circuit with the core drawn and the model built, ran held-out
+cases at other bins, levels and crossings, and tried a new user's first command. Its cases
+that this circuit answers follow. Cases 28, 29, 36 and 37 concern the drawn core, the
+sampler's turn-off in hold and the leaves still to be drawn, and stay open in
+signoff/pending until those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - fs, 1.71 V, 85 C at -FS. H sat at 0.05 to 0.09 V, M1 had -0.058 V of margin and
+       SFDR fell to 34.7 dB in scan mode and 29.0 dB in low-power mode, while sf, 1.71 V,
+       -20 C left only 63 mV under BUF. The input follower's Vsg spreads by 0.4 V over the
+       process skews and temperature, and the sampler's Vgs adds to it.
+     - blocks SFDR at a process skew inside the specification's ranges
+     - The bias block adds a boost to VBPI where a fast PMOS meets a slow NMOS. A copy of
+       the input follower whose Vsg is a sampler copy's Vgs carries several times more
+       current there, and the excess over a fixed threshold is copied into the VBPI diode.
+       It is off at tt, ss, sf and ff.
+     - signoff/wacsf_skew.toml (M1 0.122 V and SFDR 60.2 and 61.8 dB at fs, 1.71 V, 85 C, BUF 0.252 V under VDD at sf, 1.71 V, -20 C), make crossings
+   * - 27
+     - Track, tt, both modes. L's sink left saturation below about -0.15 V, so the current
+       L drew from BUF moved by 6 % of the follower's current in low-power mode and 1.4 %
+       in scan mode, with a knee near -FS.
+     - risks SFDR
+     - L's network hangs from a follower of its own on the same input (RBUFP, RBUFN), so
+       the signal follower carries no part of I_L in track.
+     - levels (I_L and I_F at -FS, 0 and +FS), sfdr_scan and sfdr_lp (85.3 and 76.8 dB at tt, against 68.0 and 68.2 dB before at the same tolerance)
+   * - 30
+     - A fresh clone. `make function` stopped because the core's layout was not built, and
+       it would have run the 10 mismatch samples.
+     - blocks a new user
+     - function and levels build the netlists and the layout, and `make function` runs tt
+       alone without mismatch samples.
+     - the README's two commands on a fresh clone with an empty HOME (times in the README)
+   * - 31
+     - The SFDR decks ran at reltol = 1e-4. A -6 dBFS record at tt read its third harmonic
+       3.4 dB high, and the low-power full-scale figure read 0.9 dB low.
+     - limits any SFDR figure above about 75 dB
+     - The SFDR decks and the model bench's transistor record run at reltol = 1e-6, where
+       every figure moves by 0.09 dB or less for ten times smaller (design notes).
+     - sfdr_scan, sfdr_lp, model
+   * - 32
+     - The tail-bias fault read 36.9 dB on the transistors and 61.6 dB on the model refitted
+       from them. No fitting run sees a sampler that stays partly on in hold.
+     - minor
+     - The README and the datasheet say what the model cannot represent.
+     - model_agreement (the fault is caught there)
+   * - 33
+     - A follower whose Vsg is pinned to an NMOS Vgs carries 0.27 uA at sf and -20 C and
+       21 uA at fs and 85 C, so BUF collapses in hold at ss_cold and at the sf skew.
+     - blocks rows at a locked corner
+     - The reference current stays the followers' floor. The boost only adds current above
+       a threshold that the sensing copy passes at fs alone, and it grows only with that copy's current.
+     - every locked row, signoff/wacsf_skew.toml
+   * - 34
+     - L = BUF - ΔV is 0.04 to 0.10 V at -FS, so no sink under L stays saturated while L
+       hangs from the signal follower, and the knee in BUF is worth -55 to -58 dBc of third
+       harmonic.
+     - risks SFDR and model agreement
+     - As case 27. L's knee now loads its own follower. The third harmonic fell from
+       about -68 dBc to -85.3 dBc in scan mode and -76.8 dBc in low-power mode at tt.
+     - levels, sfdr_scan, sfdr_lp, model_agreement
+   * - 35
+     - Going from 10 to 4 uA lowers the follower's Vsg by about 0.1 V, so a mode change
+       moves BUF, G and L by about 0.1 V under any bias scheme that keeps the follower's
+       density apart between modes.
+     - recorded
+     - The boost is off at tt, so the shift there is unchanged. At fs and 85 C, where it is
+       on, the same addition in both modes narrows the shift (56 mV on BUF and 66 mV on OUT there, against 100 and 110 mV at tt).
+     - levels, mode_level_shift in signoff/pending
+   * - 38
+     - Scratch runs at fs, 1.71 V, 85 C: scaling the follower's source 1.7 times left M1 at
+       +0.032 V and SFDR at 47.6 dB, and 1.7 times at tt would put low-power power at
+       41.2 uW.
+     - shows the size of the fix
+     - The boost gives 2.04 uA into the VBPI diode at fs, 1.71 V, 85 C, 16 uA more in each
+       follower, and nothing at tt, where it costs only its sensing copies' 0.6 uA.
+     - signoff/wacsf_skew.toml, power

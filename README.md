@@ -13,15 +13,19 @@ node is released by the same edge, the way a switched emitter follower does. A r
 the sampler's off-state gate capacitance, driven from the other half, cancels the
 hold-mode feed-through (equations (1) and (2), section 3.4 of "Circuit design of
 Track-And-Hold Amplifier in Ultra-High-speed Folding-Interpolating ADC", Liu, Wang and
-Ding). A static MODE pin scales the bias between the two rates.
+Ding). A second, smaller follower on the same input feeds the replicas' gate network, so
+the signal follower carries no part of it. A static MODE pin scales the bias between the
+two rates, and the bias block adds current to the input followers where a fast PMOS meets
+a slow NMOS (the fs process skew), which would otherwise pull the whole level chain down
+into the tail sinks. The addition is off at tt, ss, sf and ff.
 
 ```
- INP --[inbuf]-- BUFP --[gate]-- GP ---> M_S --+-- HP --[outbuf]-- OUTP  (2 pF)
-                  |               LP --.       |
-                  |                     \      C_H, M_C gated by LN
-                  |                      `---> M_C on HN
- INN --[inbuf]-- BUFN --[gate]-- GN ---> M_S --+-- HN --[outbuf]-- OUTN  (2 pF)
-                                  LN ---> M_C on HP
+ INP --[inbuf]-+- BUFP --[gate]-- GP ---> M_S --+-- HP --[outbuf]-- OUTP  (2 pF)
+               `- RBUFP -[gate]-- LP --.        |
+                                        \       C_H, M_C gated by LN
+                                         `---> M_C on HN
+ INN --[inbuf]-+- BUFN --[gate]-- GN ---> M_S --+-- HN --[outbuf]-- OUTN  (2 pF)
+               `- RBUFN -[gate]-- LN ---> M_C on HP
  CLK --[phase]-- TRK TRKB HLD HLDB    IBIAS, MODE --[bias]-- VBPI VBNS VBNL VBPO VBNO
 ```
 
@@ -32,67 +36,74 @@ inputs come through 2 kOhm with 0.5 pF to ground, and CLK through 50 Ohm with 1 
 
 | Pin | Direction | Range | Function |
 |---|---|---|---|
-| VDD | supply | 1.71 to 1.89 V | 87.1 uW in scan mode and 30.9 uW in low-power mode at tt, reference included |
+| VDD | supply | 1.71 to 1.89 V | 102.4 uW in scan mode and 37.9 uW in low-power mode at tt, reference included |
 | VSS | supply | 0 V | ground and substrate |
 | INP, INN | input | 0.25 to 0.65 V each, 0.45 V common mode | differential input, 0.8 V peak-to-peak at full scale |
 | CLK | input | 0 V or VDD | high is track and the falling edge samples, at 1 MHz in scan mode or 125 kHz in low-power mode, 50 % duty |
 | MODE | input | 0 V or VDD, static | high is scan mode (1 MS/s), low is low-power mode (125 kS/s) |
 | IBIAS | input | 1 uA | reference current into the pin from VDD |
-| OUTP, OUTN | output | 0.64 to 1.10 V each at tt | held differential output, same polarity as INP - INN, 2 pF load per pin |
+| OUTP, OUTN | output | 0.66 to 1.12 V each at tt | held differential output, same polarity as INP - INN, 2 pF load per pin |
 
-The held gain is 0.878 in scan mode and 0.856 in low-power mode, and the output common
-mode is 0.93 V and 0.81 V (function, tt). The output range comes from the levels bench
+The held gain is 0.882 in scan mode and 0.873 in low-power mode, and the output common
+mode is 0.94 V and 0.83 V (function, tt). The output range comes from the levels bench
 at tt (OUT in track at -FS and +FS, both modes).
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/wacsf.toml` on the circuit of
-commit 0833ea4: the leaf netlists built from the xschem sources, with the sampler core
-extracted from its layout (capacitance only) and estimated wire loads between the other
-leaves. The model's rows come from the same run, with the model's parameters taken from
-transistor runs at each corner. The typical column is tt, 1.8 V, 25 C, and the worst
-column names the corner that gave it. The droop rows run at 85 C as the specification
-asks. After a run, build/signoff/wacsf/spec/table.md holds every row.
+The circuit figures below come from the run `signoff run signoff/wacsf.toml` on the
+circuit of commit 8ded02c: the leaf netlists built from the xschem sources, with the
+sampler core extracted from its layout (capacitance only) and estimated wire loads between
+the other leaves. The model's rows come from `signoff sim signoff/wacsf.toml model` at the
+three corners on commit 9b58315, whose circuit is the same, with the model's parameters
+taken from transistor runs at each corner. The typical column is tt, 1.8 V, 25 C, and the
+worst column names the corner that gave it. The droop rows run at 85 C as the
+specification asks. After a run, build/signoff/wacsf/spec/table.md holds every row.
 
 | Figure | Bench | Scan, tt | Low power, tt | Worst, either mode | Limit |
 |---|---|---|---|---|---|
-| Tracking error of held samples | function | 0.025 % | 0.026 % | 0.029 % (ss_cold, low power) | at most 0.5 % |
-| Tracking error, 10 mismatch samples | function | | | 0.034 % (tt, sample 2) | at most 0.5 % (own row) |
-| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 68.1 dB | 67.1 dB | 65.5 dB (ss_cold, low power) | at least 54 dB |
-| SNDR of the model, 1024 points, bin 461 | model | 59.0 dB | 60.0 dB | 58.2 dB (ff_hot, scan) | at least 51 dB |
-| SFDR of the model against the transistors, sfdr_scan's record | model | 1.3 dB (66.8 against 68.1 dB) | | | at most 2 dB at tt |
-| Noise at the output, rms differential (estimate) | model | 266 uV | 228 uV | 300 uV (ff_hot, scan) | reported |
-| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0033 mV | 0.0001 mV | 0.0033 mV (tt, scan) | at most 0.4 mV |
-| Hold-mode feed-through, 200 kHz | feedthrough | -67.8 dB | -73.9 dB | -64.8 dB (ss_cold, scan) | at most -50 dB |
-| Feed-through, worst of 10 mismatch samples | feedthrough | | | -63.7 dB (tt, sample 6) | at most -50 dB |
-| Droop over 4 us, 85 C | droop | | 0.11 mV | 0.20 mV (ff_hot) | at most 0.4 mV |
-| Held output with a full-scale input step in hold, against no step, 85 C | droop | | 0.24 mV | 0.32 mV (ff_hot) | at most 0.4 mV (own row) |
-| Sampling pedestal at full scale | pedestal | 3.9 mV | 1.6 mV | 4.2 mV (ss_cold, scan) | reported |
-| Pedestal, departure from its straight line | pedestal | 0.032 mV | 0.019 mV | 0.069 mV (ss_cold, scan) | at most 0.1 mV (own row) |
-| Supply power, reference included | power | 87.1 uW | 30.9 uW | | 180 uW and 40 uW at tt |
+| Tracking error of held samples | function | 0.011 % | 0.008 % | 0.019 % (ff_hot, low power) | at most 0.5 % |
+| Tracking error, 10 mismatch samples | function | | | 0.014 % (tt, sample 4) | at most 0.5 % (own row) |
+| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 85.3 dB | 76.8 dB | 68.2 dB (ss_cold, scan) | at least 54 dB |
+| SNDR of the model, 1024 points, bin 461 | model | 59.2 dB | 60.3 dB | 57.6 dB (ff_hot, scan) | at least 51 dB |
+| SFDR of the model against the transistors, sfdr_scan's record | model | 0.7 dB (85.9 against 85.3 dB) | | | at most 2 dB at tt |
+| Noise at the output, rms differential (estimate) | model | 282 uV | 244 uV | 322 uV (ff_hot, scan) | reported |
+| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0009 mV | 0.00004 mV | 0.0009 mV (ss_cold, scan) | at most 0.4 mV |
+| Hold-mode feed-through, 200 kHz | feedthrough | -70.2 dB | -68.2 dB | -64.4 dB (ss_cold, low power) | at most -50 dB |
+| Feed-through, worst of 10 mismatch samples | feedthrough | | | -63.0 dB (tt, sample 2) | at most -50 dB |
+| Droop over 4 us, 85 C | droop | | 0.13 mV | 0.19 mV (ff_hot) | at most 0.4 mV |
+| Held output with a full-scale input step in hold, against no step, 85 C | droop | | 0.25 mV | 0.36 mV (ff_hot) | at most 0.4 mV (own row) |
+| Sampling pedestal at full scale | pedestal | 3.8 mV | 1.6 mV | 4.3 mV (ss_cold, scan) | reported |
+| Pedestal, departure from its straight line | pedestal | 0.010 mV | 0.014 mV | 0.062 mV (ss_cold, scan) | at most 0.1 mV (own row) |
+| Supply power, reference included | power | 102.4 uW | 37.9 uW | | 180 uW and 40 uW at tt |
 | Output buffer phase margin, worst of H from 0.15 to 0.9 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg |
 | TRK falling to HLD rising | phase | 3.49 ns | 3.49 ns | 3.03 ns (ff_hot) | at least 1 ns (own row) |
-| Break of the tail current at the sampling edge | phase | 0.109 ns | 0.084 ns | 0.048 ns (ff_hot, low power) | at least 0.02 ns (own row) |
-| Output device Vsd - Vdsat, worst of -FS, 0, +FS | levels | 0.41 V | 0.36 V | 0.22 V (ff_hot, low power) | at least 0.05 V (own row) |
-| Gate drop BUF - G in hold, least, with the step cases | droop | 0.74 V | 0.70 V | 0.53 V (ff_hot, low power) | at least 0.9 V (own row, out of reach) |
-| Sampler Vgs - Vth in hold with a full-scale step, worst | droop | | | -0.38 V (ff_hot, 85 C) | reported |
-| Held gain, output over input | function | 0.878 | 0.856 | 0.818 (ff_hot, low power) | reported |
-| Offset at the output | function | -0.23 mV | -0.22 mV | | reported |
-| Offset, 10 mismatch samples | function | -18.6 to +24.2 mV | -18.4 to +24.3 mV | | reported |
-| Output common mode | function | 0.93 V | 0.81 V | 0.58 to 1.15 V (ff_hot low power, ss_cold scan) | reported |
+| Break of the tail current at the sampling edge | phase | 0.108 ns | 0.089 ns | 0.049 ns (ff_hot, low power) | at least 0.02 ns (own row) |
+| Output device Vsd - Vdsat, worst of -FS, 0, +FS | levels | 0.42 V | 0.38 V | 0.24 V (ff_hot) | at least 0.05 V (own row) |
+| Gate drop BUF - G in hold, least, with the step cases | droop | 0.72 V (both modes) | | 0.55 V (ff_hot) | at least 0.9 V (own row, out of reach) |
+| Sampler Vgs - Vth in hold with a full-scale step, worst | droop | | | -0.37 V (ff_hot, 85 C) | reported |
+| Held gain, output over input | function | 0.882 | 0.873 | 0.841 (ff_hot, low power) | reported |
+| Offset at the output | function | -0.22 mV | -0.21 mV | | reported |
+| Offset, 10 mismatch samples | function | -30.6 to +34.7 mV | -30.1 to +34.7 mV | | reported |
+| Output common mode | function | 0.94 V | 0.83 V | 0.60 to 1.16 V (ff_hot low power, ss_cold scan) | reported |
 
-The stability row comes from `signoff sim signoff/wacsf.toml stability` at tt, ss_cold
-and ff_hot on commit 3cba187 (output buffer and bias block as schematics), which opens
-the loop at H up to 0.9 V, because H in track at +FS reaches 0.72 V at ss_cold (`make
-levels`) and 0.88 V at sf, 1.71 V, -20 C (levels in the sf_cold configuration of `make
-crossings`), both in scan mode with the core extracted. Its worst margins are those of
-the sign-off run, at H = 0.15 V.
+At the process skews, `signoff run signoff/wacsf_skew.toml` on commit 9b58315 (core
+extracted) reads the figures below. fs_skew is fs, 1.71 V, 85 C, where the followers'
+boost adds 2.04 uA into the VBPI diode, and sf_skew is sf, 1.71 V, -20 C, where it is off.
+
+| Row | fs_skew | sf_skew | Limit |
+|---|---|---|---|
+| skew_m1_headroom, output device Vsd - Vdsat, worst | 0.122 V | 0.814 V | at least 0.05 V |
+| skew_buf_room, VDD - BUF at +FS, worst mode | 0.477 V | 0.252 V | at least 0.2 V |
+| skew_sfdr_scan | 60.2 dB | 66.4 dB | at least 54 dB |
+| skew_sfdr_lp | 61.8 dB | 76.1 dB | at least 54 dB |
+| skew_acq_scan | 0.0001 mV | 0.0030 mV | at most 0.4 mV |
+| skew_acq_lp | 0.0001 mV | 0.0002 mV | at most 0.4 mV |
 
 Only gate_drop is missed: BUF - G in hold can't reach 0.9 V at -FS, because BUF itself
 sits lower, and three attempts are recorded in its row (out_of_reach). The run's last
 line reads SIGNOFF OPEN because that row stands in signoff/pending. Outside the locked
-corners, doc/crossings.md lists the crossings, and at fs, 1.71 V, 85 C the level chain
-bottoms out at -FS (signoff/pending and the design notes).
+corners, doc/crossings.md lists the crossings (make crossings on the circuit of commit
+8ded02c), and every row is met there.
 
 ## Drawn core
 
@@ -126,7 +137,10 @@ the differential output follows
 
 through one pole whose time constant moves with the level,
 tau(x) = tau + tau_first x + tau_second x^2. The falling edge of CLK samples it and adds
-the pedestal, a cubic in the tracked value, and a noise draw. In hold the output drifts
+the pedestal, a cubic in the tracked value, and a noise draw. The pedestal's cubic also
+carries the cubic that held samples of a moving input show beyond the static curve. In
+scan mode at tt that term nearly cancels the tracked cubic, so the held record's third
+harmonic sits near -85 dBc while the static curve alone would give -79 dBc. In hold the output drifts
 at the droop rate and takes feedthrough times the input's change since the edge. OUTP and
 OUTN sit at the output common mode plus and minus half of it. The noise draws come from a
 seeded generator inside the model, so a run repeats and Icarus and Verilator give the
@@ -137,7 +151,7 @@ parameters from transistor runs at the corner it is run at, through $SIGNOFF_HEA
 $SIGNOFF_NETLIST, with the core extracted as in every other bench. In each mode it runs a
 staircase of nine levels and a full-scale step (cubic, pedestal, droop, tau), 24 held
 samples of a full-scale sine at 0.31 of the sampling rate (the level-dependent delay that
-sets tau_first and tau_second), the clock stopped in hold under a 200 kHz full-scale input
+sets tau_first and tau_second, and the held samples' own cubic), the clock stopped in hold under a 200 kHz full-scale input
 (feed-through), and two .noise runs. The fits are in meas/fits.tcl. Icarus then runs the
 model on 1024-point coherent records at bin 461 (0.450 MHz at 1 MS/s, 56.3 kHz at
 125 kS/s), which give sndr_scan_db and sndr_lp_db. The bench also runs the sfdr_scan record
@@ -146,25 +160,27 @@ ngspice's transistors make no noise in a transient, and prints the difference of
 SFDRs as sfdr_delta_db. A corner takes about 7 minutes.
 
 The noise term is an estimate. It counts each source once: kT/C of C_H (read from the
-core's netlist and sized by an AC run of the same capacitor), the input buffer's and gate
-block's .noise at H in track, scaled by the output buffer's gain, and the output buffer's
-.noise at OUT with H held on C_H alone. The multiplexer's 2 kOhm source resistors are left
-out, and so is the bias block, whose noise is common to both halves. kT/C stands for the
-core, and the bench prints the .noise of the core's devices at H in track beside it
-(noise core, split into sampler and tail). At tt that reads 146 uV in scan mode against
-91 uV of kT/C, because the tail sinks' current noise reaches H through the sampler (model
-bench at tt on commit 671d476, extracted core, and the datasheet's noise table).
+core's netlist and sized by an AC run of the same capacitor) for the samplers' own channel
+noise, the tail sinks', input buffer's and gate block's .noise at H in track, scaled by the
+output buffer's gain, and the output buffer's .noise at OUT with H held on C_H alone. The
+tail sinks' current noise reaches H through the sampler in track, so it is sampled like
+the rest. The bench prints the core's .noise at H in track beside kT/C (noise core, split
+into sampler and tail), and the samplers alone read about kT/C. The multiplexer's 2 kOhm
+source resistors are left out, and so is the bias block, whose noise is common to both
+halves.
 
 The model can't represent a sampler that stays partly on in hold. Its only path from the
 input to the held value is the feed-through, one share of the input's change since the
 edge, fitted in phase at 200 kHz, so it takes the size of a leak through the sampler's
 channel but not its distortion, which follows the level. The staircase that sets the
-droop holds the input still, so a leak toward the input doesn't show there either. The
+droop holds the input still, so a leak toward the input doesn't show there either, and
+the sine's cubic takes only the part of the leak's distortion that a cubic can carry. The
 planted tail-bias fault shows the gap. With one unit in the scan-mode leg of the tail
-mirror the sampler is not turned off in hold, and the transistors read 36.9 dB of SFDR on
-sfdr_scan's record against 61.6 dB from the model refitted from them (model bench at tt
-on commit 671d476 with tests/faults/tail_bias_scan_leg_one_unit.patch applied, extracted
-core). Only model_agreement, which sets the two side by side, catches it. The model also
+mirror the sampler is not turned off in hold, and the transistors read 36.6 dB of SFDR on
+sfdr_scan's record against 48.5 dB from the model refitted from them, whose SNDR falls to
+48.1 dB (model bench at tt with tests/faults/tail_bias_scan_leg_one_unit.patch applied to
+the circuit of commit cc09de2, extracted core). model_agreement, which sets the two side by
+side, catches it, and so does sndr_model_scan. The model also
 leaves out the following:
 
 | Left out | What the model does instead |
@@ -196,6 +212,7 @@ project's own rows in signoff/wacsf.toml name:
 | sndr_model_scan, sndr_model_lp | tt, ss_cold and ff_hot, on the model bench |
 | model_agreement | tt alone, the model against the transistors on sfdr_scan's record |
 | core_feedthrough (signoff/wacsf_core.toml) | tt, ss_cold and ff_hot, on the extracted core alone |
+| skew_m1_headroom, skew_buf_room, skew_sfdr_scan, skew_sfdr_lp, skew_acq_scan, skew_acq_lp (signoff/wacsf_skew.toml, the project's own limits) | fs, 1.71 V, 85 C and sf, 1.71 V, -20 C |
 
 Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending the
 last line reads SIGNOFF OPEN. Three faults are planted, each in a copy of the project:
@@ -214,8 +231,8 @@ where they are missing. Two commands do everything. The first builds the netlist
 the core's layout, runs the function bench at tt alone on one core (without the 10
 mismatch samples, which run the bench ten more times), and prints the held samples.
 The second builds the netlists and the core's layout from source, runs the whole
-sign-off of both configurations (wacsf and wacsf_core) and the measurement tests, and
-prints the open items.
+sign-off of every configuration (wacsf, wacsf_core and wacsf_skew) and the measurement
+tests, and prints the open items.
 
 ```
 make function
@@ -250,7 +267,7 @@ working. CI runs `.ci/run`, which installs what is missing and calls `make check
 | benches/ | ngspice decks and their Tcl post scripts; benches/model/ holds the model bench's decks |
 | meas/ | the Tcl measurement package (spectrum, settling, sine and line fits) and the model's parameter fits |
 | tests/ | tcltest cases of meas/ and of the model, inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the two sign-off configurations, their locked limits and the open items |
+| signoff/ | the sign-off configurations, their locked limits and the open items |
 | doc/ | datasheet and its plots with their generator, design review, design notes, attempt records, the crossings table and its generator, the core's picture |
 
 The leaf schematics were first placed from the sized netlists by a throwaway placement

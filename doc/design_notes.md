@@ -495,3 +495,21 @@ feedthrough -65.4 and -64.4 dB at ss_cold and -77.2 and -76.7 dB at ff_hot (scra
 of the droop and feedthrough decks on the same netlists). A follower whose density tracks
 the signal follower's in hold in both modes (a VBNL sink on RBUF) was tried too, but its
 own current became a small difference of two larger ones and RBUF lost gain.
+
+## The model overstated the third harmonic once L's knee was gone
+
+With L on its own follower the transistors' sfdr_scan record at tt read 85.3 dB, but the
+model read 79.0 dB and model_agreement failed at 6.2 dB (`signoff run
+signoff/wacsf.toml` on the circuit of commit 8ded02c, extracted core). The model's cubic
+came from the staircase alone, and the static curve's third-order term (-0.00226 in scan
+mode) predicts about -79.7 dBc of third harmonic. The held samples of a moving input
+carry almost none of it, so something at speed cancels the static curvature, and the
+delay fit had no term for an in-phase cubic. The fit of the 24 held samples at 0.31 of
+the sampling rate now takes a cubic as well, and the model adds it to the pedestal's
+cubic. In scan mode at tt that term is +0.00223, which nearly cancels the static one,
+and in low-power mode +0.00059. The model then reads 85.9 dB against 85.3 dB at tt, and
+1.5 and 0.1 dB off at ss_cold and ff_hot (`signoff sim signoff/wacsf.toml model` on
+commit 9b58315). The record the model is judged on is still not the one it is fitted to.
+With the tail-bias fault planted, the same fit reads 48.5 dB against 36.6 dB on the
+transistors, and the model's SNDR falls to 48.1 dB, so the fault now fails
+sndr_model_scan as well as model_agreement.

@@ -239,18 +239,18 @@ make function
 make check
 ```
 
-On a fresh clone of commit bd15ac8 with an empty HOME, `make function` took 1 min 7 s
-and `make levels` 3 min 24 s (wall clock, `/usr/bin/time`, on a machine shared with
-other runs). The time of `make check` on a fresh clone has not been recorded yet.
+On a fresh clone of commit 05ec22b with an empty HOME, `make function` took 80 s and
+`make levels` 119 s (wall clock, `/usr/bin/time`). CI_TIMES
 
 `make levels` also builds the netlists and the core's layout, and prints the level table
 of the design notes (BUF, H, OUT, G and L in hold, the stack floors, the output device's
-and sink's margins, I_S R_G, and the slopes of G and L in hold) at the three corners in
-both modes. `make layout` draws the core into build/layout, and `make layout-png`
+and sink's margins, I_S R_G, L's follower RBUF, the currents of L and of the signal
+follower in track, the boost into VBPI, and the slopes of G and L in hold) at the three
+corners in both modes. `make layout` draws the core into build/layout, and `make layout-png`
 redraws doc/wacsf_core_layout.png. `make crossings`
 runs the levels, phase, acq_scan and stability benches at the seven crossings of process,
-supply, temperature and passives that the locked corners leave out, two at a time (about
-25 minutes), and writes doc/crossings.md from its logs. It fails while a row is missed
+supply, temperature and passives that the locked corners leave out, two at a time (20
+minutes on commit 8ded02c, beside another run), and writes doc/crossings.md from its logs. It fails while a row is missed
 there. `make datasheet` reruns the plotted benches at tt and redraws the datasheet's
 plots (doc/datasheet_plots.tcl, which installs Debian's gnuplot-nox if gnuplot is
 missing). `signoff sim signoff/wacsf.toml BENCH --corner tt` runs one bench while

@@ -7,7 +7,7 @@ in a row: a PMOS source follower buffers the input (BUF), an NMOS switched sourc
 tracks onto a 1 pF hold capacitor (H), and a folded flipped voltage follower drives the
 converter (OUT). A replica device on each hold node, driven from the other half, cancels
 the hold-mode feed-through. Every bias current comes from a 1 uA reference, so there is
-no self-biased block to start up.
+no self-biased block to start up and no bias loop.
 
 ## Operation
 
@@ -24,9 +24,8 @@ instant needs no separate timing.
 When CLK falls, TRK falls first and opens the bypass of R_G. HLDB then falls and HLD
 rises, which moves the tail current from H to G and is the real sampling instant. When
 CLK rises the order is reversed, so the tail returns to H before the bypass closes. The
-sign-off's phase run at tt (extracted core)
-reads these times after the clock source falls through half the supply, the same in both
-modes:
+sign-off's phase run at tt (extracted core) reads these times after the clock source
+falls through half the supply, the same in both modes:
 
 | Edge, at half the supply | Time |
 |---|---|
@@ -34,7 +33,7 @@ modes:
 | HLDB falls | 3.8 ns |
 | HLD rises (sampling instant) | 3.9 ns |
 
-The gap from TRK to HLD is 3.49 ns, and the tail current breaks for 0.084 to 0.205 ns
+The gap from TRK to HLD is 3.49 ns, and the tail current breaks for 0.089 to 0.215 ns
 (neither steering device above 1 % of the tail) before it reaches G. The order at the
 rising edge is read from the phase generator's netlist and is not measured by a bench.
 
@@ -49,40 +48,60 @@ mirror units. The nominal currents below follow from the mirror ratios.
 
 | Branch, each half unless noted | Scan mode | Low-power mode |
 |---|---|---|
-| Input follower | 10 uA | 4 uA |
+| Input follower (MFP, 40 VBPI units) | 10 uA | 4 uA |
+| L follower (MLFP, 16 VBPI units) | 4 uA | 1.6 uA |
 | Sampler tail (from VDD in track, from BUF in hold) | 6 uA | 1.5 uA |
-| Replica drive L | 1 uA | 1 uA |
+| Replica drive L, from the L follower (4 units, plus 10 in low-power mode) | 1 uA | 0.88 uA |
 | Output buffer | 7.5 uA | 1.9 uA |
 | Output buffer cascode bias, shared | 0.5 uA | 0.13 uA |
 | Bias block, reference included, shared | 7.3 uA | 3.5 uA |
+| Boost sense (MBK and MBP), shared | 0.62 uA at tt | 0.62 uA at tt |
+| Boost into the VBPI diode (MBO), shared | 0.5 pA at tt | 0.5 pA at tt |
 
-The input follower's current also feeds L, and the tail in hold, so the tail draws from
-VDD only while tracking. Averaged over a period the branches add up to 48.8 uA in scan
-mode and 16.9 uA in low-power mode, or 87.8 uW and 30.4 uW at 1.8 V. The sign-off's power
-run measures 87.1 uW and 30.9 uW at tt (extracted core), within 1 % and 2 % of those
-sums.
+Each input buffer has two followers on the same input. The signal follower drives BUF,
+which feeds R_G and the tail in hold, and the L follower drives RBUF, from which R_L
+hangs. L's current moves with the signal near -FS, where its sink leaves saturation, and
+its own follower keeps that out of BUF. The tail draws from VDD only while tracking.
+
+The boost is there for the fs process skew, where a fast PMOS meets a slow NMOS and the
+level chain sits lowest. MBN, an lvt NMOS on MBK's 0.25 uA, copies the sampler's Vgs, and
+MBP, an lvt PMOS with that Vgs as its Vsg, turns it into a current that rises steeply when
+the PMOS is fast. MBT sinks up to 0.75 uA of it, and only the excess flows in MBD and is
+copied 1.5 times into the VBPI diode. In both modes each signal follower then gets 8
+times the boost and each L follower 3.2 times. Every branch hangs from the reference,
+with no loop. The levels bench prints the boost as 0.5 pA at tt, 4 fA at ss_cold and
+6 nA at ff_hot (sign-off, extracted core), and 2.04 uA at fs, 1.71 V, 85 C (skew run,
+see Process skews below). MBP's 0.37 uA at tt was read from an ngspice operating point
+of the sign-off's power netlist at tt (extracted core). The other currents of the table
+follow from the mirror ratios.
+
+Averaged over a period the branches add up to 57.4 uA in scan mode and 20.8 uA in
+low-power mode, or 103.4 uW and 37.4 uW at 1.8 V. The sign-off's power run measures
+102.4 uW and 37.9 uW at tt (extracted core), within 1 % and 2 % of those sums.
 
 A mode change moves the levels, so the converter must allow for it. At mid-scale and tt
-the output common mode falls from 0.93 V in scan mode to 0.81 V in low-power mode.
+the output common mode falls from 0.94 V in scan mode to 0.83 V in low-power mode, a
+shift of 110 mV (sign-off, levels, extracted core).
 
 ### Level chain
 
 Every stage is a follower, so OUTP follows INP with a gain of about 0.87, and the chain
 shifts the level up by a PMOS Vsg, down by the sampler's Vgs and up again by the output
-device's Vsg. The sign-off's levels run at tt in scan mode (extracted core) gives, for one half at the end of track:
+device's Vsg. The sign-off's levels run at tt in scan mode (extracted core) gives, for
+one half at the end of track:
 
 | Input INP | BUFP | HP | OUTP |
 |---|---|---|---|
-| 0.25 V (-FS) | 0.866 V | 0.311 V | 0.758 V |
-| 0.45 V (0) | 1.058 V | 0.489 V | 0.931 V |
-| 0.65 V (+FS) | 1.250 V | 0.668 V | 1.105 V |
+| 0.25 V (-FS) | 0.877 V | 0.321 V | 0.767 V |
+| 0.45 V (0) | 1.070 V | 0.500 V | 0.941 V |
+| 0.65 V (+FS) | 1.263 V | 0.680 V | 1.116 V |
 
-As a worked example take +FS, with INP at 0.65 V and INN at 0.25 V. BUFP sits 0.60 V
-above INP, HP 0.58 V below BUFP, and OUTP 0.44 V above HP, at 1.105 V. OUTN sits at
-0.758 V, so the differential output is 0.347 V for 0.4 V in, a gain of 0.87 in track
-(0.878 for the held samples). In hold at -FS, G sits 0.74 V below BUF at 0.052 V while H
-holds 0.31 V, so the sampler is well off. In low-power mode the same input gives 0.983 V
-and 0.642 V on the outputs, which is 0.341 V differential around 0.81 V.
+As a worked example take +FS, with INP at 0.65 V and INN at 0.25 V. BUFP sits 0.61 V
+above INP, HP 0.58 V below BUFP, and OUTP 0.44 V above HP, at 1.116 V. OUTN sits at
+0.767 V, so the differential output is 0.349 V for 0.4 V in, a gain of 0.87 in track
+(0.882 for the held samples). In hold at -FS, G sits 0.76 V below BUF at 0.053 V while H
+holds about 0.32 V, so the sampler is well off. In low-power mode the same input gives
+1.005 V and 0.658 V on the outputs, which is 0.347 V differential around 0.83 V.
 
 ## Pins
 
@@ -94,7 +113,7 @@ and 0.642 V on the outputs, which is 0.341 V differential around 0.81 V.
 | CLK | digital input | 0 to VDD | high is track, the falling edge samples, 50 % duty at 1 MHz or 125 kHz |
 | MODE | digital input, static | 0 or VDD | VDD is scan mode, VSS is low-power mode |
 | IBIAS | current input | 1 uA | reference current from VDD flowing into the pin, which sinks it to VSS through a diode-connected NMOS |
-| OUTP, OUTN | analog output | 0.64 to 1.10 V at tt | OUTP - OUTN has the sign of INP - INN, 2 pF load each |
+| OUTP, OUTN | analog output | 0.66 to 1.12 V at tt | OUTP - OUTN has the sign of INP - INN, 2 pF load each |
 
 ## Operating conditions
 

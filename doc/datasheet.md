@@ -131,54 +131,89 @@ holds about 0.32 V, so the sampler is well off. In low-power mode the same input
 
 Every figure below comes from one of these runs. In each of them the sampler core is the
 drawn core extracted from its layout (capacitance only), and the other leaves are their
-schematics with estimated wire loads. The model's figures come from the real-number model
-with its parameters taken from transistor runs at the same corner, and the noise is an
-estimate.
+schematics with estimated wire loads.
 
-- Sign-off: `signoff run signoff/wacsf.toml` on the circuit of commit 0833ea4, at tt
+- Sign-off: `signoff run signoff/wacsf.toml` on the circuit of commit 8ded02c, at tt
   (1.8 V, 25 C), ss_cold and ff_hot, with 10 fixed-seed mismatch samples at tt. Droop
-  runs at 85 C.
-- Core: `signoff run signoff/wacsf_core.toml` on the same circuit, for the area.
-- Fresh: `make datasheet` on the same circuit, the plotted benches at tt (droop at
-  85 C), which repeat the sign-off's typical figures.
-- Stability: `signoff sim signoff/wacsf.toml stability --corner CORNER` at tt, ss_cold
-  and ff_hot on commit 3cba187, with the loop opened at H from 0.15 to 0.9 V. The
-  stability bench runs the output buffer and bias block alone, and neither has changed
-  since commit 0833ea4.
+  runs at 85 C. The stability bench runs the output buffer and bias block alone, with H
+  from 0.15 to 0.9 V.
+- Model: `signoff sim signoff/wacsf.toml model` at tt, ss_cold and ff_hot on commit
+  9b58315, the same circuit. The model's figures come from the real-number model with its
+  parameters taken from transistor runs at the same corner, and the noise is an estimate.
+  The sign-off's own model rows predate the model's dynamic cubic and are not used
+  here.
+- Skew: `signoff run signoff/wacsf_skew.toml` on commit 9b58315 (see Process skews).
+- Core: `signoff run signoff/wacsf_core.toml` on the circuit of commit 0833ea4, for the
+  area. The drawn core has not changed since.
+- Fresh: `make datasheet` on commit 9b58315, the plotted benches at tt (droop at 85 C).
+  It repeats the sign-off's tt figures of sfdr_scan, sfdr_lp, acq_scan, acq_lp,
+  feedthrough, droop and droop_mux to the last printed digit.
 
-Typical is tt, 1.8 V, 25 C. The worst column gives the worse of the two modes and names
-its corner.
+Each corner has a column for scan mode and one for low-power mode. The droop rows hold
+in low-power mode alone, whose hold is the longer.
 
-| Figure | Bench | Scan, tt | Low power, tt | Worst | Limit | Source |
-|---|---|---|---|---|---|---|
-| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 68.1 dB | 67.1 dB | 65.5 dB (ss_cold, low power) | at least 54 dB | extracted core, sign-off and fresh |
-| SNDR, 1024 points, bin 461 | model | 59.0 dB | 60.0 dB | 58.2 dB (ff_hot, scan) | at least 51 dB | model, sign-off |
-| SFDR of the model against the transistors, sfdr_scan's record | model | 66.8 against 68.1 dB | | 1.3 dB (tt) | at most 2 dB at tt | model and extracted core, sign-off |
-| Noise at the output, rms differential | model | 266 uV | 228 uV | 300 uV (ff_hot, scan) | reported | estimate from .noise and kT/C, sign-off |
-| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0033 mV | 0.0001 mV | 0.0033 mV (tt, scan) | at most 0.4 mV | extracted core, sign-off and fresh |
-| Hold-mode feed-through, 200 kHz full scale | feedthrough | -67.8 dB | -73.9 dB | -64.8 dB (ss_cold, scan) | at most -50 dB | extracted core, sign-off and fresh |
-| Feed-through, worst of 10 mismatch samples | feedthrough | | | -63.7 dB (tt, sample 6) | at most -50 dB | extracted core, sign-off |
-| Droop over the 4 us hold, 85 C | droop | | 0.11 mV | 0.20 mV (ff_hot) | at most 0.4 mV | extracted core, sign-off and fresh |
-| Held output after a full-scale input step in hold, 85 C | droop | | 0.24 mV | 0.32 mV (ff_hot) | at most 0.4 mV (project's own row) | extracted core, sign-off and fresh |
-| Sampling pedestal at full scale | pedestal | 3.9 mV | 1.6 mV | 4.2 mV (ss_cold, scan) | reported | extracted core, sign-off |
-| Pedestal, departure from its straight line | pedestal | 0.032 mV | 0.019 mV | 0.069 mV (ss_cold, scan) | at most 0.1 mV (project's own row) | extracted core, sign-off |
-| Supply power, reference included | power | 87.1 uW | 30.9 uW | | at most 180 uW and 40 uW at tt | extracted core, sign-off |
-| Output buffer phase margin, H from 0.15 to 0.9 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg | schematic (output buffer and bias block), stability |
-| Offset at the output, untrimmed | function | -0.23 mV | -0.22 mV | | reported | extracted core, sign-off |
-| Offset, 10 mismatch samples | function | -18.6 to +24.2 mV | -18.4 to +24.3 mV | | reported | extracted core, sign-off |
-| Gain error against a gain of 1, untrimmed | function | -12.2 % | -14.4 % | -18.2 % (ff_hot, low power) | reported | extracted core, sign-off |
-| Gain error, 10 mismatch samples | function | -12.5 to -12.1 % | -14.8 to -14.1 % | | reported | extracted core, sign-off |
-| Output common mode | function | 0.93 V | 0.81 V | 0.58 V (ff_hot, low power) to 1.15 V (ss_cold, scan) | reported | extracted core, sign-off |
-| Core area (samplers, replicas, steering, tail sinks, hold capacitors) | wacsf_core | 8032 um2 | | | reported | layout, core run |
+| Figure | Bench | tt, scan | tt, low power | ss_cold, scan | ss_cold, low power | ff_hot, scan | ff_hot, low power | Limit | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| Tracking error of held samples | function | 0.011 % | 0.008 % | 0.004 % | 0.014 % | 0.016 % | 0.019 % | at most 0.5 % | sign-off, extracted core |
+| Tracking error, worst of 10 mismatch samples | function | 0.012 % | 0.014 % | | | | | at most 0.5 % | sign-off, extracted core |
+| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 85.3 dB | 76.8 dB | 68.2 dB | 73.6 dB | 70.9 dB | 69.2 dB | at least 54 dB | sign-off, extracted core |
+| Second harmonic, same record | sfdr_scan, sfdr_lp | -88.4 dBc | -92.5 dBc | -89.4 dBc | -91.2 dBc | -93.0 dBc | -101.6 dBc | reported | sign-off, extracted core |
+| SNDR, 1024 points, bin 461 | model | 59.2 dB | 60.3 dB | 60.1 dB | 61.3 dB | 57.6 dB | 58.8 dB | at least 51 dB | model run, model |
+| SFDR of the model against the transistors, sfdr_scan's record | model | 85.9 against 85.3 dB (0.67 dB) | | 69.8 against 68.2 dB (1.53 dB) | | 71.0 against 70.9 dB (0.12 dB) | | at most 2 dB at tt | model run, model and extracted core |
+| Noise at the output, rms differential | model | 282 uV | 244 uV | 246 uV | 220 uV | 322 uV | 272 uV | reported | model run, estimate from .noise and kT/C |
+| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0009 mV | 0.00004 mV | 0.0009 mV | 0.0005 mV | 0.0003 mV | 0.00008 mV | at most 0.4 mV | sign-off, extracted core |
+| Hold-mode feed-through, 200 kHz full scale | feedthrough | -70.2 dB | -68.2 dB | -65.4 dB | -64.4 dB | -77.2 dB | -76.7 dB | at most -50 dB | sign-off, extracted core |
+| Feed-through, worst of 10 mismatch samples | feedthrough | -63.7 dB | -63.0 dB | | | | | at most -50 dB | sign-off, extracted core |
+| Droop over the 4 us hold, 85 C | droop | | 0.13 mV | | 0.15 mV | | 0.19 mV | at most 0.4 mV | sign-off, extracted core |
+| Held output after a full-scale input step in hold, 85 C | droop | | 0.25 mV | | 0.21 mV | | 0.36 mV | at most 0.4 mV (project's own row) | sign-off, extracted core |
+| Sampling pedestal at full scale | pedestal | 3.8 mV | 1.6 mV | 4.3 mV | 2.0 mV | 3.6 mV | 1.2 mV | reported | sign-off, extracted core |
+| Pedestal, departure from its straight line | pedestal | 0.010 mV | 0.014 mV | 0.062 mV | 0.015 mV | 0.009 mV | 0.002 mV | at most 0.1 mV (project's own row) | sign-off, extracted core |
+| Supply power, reference included | power | 102.4 uW | 37.9 uW | | | | | at most 180 uW and 40 uW at tt | sign-off, extracted core |
+| Output buffer phase margin, H from 0.15 to 0.9 V | stability | 71.0 deg | 75.0 deg | 71.2 deg | 73.8 deg | 71.8 deg | 76.7 deg | at least 60 deg | sign-off, schematic (output buffer and bias block) |
+| TRK falling to HLD rising | phase | 3.49 ns | 3.49 ns | 4.42 ns | 4.42 ns | 3.03 ns | 3.03 ns | at least 1 ns (project's own row) | sign-off, extracted core |
+| Break of the tail current at the sampling edge, least | phase | 0.108 ns | 0.089 ns | 0.189 ns | 0.172 ns | 0.067 ns | 0.049 ns | at least 0.02 ns (project's own row) | sign-off, extracted core |
+| Output device Vsd - Vdsat, least of -FS, 0, +FS | levels | 0.42 V | 0.38 V | 0.58 V | 0.54 V | 0.28 V | 0.24 V | at least 0.05 V (project's own row) | sign-off, extracted core |
+| Gate drop BUF - G in hold, least, with the step cases | droop | 0.76 V | 0.72 V | 0.88 V | 0.86 V | 0.61 V | 0.55 V | at least 0.9 V (project's own row, out of reach) | sign-off, extracted core |
+| Sampler Vgs - Vth in hold with a full-scale step, worst | droop | -0.49 V | -0.50 V | -0.58 V | -0.58 V | -0.37 V | -0.38 V | reported | sign-off, extracted core |
+| Held gain, output over input | function | 0.882 | 0.873 | 0.900 | 0.891 | 0.852 | 0.841 | reported | sign-off, extracted core |
+| Held gain, 10 mismatch samples | function | 0.881 to 0.883 | 0.872 to 0.873 | | | | | reported | sign-off, extracted core |
+| Offset at the output, untrimmed | function | -0.22 mV | -0.21 mV | -0.19 mV | -0.18 mV | -0.26 mV | -0.22 mV | reported | sign-off, extracted core |
+| Offset, 10 mismatch samples | function | -30.6 to +34.7 mV | -30.1 to +34.7 mV | | | | | reported | sign-off, extracted core |
+| Output common mode | function | 0.94 V | 0.83 V | 1.16 V | 1.05 V | 0.72 V | 0.60 V | reported | sign-off, extracted core |
+| Core area (samplers, replicas, steering, tail sinks, hold capacitors) | wacsf_core | 8032 um2 | | | | | | reported | core run, layout |
 
-One row of the specification's plan is missed: the gate drop in hold (BUF - G) reaches
-only 0.53 V at ff_hot against the 0.9 V the plan asks for, because BUF itself sits low at
--FS. The sampler still stays 0.38 V below its threshold with a full-scale input step in
-hold, and the droop with that step meets its limit. Outside the locked corners, at fs,
-1.71 V and 85 C, the level chain bottoms out at -FS and the output device leaves
-saturation, and sfdr_lp read 29.1 dB there. No single sizing of the chain fits that
-corner and the top of the range at sf, 1.71 V, -20 C. A mode change moves OUT by 119 mV
-at tt, so the converter must take a common mode that moves with MODE.
+The gate drop and the sampler's turn-off come from the droop bench at each corner's own
+temperature, which for tt and ss_cold is not the 85 C of the droop rows. The third
+harmonic (bin 23) is the largest spur in every SFDR run, so it equals minus the SFDR.
+
+One row of the specification's plan is missed. The gate drop in hold (BUF - G) reaches
+only 0.55 V at ff_hot against the 0.9 V the plan asks for, because BUF itself sits low at
+-FS. The sampler still stays 0.37 V below its threshold with a full-scale input step in
+hold, and the droop with that step meets its limit. A mode change moves OUT by 110 mV at
+tt, so the converter must take a common mode that moves with MODE.
+
+### Process skews
+
+The kit's fs corner pairs a fast PMOS with a slow NMOS, so the input follower's Vsg falls
+while the sampler's Vgs rises and the level chain sits lowest. The sf corner does the
+reverse and puts BUF nearest VDD. A separate configuration runs the level, SFDR and
+acquisition benches at both ends, each with the low supply (skew run, extracted core).
+
+| Figure | fs, 1.71 V, 85 C, scan | fs, low power | sf, 1.71 V, -20 C, scan | sf, low power | Limit |
+|---|---|---|---|---|---|
+| Output device Vsd - Vdsat, least of -FS, 0, +FS (skew_m1_headroom) | 0.122 V | 0.137 V | 0.861 V | 0.814 V | at least 0.05 V |
+| VDD - BUF in track at +FS (skew_buf_room) | 0.477 V | 0.532 V | 0.252 V | 0.336 V | at least 0.2 V |
+| SFDR, 64 points, bin 29 (skew_sfdr_scan, skew_sfdr_lp) | 60.2 dB | 61.8 dB | 66.4 dB | 76.1 dB | at least 54 dB |
+| Acquisition error after a full-scale step (skew_acq_scan, skew_acq_lp) | 0.0001 mV | 0.0001 mV | 0.0030 mV | 0.0002 mV | at most 0.4 mV |
+| Boost into VBPI | 2.04 uA | 2.05 uA | 17 fA | 17 fA | |
+| Signal follower's current in track, -FS | 26.1 uA | 20.4 uA | 9.6 uA | 3.9 uA | |
+
+At fs the boost raises each signal follower's current from 10 and 4 uA to about 26 and
+20 uA, which lifts H at -FS to 0.27 V in scan mode and 0.29 V in low-power mode and keeps
+the output device in saturation. The third harmonic is again the largest spur (-60.2 and
+-61.8 dBc at fs). The other crossings of process, supply, temperature and passives that
+the locked corners leave out are tabulated in wacsf at the crossings (`make crossings` on
+the circuit of commit 8ded02c, extracted core), and every row is met there.
 
 ### Spectra
 

@@ -219,7 +219,8 @@ the circuit of commit 8ded02c, extracted core), and every row is met there.
 
 Each spectrum is taken from the held samples of a full-scale sine at bin 29 of a 64-point
 record, read 10 ns before the end of each hold (fresh run). The third harmonic (bin 23)
-is the largest spur, 68 dB below the signal in scan mode and 67 dB in low-power mode.
+is the largest spur, 85 dB below the signal in scan mode and 77 dB in low-power mode,
+with the second harmonic (bin 6) at -88 and -92 dBc.
 
 ![Held output spectrum, scan mode](datasheet_sfdr_scan.png)
 
@@ -228,9 +229,9 @@ is the largest spur, 68 dB below the signal in scan mode and 67 dB in low-power 
 ### Acquisition
 
 The input steps from -FS to +FS at the start of a track phase, and the output is shown
-against its held value four periods later (fresh run). The held sample is within 3.3 uV
-of its settled value after one track phase in scan mode and 0.1 uV in low-power mode.
-The steps of about 4 mV (scan) and 1.6 mV (low power) at each edge are the sampling
+against its held value four periods later (fresh run). The held sample is within 0.9 uV
+of its settled value after one track phase in scan mode and 0.04 uV in low-power mode.
+The steps of about 3.8 mV (scan) and 1.6 mV (low power) at each edge are the sampling
 pedestal, whose straight-line part over the input range is a gain error.
 
 ![Acquisition of a full-scale step](datasheet_acq.png)
@@ -238,12 +239,14 @@ pedestal, whose straight-line part over the input range is a gain error.
 ### Feed-through
 
 The clock is stopped in hold at 20 us while a 200 kHz full-scale sine drives the input
-(fresh run). The held output carries about 143 uV of the input in scan mode and 69 uV in
-low-power mode (amplitude), which is the feed-through row's -67.8 and -73.9 dB of the
-full-scale output, 0.351 and 0.342 V at the held gains of 0.878 and 0.856. The replica
-covers a little more than the sampler's own coupling, because the drawn core also
-couples each half's gate and tail tracks onto both hold nodes equally, which keeps a
-full-scale input step in hold off the held value.
+(fresh run). The held output carries about 107 uV of the input in scan mode and 136 uV
+in low-power mode (amplitude), which is the feed-through row's -70.2 and -68.2 dB of the
+tracked output's 0.349 and 0.348 V in the same runs. The replica covers a little more
+than the sampler's own coupling, because the drawn core also couples each half's gate
+and tail tracks onto both hold nodes equally, which keeps a full-scale input step in
+hold off the held value. Low-power mode couples more than scan mode, because L's sink
+was cut to ten low-power units so that droop_mux meets its limit at ff_hot, and that
+moves L's hold level in low-power mode alone.
 
 ![Hold-mode feed-through](datasheet_feedthrough.png)
 
@@ -259,57 +262,54 @@ figure is read from 0.5 us to the end of hold, scaled to 4 us.
 
 ngspice has no periodic noise analysis and its devices make no noise in a transient, so
 the noise of the held output is an estimate. The model bench counts each source once:
-kT/C of the hold capacitor for the sampler, the input buffer's and gate block's .noise at
-H in track (scaled by the output buffer's gain of about 0.97), and the output buffer's
-.noise at OUT with H held. From the sign-off's model bench at tt, differential rms, all
-but the output buffer's referred to H (they reach the output through the output buffer's
-gain):
+kT/C of the hold capacitor for the samplers, the tail sinks' and steering devices',
+input buffer's and gate block's .noise at H in track (scaled by the output buffer's gain
+of about 0.97), and the output buffer's .noise at OUT with H held. The tail's devices are
+counted on top of kT/C because in track their current noise flows into H through the
+sampler. From the model run at tt, differential rms, all but the output buffer's
+referred to H (they reach the output through the output buffer's gain):
 
 | Source | Scan | Low power |
 |---|---|---|
 | kT/C of C_H (0.99 pF per side) | 91 uV | 91 uV |
-| Core, .noise at H in track (not in the total) | 146 uV | 134 uV |
-| Samplers alone, same run (not in the total) | 99 uV | 91 uV |
-| Tail sinks and steering devices, same run (not in the total) | 107 uV | 98 uV |
-| Input buffer, .noise at H in track | 151 uV | 108 uV |
-| Gate block, .noise at H in track | 70 uV | 46 uV |
+| Tail sinks and steering devices, .noise at H in track | 107 uV | 98 uV |
+| Input buffer, .noise at H in track | 148 uV | 100 uV |
+| Gate block, .noise at H in track | 64 uV | 44 uV |
 | Output buffer, .noise at OUT with H held | 191 uV | 177 uV |
-| Total at the output | 266 uV | 228 uV |
+| Total at the output | 282 uV | 244 uV |
+| Samplers and replicas, .noise at H in track (not in the total) | 99 uV | 91 uV |
+| Whole core, same run (not in the total) | 146 uV | 134 uV |
 
-The total is 59.4 dB below a full-scale sine at the output (0.35 V peak) in scan mode.
-At ff_hot it rises to 300 uV in scan mode, with kT/C at 107 uV.
-
-The three core rows come from the .noise run in track that gives the input buffer's and
-gate block's rows, with the core's devices read apart, in `signoff sim signoff/wacsf.toml
-model --corner tt` on commit 671d476 (extracted core, the same circuit as the sign-off,
-whose other rows it repeats). The estimate counts kT/C for the core. The samplers alone
-come within 10 % of it, but the tail's devices add about as much again, because in track
-their current noise flows into H through the sampler, and the estimate leaves that out.
-With the core's row in place of kT/C the total at the output would be 288 uV in scan mode
-and 247 uV in low-power mode at tt.
+The total is 58.9 dB below a full-scale sine at the output (0.35 V peak) in scan mode.
+At ff_hot it rises to 322 uV in scan mode, with kT/C at 107 uV. The samplers' own .noise
+comes within 10 % of kT/C, so it is not counted again, and the whole core's row is
+printed for comparison only.
 
 The SNDR rows come from the real-number model (model/wacsf.sv), whose gain, second- and
 third-order terms, pedestal, level-dependent time constant, feed-through, droop and noise
-are taken from transistor runs at the same corner, with the core extracted. It runs
-1024-point coherent records at bin 461, which is 0.450 MHz at 1 MS/s and 56.3 kHz at
-125 kS/s. On the sfdr_scan record the model gives 66.8 dB against the
-transistors' 68.1 dB at tt, 68.5 against 67.7 dB at ss_cold and 75.7 against 74.7 dB at
-ff_hot.
+are taken from transistor runs at the same corner, with the core extracted. Held samples
+of a moving input carry a cubic beyond the static curve, because their delay moves with
+the level. The model bench fits it from 24 held samples of a full-scale sine at 0.31 of
+the sampling rate and adds it to the pedestal's cubic. The model runs 1024-point
+coherent records at bin 461, which is 0.450 MHz at 1 MS/s and 56.3 kHz at 125 kS/s. On
+the sfdr_scan record the model gives 85.9 dB against the transistors' 85.3 dB at tt,
+69.8 against 68.2 dB at ss_cold and 71.0 against 70.9 dB at ff_hot (model run).
 
 The model can't represent a sampler that stays partly on in hold. Its only path from the
 input to the held value is one feed-through share, fitted in phase at 200 kHz, so it
 takes the size of a leak through the sampler's channel but not the distortion that comes
 with it. With one unit in the scan-mode leg of the tail mirror (a planted fault) the
-sampler is not turned off in hold, and at tt the transistors read 36.9 dB of SFDR on the
-sfdr_scan record against 61.6 dB from the model refitted from them (model bench on
-commit 671d476 with the fault applied, extracted core). The model also takes no input
-common mode, supply, temperature, reference current, source or load of its own, and it
-holds only for the corner and the benches it was fitted at. It doesn't clip beyond full
-scale or slew, samples at the falling edge of CLK without the phase generator's delay or
-jitter, and uses one droop rate and one feed-through share for each mode at every level
-and frequency. Its droop is fitted at the corner's own temperature (25 C at tt), not at
-the 85 C of the droop row. Its noise is one white draw for each held sample, and its
-parameters carry no mismatch.
+sampler is not turned off in hold, and at tt the transistors read 36.6 dB of SFDR on the
+sfdr_scan record against 48.5 dB from the model refitted from them (model bench at tt on
+commit cc09de2 with the fault applied, extracted core). The fault is still caught twice,
+by model_agreement at 11.9 dB (at most 2 dB) and by sndr_model_scan, whose model reads
+48.1 dB (at least 51 dB). The model also takes no input common mode, supply, temperature, reference
+current, source or load of its own, and it holds only for the corner and the benches it
+was fitted at. It doesn't clip beyond full scale or slew, samples at the falling edge of
+CLK without the phase generator's delay or jitter, and uses one droop rate and one
+feed-through share for each mode at every level and frequency. Its droop is fitted at
+the corner's own temperature (25 C at tt), not at the 85 C of the droop row. Its noise
+is one white draw for each held sample, and its parameters carry no mismatch.
 
 ## Layout
 
@@ -321,5 +321,5 @@ and are simulated as schematics.
 
 ![wacsf core layout](wacsf_core_layout.png)
 
-The plots are made by `make datasheet` (doc/datasheet_plots.tcl) and the layout picture by
-`make layout-png`.
+The plots are made by `make datasheet` (doc/datasheet_plots.tcl), here on commit 9b58315
+at tt with the core extracted, and the layout picture by `make layout-png`.

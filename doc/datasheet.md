@@ -7,7 +7,7 @@ in a row: a PMOS source follower buffers the input (BUF), an NMOS switched sourc
 tracks onto a 1 pF hold capacitor (H), and a folded flipped voltage follower drives the
 converter (OUT). A replica device on each hold node, driven from the other half, cancels
 the hold-mode feed-through. Every bias current comes from a 1 uA reference, so there is
-no self-biased block to start up.
+no self-biased block to start up and no bias loop.
 
 ## Operation
 
@@ -24,9 +24,8 @@ instant needs no separate timing.
 When CLK falls, TRK falls first and opens the bypass of R_G. HLDB then falls and HLD
 rises, which moves the tail current from H to G and is the real sampling instant. When
 CLK rises the order is reversed, so the tail returns to H before the bypass closes. The
-sign-off's phase run at tt (extracted core)
-reads these times after the clock source falls through half the supply, the same in both
-modes:
+sign-off's phase run at tt (extracted core) reads these times after the clock source
+falls through half the supply, the same in both modes:
 
 | Edge, at half the supply | Time |
 |---|---|
@@ -34,7 +33,7 @@ modes:
 | HLDB falls | 3.8 ns |
 | HLD rises (sampling instant) | 3.9 ns |
 
-The gap from TRK to HLD is 3.49 ns, and the tail current breaks for 0.084 to 0.205 ns
+The gap from TRK to HLD is 3.49 ns, and the tail current breaks for 0.089 to 0.215 ns
 (neither steering device above 1 % of the tail) before it reaches G. The order at the
 rising edge is read from the phase generator's netlist and is not measured by a bench.
 
@@ -49,40 +48,60 @@ mirror units. The nominal currents below follow from the mirror ratios.
 
 | Branch, each half unless noted | Scan mode | Low-power mode |
 |---|---|---|
-| Input follower | 10 uA | 4 uA |
+| Input follower (MFP, 40 VBPI units) | 10 uA | 4 uA |
+| L follower (MLFP, 16 VBPI units) | 4 uA | 1.6 uA |
 | Sampler tail (from VDD in track, from BUF in hold) | 6 uA | 1.5 uA |
-| Replica drive L | 1 uA | 1 uA |
+| Replica drive L, from the L follower (4 units, plus 10 in low-power mode) | 1 uA | 0.88 uA |
 | Output buffer | 7.5 uA | 1.9 uA |
 | Output buffer cascode bias, shared | 0.5 uA | 0.13 uA |
 | Bias block, reference included, shared | 7.3 uA | 3.5 uA |
+| Boost sense (MBK and MBP), shared | 0.62 uA at tt | 0.62 uA at tt |
+| Boost into the VBPI diode (MBO), shared | 0.5 pA at tt | 0.5 pA at tt |
 
-The input follower's current also feeds L, and the tail in hold, so the tail draws from
-VDD only while tracking. Averaged over a period the branches add up to 48.8 uA in scan
-mode and 16.9 uA in low-power mode, or 87.8 uW and 30.4 uW at 1.8 V. The sign-off's power
-run measures 87.1 uW and 30.9 uW at tt (extracted core), within 1 % and 2 % of those
-sums.
+Each input buffer has two followers on the same input. The signal follower drives BUF,
+which feeds R_G and the tail in hold, and the L follower drives RBUF, from which R_L
+hangs. L's current moves with the signal near -FS, where its sink leaves saturation, and
+its own follower keeps that out of BUF. The tail draws from VDD only while tracking.
+
+The boost is there for the fs process skew, where a fast PMOS meets a slow NMOS and the
+level chain sits lowest. MBN, an lvt NMOS on MBK's 0.25 uA, copies the sampler's Vgs, and
+MBP, an lvt PMOS with that Vgs as its Vsg, turns it into a current that rises steeply when
+the PMOS is fast. MBT sinks up to 0.75 uA of it, and only the excess flows in MBD and is
+copied 1.5 times into the VBPI diode. In both modes each signal follower then gets 8
+times the boost and each L follower 3.2 times. Every branch hangs from the reference,
+with no loop. The levels bench prints the boost as 0.5 pA at tt, 4 fA at ss_cold and
+6 nA at ff_hot (sign-off, extracted core), and 2.04 uA at fs, 1.71 V, 85 C (skew run,
+see Process skews below). MBP's 0.37 uA at tt was read from an ngspice operating point
+of the sign-off's power netlist at tt (extracted core). The other currents of the table
+follow from the mirror ratios.
+
+Averaged over a period the branches add up to 57.4 uA in scan mode and 20.8 uA in
+low-power mode, or 103.4 uW and 37.4 uW at 1.8 V. The sign-off's power run measures
+102.4 uW and 37.9 uW at tt (extracted core), within 1 % and 2 % of those sums.
 
 A mode change moves the levels, so the converter must allow for it. At mid-scale and tt
-the output common mode falls from 0.93 V in scan mode to 0.81 V in low-power mode.
+the output common mode falls from 0.94 V in scan mode to 0.83 V in low-power mode, a
+shift of 110 mV (sign-off, levels, extracted core).
 
 ### Level chain
 
 Every stage is a follower, so OUTP follows INP with a gain of about 0.87, and the chain
 shifts the level up by a PMOS Vsg, down by the sampler's Vgs and up again by the output
-device's Vsg. The sign-off's levels run at tt in scan mode (extracted core) gives, for one half at the end of track:
+device's Vsg. The sign-off's levels run at tt in scan mode (extracted core) gives, for
+one half at the end of track:
 
 | Input INP | BUFP | HP | OUTP |
 |---|---|---|---|
-| 0.25 V (-FS) | 0.866 V | 0.311 V | 0.758 V |
-| 0.45 V (0) | 1.058 V | 0.489 V | 0.931 V |
-| 0.65 V (+FS) | 1.250 V | 0.668 V | 1.105 V |
+| 0.25 V (-FS) | 0.877 V | 0.321 V | 0.767 V |
+| 0.45 V (0) | 1.070 V | 0.500 V | 0.941 V |
+| 0.65 V (+FS) | 1.263 V | 0.680 V | 1.116 V |
 
-As a worked example take +FS, with INP at 0.65 V and INN at 0.25 V. BUFP sits 0.60 V
-above INP, HP 0.58 V below BUFP, and OUTP 0.44 V above HP, at 1.105 V. OUTN sits at
-0.758 V, so the differential output is 0.347 V for 0.4 V in, a gain of 0.87 in track
-(0.878 for the held samples). In hold at -FS, G sits 0.74 V below BUF at 0.052 V while H
-holds 0.31 V, so the sampler is well off. In low-power mode the same input gives 0.983 V
-and 0.642 V on the outputs, which is 0.341 V differential around 0.81 V.
+As a worked example take +FS, with INP at 0.65 V and INN at 0.25 V. BUFP sits 0.61 V
+above INP, HP 0.58 V below BUFP, and OUTP 0.44 V above HP, at 1.116 V. OUTN sits at
+0.767 V, so the differential output is 0.349 V for 0.4 V in, a gain of 0.87 in track
+(0.882 for the held samples). In hold at -FS, G sits 0.76 V below BUF at 0.053 V while H
+holds about 0.32 V, so the sampler is well off. In low-power mode the same input gives
+1.005 V and 0.658 V on the outputs, which is 0.347 V differential around 0.83 V.
 
 ## Pins
 
@@ -94,7 +113,7 @@ and 0.642 V on the outputs, which is 0.341 V differential around 0.81 V.
 | CLK | digital input | 0 to VDD | high is track, the falling edge samples, 50 % duty at 1 MHz or 125 kHz |
 | MODE | digital input, static | 0 or VDD | VDD is scan mode, VSS is low-power mode |
 | IBIAS | current input | 1 uA | reference current from VDD flowing into the pin, which sinks it to VSS through a diode-connected NMOS |
-| OUTP, OUTN | analog output | 0.64 to 1.10 V at tt | OUTP - OUTN has the sign of INP - INN, 2 pF load each |
+| OUTP, OUTN | analog output | 0.66 to 1.12 V at tt | OUTP - OUTN has the sign of INP - INN, 2 pF load each |
 
 ## Operating conditions
 
@@ -112,60 +131,96 @@ and 0.642 V on the outputs, which is 0.341 V differential around 0.81 V.
 
 Every figure below comes from one of these runs. In each of them the sampler core is the
 drawn core extracted from its layout (capacitance only), and the other leaves are their
-schematics with estimated wire loads. The model's figures come from the real-number model
-with its parameters taken from transistor runs at the same corner, and the noise is an
-estimate.
+schematics with estimated wire loads.
 
-- Sign-off: `signoff run signoff/wacsf.toml` on the circuit of commit 0833ea4, at tt
+- Sign-off: `signoff run signoff/wacsf.toml` on the circuit of commit 8ded02c, at tt
   (1.8 V, 25 C), ss_cold and ff_hot, with 10 fixed-seed mismatch samples at tt. Droop
-  runs at 85 C.
-- Core: `signoff run signoff/wacsf_core.toml` on the same circuit, for the area.
-- Fresh: `make datasheet` on the same circuit, the plotted benches at tt (droop at
-  85 C), which repeat the sign-off's typical figures.
-- Stability: `signoff sim signoff/wacsf.toml stability --corner CORNER` at tt, ss_cold
-  and ff_hot on commit 3cba187, with the loop opened at H from 0.15 to 0.9 V. The
-  stability bench runs the output buffer and bias block alone, and neither has changed
-  since commit 0833ea4.
+  runs at 85 C. The stability bench runs the output buffer and bias block alone, with H
+  from 0.15 to 0.9 V.
+- Model: `signoff sim signoff/wacsf.toml model` at tt, ss_cold and ff_hot on commit
+  9b58315, the same circuit. The model's figures come from the real-number model with its
+  parameters taken from transistor runs at the same corner, and the noise is an estimate.
+  The sign-off's own model rows predate the model's dynamic cubic and are not used
+  here.
+- Skew: `signoff run signoff/wacsf_skew.toml` on commit 9b58315 (see Process skews).
+- Core: `signoff run signoff/wacsf_core.toml` on the circuit of commit 0833ea4, for the
+  area. The drawn core has not changed since.
+- Fresh: `make datasheet` on commit 9b58315, the plotted benches at tt (droop at 85 C).
+  It repeats the sign-off's tt figures of sfdr_scan, sfdr_lp, acq_scan, acq_lp,
+  feedthrough, droop and droop_mux to the last printed digit.
 
-Typical is tt, 1.8 V, 25 C. The worst column gives the worse of the two modes and names
-its corner.
+Each corner has a column for scan mode and one for low-power mode. The droop rows hold
+in low-power mode alone, whose hold is the longer.
 
-| Figure | Bench | Scan, tt | Low power, tt | Worst | Limit | Source |
-|---|---|---|---|---|---|---|
-| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 68.1 dB | 67.1 dB | 65.5 dB (ss_cold, low power) | at least 54 dB | extracted core, sign-off and fresh |
-| SNDR, 1024 points, bin 461 | model | 59.0 dB | 60.0 dB | 58.2 dB (ff_hot, scan) | at least 51 dB | model, sign-off |
-| SFDR of the model against the transistors, sfdr_scan's record | model | 66.8 against 68.1 dB | | 1.3 dB (tt) | at most 2 dB at tt | model and extracted core, sign-off |
-| Noise at the output, rms differential | model | 266 uV | 228 uV | 300 uV (ff_hot, scan) | reported | estimate from .noise and kT/C, sign-off |
-| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0033 mV | 0.0001 mV | 0.0033 mV (tt, scan) | at most 0.4 mV | extracted core, sign-off and fresh |
-| Hold-mode feed-through, 200 kHz full scale | feedthrough | -67.8 dB | -73.9 dB | -64.8 dB (ss_cold, scan) | at most -50 dB | extracted core, sign-off and fresh |
-| Feed-through, worst of 10 mismatch samples | feedthrough | | | -63.7 dB (tt, sample 6) | at most -50 dB | extracted core, sign-off |
-| Droop over the 4 us hold, 85 C | droop | | 0.11 mV | 0.20 mV (ff_hot) | at most 0.4 mV | extracted core, sign-off and fresh |
-| Held output after a full-scale input step in hold, 85 C | droop | | 0.24 mV | 0.32 mV (ff_hot) | at most 0.4 mV (project's own row) | extracted core, sign-off and fresh |
-| Sampling pedestal at full scale | pedestal | 3.9 mV | 1.6 mV | 4.2 mV (ss_cold, scan) | reported | extracted core, sign-off |
-| Pedestal, departure from its straight line | pedestal | 0.032 mV | 0.019 mV | 0.069 mV (ss_cold, scan) | at most 0.1 mV (project's own row) | extracted core, sign-off |
-| Supply power, reference included | power | 87.1 uW | 30.9 uW | | at most 180 uW and 40 uW at tt | extracted core, sign-off |
-| Output buffer phase margin, H from 0.15 to 0.9 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg | schematic (output buffer and bias block), stability |
-| Offset at the output, untrimmed | function | -0.23 mV | -0.22 mV | | reported | extracted core, sign-off |
-| Offset, 10 mismatch samples | function | -18.6 to +24.2 mV | -18.4 to +24.3 mV | | reported | extracted core, sign-off |
-| Gain error against a gain of 1, untrimmed | function | -12.2 % | -14.4 % | -18.2 % (ff_hot, low power) | reported | extracted core, sign-off |
-| Gain error, 10 mismatch samples | function | -12.5 to -12.1 % | -14.8 to -14.1 % | | reported | extracted core, sign-off |
-| Output common mode | function | 0.93 V | 0.81 V | 0.58 V (ff_hot, low power) to 1.15 V (ss_cold, scan) | reported | extracted core, sign-off |
-| Core area (samplers, replicas, steering, tail sinks, hold capacitors) | wacsf_core | 8032 um2 | | | reported | layout, core run |
+| Figure | Bench | tt, scan | tt, low power | ss_cold, scan | ss_cold, low power | ff_hot, scan | ff_hot, low power | Limit | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| Tracking error of held samples | function | 0.011 % | 0.008 % | 0.004 % | 0.014 % | 0.016 % | 0.019 % | at most 0.5 % | sign-off, extracted core |
+| Tracking error, worst of 10 mismatch samples | function | 0.012 % | 0.014 % | | | | | at most 0.5 % | sign-off, extracted core |
+| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 85.3 dB | 76.8 dB | 68.2 dB | 73.6 dB | 70.9 dB | 69.2 dB | at least 54 dB | sign-off, extracted core |
+| Second harmonic, same record | sfdr_scan, sfdr_lp | -88.4 dBc | -92.5 dBc | -89.4 dBc | -91.2 dBc | -93.0 dBc | -101.6 dBc | reported | sign-off, extracted core |
+| SNDR, 1024 points, bin 461 | model | 59.2 dB | 60.3 dB | 60.1 dB | 61.3 dB | 57.6 dB | 58.8 dB | at least 51 dB | model run, model |
+| SFDR of the model against the transistors, sfdr_scan's record | model | 85.9 against 85.3 dB (0.67 dB) | | 69.8 against 68.2 dB (1.53 dB) | | 71.0 against 70.9 dB (0.12 dB) | | at most 2 dB at tt | model run, model and extracted core |
+| Noise at the output, rms differential | model | 282 uV | 244 uV | 246 uV | 220 uV | 322 uV | 272 uV | reported | model run, estimate from .noise and kT/C |
+| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0009 mV | 0.00004 mV | 0.0009 mV | 0.0005 mV | 0.0003 mV | 0.00008 mV | at most 0.4 mV | sign-off, extracted core |
+| Hold-mode feed-through, 200 kHz full scale | feedthrough | -70.2 dB | -68.2 dB | -65.4 dB | -64.4 dB | -77.2 dB | -76.7 dB | at most -50 dB | sign-off, extracted core |
+| Feed-through, worst of 10 mismatch samples | feedthrough | -63.7 dB | -63.0 dB | | | | | at most -50 dB | sign-off, extracted core |
+| Droop over the 4 us hold, 85 C | droop | | 0.13 mV | | 0.15 mV | | 0.19 mV | at most 0.4 mV | sign-off, extracted core |
+| Held output after a full-scale input step in hold, 85 C | droop | | 0.25 mV | | 0.21 mV | | 0.36 mV | at most 0.4 mV (project's own row) | sign-off, extracted core |
+| Sampling pedestal at full scale | pedestal | 3.8 mV | 1.6 mV | 4.3 mV | 2.0 mV | 3.6 mV | 1.2 mV | reported | sign-off, extracted core |
+| Pedestal, departure from its straight line | pedestal | 0.010 mV | 0.014 mV | 0.062 mV | 0.015 mV | 0.009 mV | 0.002 mV | at most 0.1 mV (project's own row) | sign-off, extracted core |
+| Supply power, reference included | power | 102.4 uW | 37.9 uW | | | | | at most 180 uW and 40 uW at tt | sign-off, extracted core |
+| Output buffer phase margin, H from 0.15 to 0.9 V | stability | 71.0 deg | 75.0 deg | 71.2 deg | 73.8 deg | 71.8 deg | 76.7 deg | at least 60 deg | sign-off, schematic (output buffer and bias block) |
+| TRK falling to HLD rising | phase | 3.49 ns | 3.49 ns | 4.42 ns | 4.42 ns | 3.03 ns | 3.03 ns | at least 1 ns (project's own row) | sign-off, extracted core |
+| Break of the tail current at the sampling edge, least | phase | 0.108 ns | 0.089 ns | 0.189 ns | 0.172 ns | 0.067 ns | 0.049 ns | at least 0.02 ns (project's own row) | sign-off, extracted core |
+| Output device Vsd - Vdsat, least of -FS, 0, +FS | levels | 0.42 V | 0.38 V | 0.58 V | 0.54 V | 0.28 V | 0.24 V | at least 0.05 V (project's own row) | sign-off, extracted core |
+| Gate drop BUF - G in hold, least, with the step cases | droop | 0.76 V | 0.72 V | 0.88 V | 0.86 V | 0.61 V | 0.55 V | at least 0.9 V (project's own row, out of reach) | sign-off, extracted core |
+| Sampler Vgs - Vth in hold with a full-scale step, worst | droop | -0.49 V | -0.50 V | -0.58 V | -0.58 V | -0.37 V | -0.38 V | reported | sign-off, extracted core |
+| Held gain, output over input | function | 0.882 | 0.873 | 0.900 | 0.891 | 0.852 | 0.841 | reported | sign-off, extracted core |
+| Held gain, 10 mismatch samples | function | 0.881 to 0.883 | 0.872 to 0.873 | | | | | reported | sign-off, extracted core |
+| Offset at the output, untrimmed | function | -0.22 mV | -0.21 mV | -0.19 mV | -0.18 mV | -0.26 mV | -0.22 mV | reported | sign-off, extracted core |
+| Offset, 10 mismatch samples | function | -30.6 to +34.7 mV | -30.1 to +34.7 mV | | | | | reported | sign-off, extracted core |
+| Output common mode | function | 0.94 V | 0.83 V | 1.16 V | 1.05 V | 0.72 V | 0.60 V | reported | sign-off, extracted core |
+| Core area (samplers, replicas, steering, tail sinks, hold capacitors) | wacsf_core | 8032 um2 | | | | | | reported | core run, layout |
 
-One row of the specification's plan is missed: the gate drop in hold (BUF - G) reaches
-only 0.53 V at ff_hot against the 0.9 V the plan asks for, because BUF itself sits low at
--FS. The sampler still stays 0.38 V below its threshold with a full-scale input step in
-hold, and the droop with that step meets its limit. Outside the locked corners, at fs,
-1.71 V and 85 C, the level chain bottoms out at -FS and the output device leaves
-saturation, and sfdr_lp read 29.1 dB there. No single sizing of the chain fits that
-corner and the top of the range at sf, 1.71 V, -20 C. A mode change moves OUT by 119 mV
-at tt, so the converter must take a common mode that moves with MODE.
+The gate drop and the sampler's turn-off come from the droop bench at each corner's own
+temperature, which for tt and ss_cold is not the 85 C of the droop rows. The third
+harmonic (bin 23) is the largest spur in every SFDR run, so it equals minus the SFDR.
+
+One row of the specification's plan is missed. The gate drop in hold (BUF - G) reaches
+only 0.55 V at ff_hot against the 0.9 V the plan asks for, because BUF itself sits low at
+-FS. The sampler still stays 0.37 V below its threshold with a full-scale input step in
+hold, and the droop with that step meets its limit. A mode change moves OUT by 110 mV at
+tt, so the converter must take a common mode that moves with MODE.
+
+### Process skews
+
+The kit's fs corner pairs a fast PMOS with a slow NMOS, so the input follower's Vsg falls
+while the sampler's Vgs rises and the level chain sits lowest. The sf corner does the
+reverse and puts BUF nearest VDD. A separate configuration runs the level, SFDR and
+acquisition benches at both ends, each with the low supply (skew run, extracted core).
+
+| Figure | fs, 1.71 V, 85 C, scan | fs, low power | sf, 1.71 V, -20 C, scan | sf, low power | Limit |
+|---|---|---|---|---|---|
+| Output device Vsd - Vdsat, least of -FS, 0, +FS (skew_m1_headroom) | 0.122 V | 0.137 V | 0.861 V | 0.814 V | at least 0.05 V |
+| VDD - BUF in track at +FS (skew_buf_room) | 0.477 V | 0.532 V | 0.252 V | 0.336 V | at least 0.2 V |
+| SFDR, 64 points, bin 29 (skew_sfdr_scan, skew_sfdr_lp) | 60.2 dB | 61.8 dB | 66.4 dB | 76.1 dB | at least 54 dB |
+| Acquisition error after a full-scale step (skew_acq_scan, skew_acq_lp) | 0.0001 mV | 0.0001 mV | 0.0030 mV | 0.0002 mV | at most 0.4 mV |
+| Boost into VBPI | 2.04 uA | 2.05 uA | 17 fA | 17 fA | |
+| Signal follower's current in track, -FS | 26.1 uA | 20.4 uA | 9.6 uA | 3.9 uA | |
+
+At fs the boost raises each signal follower's current from 10 and 4 uA to about 26 and
+20 uA, which lifts H at -FS to 0.27 V in scan mode and 0.29 V in low-power mode and keeps
+the output device in saturation. The third harmonic is again the largest spur (-60.2 and
+-61.8 dBc at fs). The other crossings of process, supply, temperature and passives that
+the locked corners leave out are tabulated in wacsf at the crossings (`make crossings` on
+the circuit of commit 8ded02c, extracted core), and every row is met there.
 
 ### Spectra
 
 Each spectrum is taken from the held samples of a full-scale sine at bin 29 of a 64-point
 record, read 10 ns before the end of each hold (fresh run). The third harmonic (bin 23)
-is the largest spur, 68 dB below the signal in scan mode and 67 dB in low-power mode.
+is the largest spur, 85 dB below the signal in scan mode and 77 dB in low-power mode,
+with the second harmonic (bin 6) at -88 and -92 dBc.
 
 ![Held output spectrum, scan mode](datasheet_sfdr_scan.png)
 
@@ -174,9 +229,9 @@ is the largest spur, 68 dB below the signal in scan mode and 67 dB in low-power 
 ### Acquisition
 
 The input steps from -FS to +FS at the start of a track phase, and the output is shown
-against its held value four periods later (fresh run). The held sample is within 3.3 uV
-of its settled value after one track phase in scan mode and 0.1 uV in low-power mode.
-The steps of about 4 mV (scan) and 1.6 mV (low power) at each edge are the sampling
+against its held value four periods later (fresh run). The held sample is within 0.9 uV
+of its settled value after one track phase in scan mode and 0.04 uV in low-power mode.
+The steps of about 3.8 mV (scan) and 1.6 mV (low power) at each edge are the sampling
 pedestal, whose straight-line part over the input range is a gain error.
 
 ![Acquisition of a full-scale step](datasheet_acq.png)
@@ -184,12 +239,14 @@ pedestal, whose straight-line part over the input range is a gain error.
 ### Feed-through
 
 The clock is stopped in hold at 20 us while a 200 kHz full-scale sine drives the input
-(fresh run). The held output carries about 143 uV of the input in scan mode and 69 uV in
-low-power mode (amplitude), which is the feed-through row's -67.8 and -73.9 dB of the
-full-scale output, 0.351 and 0.342 V at the held gains of 0.878 and 0.856. The replica
-covers a little more than the sampler's own coupling, because the drawn core also
-couples each half's gate and tail tracks onto both hold nodes equally, which keeps a
-full-scale input step in hold off the held value.
+(fresh run). The held output carries about 107 uV of the input in scan mode and 136 uV
+in low-power mode (amplitude), which is the feed-through row's -70.2 and -68.2 dB of the
+tracked output's 0.349 and 0.348 V in the same runs. The replica covers a little more
+than the sampler's own coupling, because the drawn core also couples each half's gate
+and tail tracks onto both hold nodes equally, which keeps a full-scale input step in
+hold off the held value. Low-power mode couples more than scan mode, because L's sink
+was cut to ten low-power units so that droop_mux meets its limit at ff_hot, and that
+moves L's hold level in low-power mode alone.
 
 ![Hold-mode feed-through](datasheet_feedthrough.png)
 
@@ -205,57 +262,54 @@ figure is read from 0.5 us to the end of hold, scaled to 4 us.
 
 ngspice has no periodic noise analysis and its devices make no noise in a transient, so
 the noise of the held output is an estimate. The model bench counts each source once:
-kT/C of the hold capacitor for the sampler, the input buffer's and gate block's .noise at
-H in track (scaled by the output buffer's gain of about 0.97), and the output buffer's
-.noise at OUT with H held. From the sign-off's model bench at tt, differential rms, all
-but the output buffer's referred to H (they reach the output through the output buffer's
-gain):
+kT/C of the hold capacitor for the samplers, the tail sinks' and steering devices',
+input buffer's and gate block's .noise at H in track (scaled by the output buffer's gain
+of about 0.97), and the output buffer's .noise at OUT with H held. The tail's devices are
+counted on top of kT/C because in track their current noise flows into H through the
+sampler. From the model run at tt, differential rms, all but the output buffer's
+referred to H (they reach the output through the output buffer's gain):
 
 | Source | Scan | Low power |
 |---|---|---|
 | kT/C of C_H (0.99 pF per side) | 91 uV | 91 uV |
-| Core, .noise at H in track (not in the total) | 146 uV | 134 uV |
-| Samplers alone, same run (not in the total) | 99 uV | 91 uV |
-| Tail sinks and steering devices, same run (not in the total) | 107 uV | 98 uV |
-| Input buffer, .noise at H in track | 151 uV | 108 uV |
-| Gate block, .noise at H in track | 70 uV | 46 uV |
+| Tail sinks and steering devices, .noise at H in track | 107 uV | 98 uV |
+| Input buffer, .noise at H in track | 148 uV | 100 uV |
+| Gate block, .noise at H in track | 64 uV | 44 uV |
 | Output buffer, .noise at OUT with H held | 191 uV | 177 uV |
-| Total at the output | 266 uV | 228 uV |
+| Total at the output | 282 uV | 244 uV |
+| Samplers and replicas, .noise at H in track (not in the total) | 99 uV | 91 uV |
+| Whole core, same run (not in the total) | 146 uV | 134 uV |
 
-The total is 59.4 dB below a full-scale sine at the output (0.35 V peak) in scan mode.
-At ff_hot it rises to 300 uV in scan mode, with kT/C at 107 uV.
-
-The three core rows come from the .noise run in track that gives the input buffer's and
-gate block's rows, with the core's devices read apart, in `signoff sim signoff/wacsf.toml
-model --corner tt` on commit 671d476 (extracted core, the same circuit as the sign-off,
-whose other rows it repeats). The estimate counts kT/C for the core. The samplers alone
-come within 10 % of it, but the tail's devices add about as much again, because in track
-their current noise flows into H through the sampler, and the estimate leaves that out.
-With the core's row in place of kT/C the total at the output would be 288 uV in scan mode
-and 247 uV in low-power mode at tt.
+The total is 58.9 dB below a full-scale sine at the output (0.35 V peak) in scan mode.
+At ff_hot it rises to 322 uV in scan mode, with kT/C at 107 uV. The samplers' own .noise
+comes within 10 % of kT/C, so it is not counted again, and the whole core's row is
+printed for comparison only.
 
 The SNDR rows come from the real-number model (model/wacsf.sv), whose gain, second- and
 third-order terms, pedestal, level-dependent time constant, feed-through, droop and noise
-are taken from transistor runs at the same corner, with the core extracted. It runs
-1024-point coherent records at bin 461, which is 0.450 MHz at 1 MS/s and 56.3 kHz at
-125 kS/s. On the sfdr_scan record the model gives 66.8 dB against the
-transistors' 68.1 dB at tt, 68.5 against 67.7 dB at ss_cold and 75.7 against 74.7 dB at
-ff_hot.
+are taken from transistor runs at the same corner, with the core extracted. Held samples
+of a moving input carry a cubic beyond the static curve, because their delay moves with
+the level. The model bench fits it from 24 held samples of a full-scale sine at 0.31 of
+the sampling rate and adds it to the pedestal's cubic. The model runs 1024-point
+coherent records at bin 461, which is 0.450 MHz at 1 MS/s and 56.3 kHz at 125 kS/s. On
+the sfdr_scan record the model gives 85.9 dB against the transistors' 85.3 dB at tt,
+69.8 against 68.2 dB at ss_cold and 71.0 against 70.9 dB at ff_hot (model run).
 
 The model can't represent a sampler that stays partly on in hold. Its only path from the
 input to the held value is one feed-through share, fitted in phase at 200 kHz, so it
 takes the size of a leak through the sampler's channel but not the distortion that comes
 with it. With one unit in the scan-mode leg of the tail mirror (a planted fault) the
-sampler is not turned off in hold, and at tt the transistors read 36.9 dB of SFDR on the
-sfdr_scan record against 61.6 dB from the model refitted from them (model bench on
-commit 671d476 with the fault applied, extracted core). The model also takes no input
-common mode, supply, temperature, reference current, source or load of its own, and it
-holds only for the corner and the benches it was fitted at. It doesn't clip beyond full
-scale or slew, samples at the falling edge of CLK without the phase generator's delay or
-jitter, and uses one droop rate and one feed-through share for each mode at every level
-and frequency. Its droop is fitted at the corner's own temperature (25 C at tt), not at
-the 85 C of the droop row. Its noise is one white draw for each held sample, and its
-parameters carry no mismatch.
+sampler is not turned off in hold, and at tt the transistors read 36.6 dB of SFDR on the
+sfdr_scan record against 48.5 dB from the model refitted from them (model bench at tt on
+commit cc09de2 with the fault applied, extracted core). The fault is still caught twice,
+by model_agreement at 11.9 dB (at most 2 dB) and by sndr_model_scan, whose model reads
+48.1 dB (at least 51 dB). The model also takes no input common mode, supply, temperature, reference
+current, source or load of its own, and it holds only for the corner and the benches it
+was fitted at. It doesn't clip beyond full scale or slew, samples at the falling edge of
+CLK without the phase generator's delay or jitter, and uses one droop rate and one
+feed-through share for each mode at every level and frequency. Its droop is fitted at
+the corner's own temperature (25 C at tt), not at the 85 C of the droop row. Its noise
+is one white draw for each held sample, and its parameters carry no mismatch.
 
 ## Layout
 
@@ -267,5 +321,5 @@ and are simulated as schematics.
 
 ![wacsf core layout](wacsf_core_layout.png)
 
-The plots are made by `make datasheet` (doc/datasheet_plots.tcl) and the layout picture by
-`make layout-png`.
+The plots are made by `make datasheet` (doc/datasheet_plots.tcl), here on commit 9b58315
+at tt with the core extracted, and the layout picture by `make layout-png`.

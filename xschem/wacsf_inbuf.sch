@@ -212,8 +212,8 @@ at tt, so H clears the tail stack at ff_hot} 240 45 0 0 0.2 0.2 {layer=8}
 T {L's follower, P half} -60 210 0 0 0.4 0.4 {}
 T {L's follower, N half} 860 210 0 1 0.4 0.4 {}
 T {16 units of the VBPI diode, 4 uA in scan
-and 1.6 uA in low power: feeds R_L, so I_L
-no longer comes from BUF in track} 240 275 0 0 0.2 0.2 {layer=8}
+and 1.6 uA in low power. It feeds R_L, so
+I_L stays off BUF in track} 240 275 0 0 0.2 0.2 {layer=8}
 T {a copy of MFP on the same input, body on
 source. Its 3.2 uA in scan is near MFP's
 4.4 uA in hold, where L must track G} 240 445 0 0 0.2 0.2 {layer=8}

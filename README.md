@@ -240,7 +240,11 @@ make check
 ```
 
 On a fresh clone of commit 05ec22b with an empty HOME, `make function` took 80 s and
-`make levels` 119 s (wall clock, `/usr/bin/time`). CI_TIMES
+`make levels` 119 s (wall clock, `/usr/bin/time`). `.ci/run`, which calls `make check`,
+took 1443 s of wall clock and 8085 s of user plus system time on 8 cores, on a fresh clone
+of commit 36871f1 with an empty HOME (`/usr/bin/time bash .ci/run`). It ended with wacsf
+SIGNOFF OPEN (gate_drop, out of reach), wacsf_core and wacsf_skew SIGNOFF PASS, and 160
+tcltests passed.
 
 `make levels` also builds the netlists and the core's layout, and prints the level table
 of the design notes (BUF, H, OUT, G and L in hold, the stack floors, the output device's

@@ -124,11 +124,11 @@ test:
 # Everything CI runs
 CONFIGURATIONS = $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: check
 # The configurations run side by side, because the long one leaves cores idle in its
 # faults phase, and each log is printed whole once all have ended.
 CHECK_DIR = build/check
 
+.PHONY: check
 check: netlists layout
 	@test -n "$(CONFIGURATIONS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@rm -rf $(CHECK_DIR) && mkdir -p $(CHECK_DIR)

@@ -331,9 +331,9 @@ proc meas::harmonics {samples signal_bin highest} {
         error "harmonics: highest order \"$highest\" is not a whole number of at least 2"
     }
 
-    lassign [fft $samples [lrepeat $count 0.0]] real imaginary
-    set signal [expr {hypot([lindex $real $signal_bin], [lindex $imaginary $signal_bin])}]
-    if {$signal == 0.0} {
+    set levels [bins_dbfs $samples 1.0]
+    set signal [lindex $levels $signal_bin]
+    if {$signal == -400.0} {
         error "harmonics: no signal in bin $signal_bin"
     }
 
@@ -346,16 +346,9 @@ proc meas::harmonics {samples signal_bin highest} {
         if {$bin == $signal_bin} {
             error "harmonics: order $order folds onto bin $bin"
         }
-
-        # Nyquist has no mirror, so its one-sided amplitude is half that of other bins.
-        set magnitude [expr {hypot([lindex $real $bin], [lindex $imaginary $bin])}]
-        if {$bin == $nyquist} {
-            set magnitude [expr {$magnitude / 2.0}]
-        }
-        if {$magnitude == 0.0} {
-            set level -400.0
-        } else {
-            set level [expr {20.0 * log10($magnitude / $signal)}]
+        set level [lindex $levels $bin]
+        if {$level != -400.0} {
+            set level [expr {$level - $signal}]
         }
         lappend result $order $bin $level
     }

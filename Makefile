@@ -273,3 +273,29 @@ $(DATASHEET_DIR)/%.log:
 # The plots alone, from the last runs
 datasheet-plots:
 	tclsh doc/datasheet_plots.tcl $(DATASHEET_DIR)/plots doc $(DATASHEET_FOLDERS)
+
+# Supply power at every locked corner and skew, both supplies
+POWER_DIR = build/power
+
+# Corner, process, supply, temperature, configuration
+POWER_POINTS = \
+	tt tt 1.8 25 wacsf \
+	ss_cold ss 1.71 -20 wacsf ss_cold ss 1.89 -20 wacsf \
+	ff_hot ff 1.71 85 wacsf ff_hot ff 1.89 85 wacsf \
+	fs_skew fs 1.71 85 wacsf_skew fs_skew fs 1.89 85 wacsf_skew \
+	sf_skew sf 1.71 -20 wacsf_skew sf_skew sf 1.89 -20 wacsf_skew
+
+# Runs whose rows miss (fs_skew at 1.89 V is above the skew bound, which holds at
+# 1.71 V) still print their figures, so the status is not checked here; the table
+# fails on any run that printed none.
+.PHONY: power-table
+power-table: netlists layout
+	@rm -rf $(POWER_DIR) && mkdir -p $(POWER_DIR)
+	@set -- $(POWER_POINTS); points=; while [ $$# -ge 5 ]; do \
+	  echo "power: $$1 at $$3 V"; \
+	  signoff sim signoff/$$5.toml power --corner $$1 --at vdd=$$3 -j 1 \
+	    --out $(POWER_DIR)/$$1_$$3 > $(POWER_DIR)/$$1_$$3.log 2>&1; \
+	  points="$$points $$1 $$2 $$3 $$4 $(POWER_DIR)/$$1_$$3/spec/power/$$1_vdd_$$3"; \
+	  shift 5; \
+	done; tclsh doc/power_table.tcl doc/power.md "$$points" \
+	  "commit $$(git describe --always --dirty --abbrev=7)"

@@ -150,7 +150,7 @@ check: netlists layout
 
 # Crossings outside the locked corners
 CROSSING_BENCHES = levels phase acq_scan stability
-CROSSINGS = ss_cold_rc_low ff_hot_1v71 ff_hot_rc_high sf_cold sf_hot fs_cold fs_hot
+CROSSINGS = ss_cold_rc_low ff_hot_1v71 ff_hot_rc_high sf_cold sf_hot sf_hot_1v89 fs_cold fs_hot
 
 # Process, supply, temperature, passives
 CROSSING_ss_cold_rc_low = ss 1.71 -20 low
@@ -158,6 +158,7 @@ CROSSING_ff_hot_1v71 = ff 1.71 85 low
 CROSSING_ff_hot_rc_high = ff 1.89 85 high
 CROSSING_sf_cold = sf 1.71 -20 nominal
 CROSSING_sf_hot = sf 1.71 85 nominal
+CROSSING_sf_hot_1v89 = sf 1.89 85 nominal
 CROSSING_fs_cold = fs 1.71 -20 nominal
 CROSSING_fs_hot = fs 1.71 85 nominal
 

@@ -97,16 +97,39 @@ clean:
 
 # Level table at each corner
 LEVEL_CORNERS = tt ss_cold ff_hot
+LEVEL_TOP = benches/levels_top.spice
 
-.PHONY: levels
-levels: netlists layout
+# The levels bench carries its own copy of the top level with 0 V sources between the
+# leaves. With each source's leaf pin joined back to its net, the copy must read as
+# spice/wacsf.spice, so that a change to the top level can't leave the bench behind.
+define join_probes
+/^\*/ || NF == 0 { next }
+NR == FNR { if ($$1 ~ /^[Vv]/ && NF == 4 && $$4 == "0") net[$$2] = $$3; next }
+$$1 ~ /^[Vv]/ && ($$2 in net) { next }
+{ for (i = 1; i <= NF; i++) if ($$i in net) $$i = net[$$i]; $$1 = $$1; print }
+endef
+export join_probes
+
+.PHONY: levels levels-top
+levels-top:
+	@mkdir -p build
+	@awk "$$join_probes" $(LEVEL_TOP) $(LEVEL_TOP) > build/levels_top.joined
+	@awk '/^\*/ || NF == 0 { next } { $$1 = $$1; print }' spice/wacsf.spice > build/levels_top.reference
+	@test -s build/levels_top.reference || { echo "levels: spice/wacsf.spice is empty" >&2; exit 1; }
+	@diff build/levels_top.reference build/levels_top.joined >&2 || \
+	  { echo "levels: $(LEVEL_TOP) no longer matches spice/wacsf.spice" >&2; exit 1; }
+
+# Six cases a corner, each with a row for either half
+levels: netlists layout levels-top
 	@for corner in $(LEVEL_CORNERS); do \
-	  signoff sim signoff/wacsf.toml levels --corner $$corner > /dev/null || exit 1; \
+	  signoff sim signoff/wacsf.toml levels --corner $$corner -j 1 --samples 0 > /dev/null || exit 1; \
 	  log=build/signoff/wacsf.sim.levels/spec/levels/$$corner/run.log; \
 	  echo "== $$corner (mode 1 is scan, 0 is low power; input is differential, V)"; \
 	  grep -E "^(mode  input|[01]  )" $$log || { echo "levels: no table in $$log"; exit 1; }; \
-	  lines=$$(grep -cE '^[01]  ' $$log); \
-	  [ "$$lines" -eq 6 ] || { echo "levels: $$lines of 6 rows in $$log"; exit 1; }; \
+	  for half in p n; do \
+	    lines=$$(grep -cE "^[01]  [-0-9.]+  $$half  " $$log); \
+	    [ "$$lines" -eq 6 ] || { echo "levels: $$lines of 6 rows of the $$half half in $$log"; exit 1; }; \
+	  done; \
 	done
 
 # Function bench at tt, without the mismatch samples

@@ -513,3 +513,88 @@ commit 9b58315). The record the model is judged on is still not the one it is fi
 With the tail-bias fault planted, the same fit reads 48.5 dB against 36.6 dB on the
 transistors, and the model's SNDR falls to 48.1 dB, so the fault now fails
 sndr_model_scan as well as model_agreement.
+
+## The levels bench read one half through lone copies
+
+The levels bench read M1, the output sink and BUF of the P half alone, so under mismatch
+the N half's worst case (M1N at +FS, BUFN at -FS) was never seen. Its currents came from
+lone copies of the tail sink, the boost device, R_L and the signal follower, driven from
+circuit nodes by behavioural sources, and in a mismatch sample each copy draws its own
+mismatch. At fs_skew with ten mismatch samples the circuit's own boost into VBPI spans
+1.73 to 2.56 uA, which no copy follows, and in sample 5 the N half's M1 keeps 0.090 V
+where the P half keeps 0.127 V.
+
+The bench now runs its own copy of the top level (benches/levels_top.spice) with 0 V
+sources on the nets between leaves, and prints every figure for both halves under the
+same name, so each row judges the worse half. `make levels` checks that the copy, with
+each source's leaf pin joined back to its net, reads as spice/wacsf.spice.
+
+| Current | Read from |
+|---|---|
+| L's, in track | 0 V source on RBUFP and RBUFN, the only load of L's follower |
+| Tail, in hold | 0 V source on GP and GN |
+| Tail, in track | 0 V source on the core's VDD pin, both samplers together |
+| Signal followers | saved [id] of MFP and MFN, checked against the input buffer's VSS pin |
+| Boost, its sensor and the reference | saved [id] of MBO, MBP and MN0, with the VBPI diode checked against its legs |
+
+Two things were found on the way. An unsaved @m...[id] keeps its operating-point value
+through a transient: MFP read 5.614 uA at the end of a scan-mode track, its value in
+hold at t = 0, where the saved vector reads 9.904 uA (tt, -FS, extracted core). Unsaved
+[vds] and [vdsat] do give the last point (the same run), so M1's margin was read right.
+Every current is now taken from a saved vector, and each run fails with an error if the
+four followers' saved currents differ from the input buffer's VSS current by more than
+0.1 % (they agree within 1e-6 at the five corners below). The 0 V sources also carry
+each step's charge, so at reltol = 1e-4 the input buffer's VSS current moved by up to 36
+nA from one step to the next at the end of track, against 0.1 nA in the saved [id].
+Branch currents are therefore averaged over the last 100 ns of hold and of track.
+
+The two samplers' drains share the core's VDD pin, so no net between leaves carries one
+half's tail in track. I_S_trk is the mean of the two halves, and dV takes it. At ±FS the
+halves' tails differ by about 5 % (5.49 and 5.79 uA at tt in scan mode, from the old
+copies), so dV now reads up to 3.8 % away from the P half's own figure there. BUF_hld -
+G_hld is the drop itself.
+
+MBT, the boost's threshold, sits in triode while the boost is off and then carries
+exactly the sensor's current. The threshold is taken as three quarters of the reference
+diode MN0, whose drain sits near MBT's at the onset. A DC sweep of the bias block alone
+at ff, 1.89 V shows MBT levelling off at 0.73 to 0.745 uA from 95 to 160 C, where three
+quarters of MN0 read 0.750 uA and three times MBK (its drain at 1.2 V) 0.83 uA. The
+boost into VBPI is 1.5 nA at 80 C, 6.8 nA at 85 C and 59 nA at 100 C there. Note that
+MN0 carries the reference exactly, so the printed threshold does not follow MBT's own
+mismatch.
+
+ngspice gives 0 for an average whose window lies outside the run, with no error, so the
+bench checks its windows. Copies of the deck with the hold instant past the end of the
+run, with either window outside it, and with one follower left out of the check each
+ended in an ngspice error, and signoff voided the run.
+
+| Corner (levels, extracted core) | M1 margin, P / N | Sink margin | VDD - BUF, P at +FS / N at -FS | Boost | Sensor / threshold |
+|---|---|---|---|---|---|
+| tt | 0.380 / 0.380 V | 0.148 V | 0.537 / 0.537 V | 0.5 pA | 0.366 / 0.750 uA |
+| ss_cold | 0.535 / 0.535 V | 0.235 V | 0.300 / 0.300 V | 4 fA | 0.124 / 0.750 uA |
+| ff_hot | 0.239 / 0.239 V | 0.043 V | 0.792 / 0.792 V | 6.0 nA | 0.728 / 0.750 uA |
+| fs, 1.71 V, 85 C | 0.122 / 0.122 V | 0.108 V | 0.477 / 0.477 V | 2.04 uA | 2.10 / 0.750 uA |
+| sf, 1.71 V, -20 C | 0.814 / 0.814 V | 0.170 V | 0.252 / 0.252 V | 17 fA | 0.002 / 0.750 uA |
+
+Against the old bench at the same five corners, every P-half voltage and margin reads
+the same to the printed digit or one in its last digit, and the hold levels move by up
+to 41 uV, because the 0 V sources change the solver's steps. The worst values of
+m1_headroom and skew_m1_headroom are unchanged, and skew_buf_room moves by 1 uV at fs
+and 2 uV at sf, where the N half now gives it. The currents moved where the copies read
+differently: the signal follower by -0.17 to +0.37 %, L's current by -0.35 to +0.24 %
+and the tail in hold by up to -0.50 %. The boost reads the same, because without
+mismatch the copy was exact. The bench takes 23 to 30 s a corner with -j 1, against 25
+to 30 s before.
+
+With ten mismatch samples at fs, 1.71 V, 85 C (a scratch configuration that adds the row
+on m1_margin_v with samples = 10 to the skew configuration), the worst case is scan mode
+at the half's own -FS in every sample:
+
+| Sample | nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| M1 margin, P half (V) | 0.122 | 0.112 | 0.077 | 0.145 | 0.129 | 0.127 | 0.149 | 0.133 | 0.096 | 0.117 | 0.146 |
+| M1 margin, N half (V) | 0.122 | 0.104 | 0.086 | 0.174 | 0.141 | 0.090 | 0.150 | 0.118 | 0.105 | 0.133 | 0.153 |
+
+The figures come from `signoff sim` of levels with the bench of commit 78d23d4 (`make
+levels` for tt, ss_cold and ff_hot, the skew configuration for fs and sf), and the old
+ones from the bench of commit 1aeac49, on the same circuit with the core extracted.

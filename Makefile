@@ -152,7 +152,7 @@ CONFIGURATIONS = $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 CHECK_DIR = build/check
 
 .PHONY: check
-check: netlists layout
+check: netlists layout levels-top
 	@test -n "$(CONFIGURATIONS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@rm -rf $(CHECK_DIR) && mkdir -p $(CHECK_DIR)
 	@for configuration in $(CONFIGURATIONS); do \

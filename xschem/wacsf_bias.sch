@@ -603,7 +603,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1420 1450 0 0 {name=MDNO
 L=4
 W=2
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -692,7 +692,8 @@ T {VBPO diode for the output buffer, L=4. 1 uA in scan
 (MLPB and MLPC, 2 units each, in series)} 660 680 0 0 0.2 0.2 {layer=8}
 T {leg switches, as MSIA} 700 1550 0 0 0.2 0.2 {layer=8}
 T {VBNO} 1340 630 0 0 0.4 0.4 {}
-T {VBNO diode, L=4. 1 uA in scan (MLNA,
+T {VBNO diode, L=4, 8 units at the output sinks'
+density. 1 uA in scan (MLNA,
 4 units), 0.25 uA in low power
 (MLNB and MLNC in series)} 1340 680 0 0 0.2 0.2 {layer=8}
 T {leg switches, as MSIA} 1870 832 0 0 0.2 0.2 {layer=8}

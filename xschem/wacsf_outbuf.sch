@@ -147,8 +147,8 @@ N 1880 -300 1880 -340 {lab=VDD}
 N 1880 -340 1800 -340 {lab=VDD}
 N 1800 -340 1800 -370 {lab=VDD}
 N 1800 100 1900 100 {lab=VSS}
-N 1760 100 1760 40 {lab=ncas}
-N 1760 40 1800 40 {lab=ncas}
+N 1760 100 1760 40 {lab=nclamp}
+N 1760 40 1800 40 {lab=nclamp}
 N 1760 300 1760 240 {lab=nrep}
 N 1760 240 1800 240 {lab=nrep}
 N 1800 330 1800 340 {lab=VSS}
@@ -156,8 +156,9 @@ N 1800 300 1880 300 {lab=VSS}
 N 1880 300 1880 340 {lab=VSS}
 N 1880 340 1800 340 {lab=VSS}
 N 1800 340 1800 370 {lab=VSS}
-N 1800 -270 1800 40 {lab=ncas}
-N 1800 40 1800 70 {lab=ncas}
+N 1800 -270 1800 -170 {lab=nclamp_top}
+N 1800 -110 1800 40 {lab=nclamp}
+N 1800 40 1800 70 {lab=nclamp}
 N 1800 130 1800 240 {lab=nrep}
 N 1800 240 1800 270 {lab=nrep}
 C {devices/iopin.sym} -900 -400 0 0 {name=p1 lab=VDD}
@@ -207,7 +208,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MSKP
 L=4
 W=2
 nf=1
-mult=6
+mult=48
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -239,9 +240,9 @@ C {devices/lab_pin.sym} -280 170 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -360 -200 0 0 {name=l9 sig_type=std_logic lab=OUTP}
 C {sky130_fd_pr/nfet_01v8.sym} 560 100 0 0 {name=M3P
 L=0.5
-W=10
+W=1
 nf=1
-mult=1
+mult=50
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -283,12 +284,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 -100 0 0 {name=l14 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 800 -100 0 0 {name=l14 sig_type=std_logic lab=nclamp}
 C {devices/lab_pin.sym} 960 -100 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 -170 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 60 0 0 {name=CCP
-W=12.1
-L=12.1
+W=16
+L=16
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -361,7 +362,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 1 {name=MSKN
 L=4
 W=2
 nf=1
-mult=6
+mult=48
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -393,9 +394,9 @@ C {devices/lab_pin.sym} 3880 170 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3960 -200 0 1 {name=l30 sig_type=std_logic lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 3040 100 0 1 {name=M3N
 L=0.5
-W=10
+W=1
 nf=1
-mult=1
+mult=50
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -437,12 +438,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2800 -100 0 1 {name=l35 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 2800 -100 0 1 {name=l35 sig_type=std_logic lab=nclamp}
 C {devices/lab_pin.sym} 2640 -100 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2740 -170 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 60 0 1 {name=CCN
-W=12.1
-L=12.1
+W=16
+L=16
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -481,7 +482,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2220 370 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l42 sig_type=std_logic lab=zn}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 -300 0 0 {name=MB1
-L=8
+L=16
 W=2
 nf=1
 mult=1
@@ -498,7 +499,7 @@ C {devices/lab_pin.sym} 1740 -300 0 0 {name=l43 sig_type=std_logic lab=VBPO}
 C {devices/lab_pin.sym} 1800 -370 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 100 0 0 {name=MB2
 L=0.5
-W=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -513,7 +514,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1900 100 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 300 0 0 {name=MB3
 L=0.5
-W=12
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -526,22 +527,104 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1800 370 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1800 -100 0 1 {name=l47 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 1800 -100 0 1 {name=l47 sig_type=std_logic lab=nclamp}
 C {devices/lab_pin.sym} 1800 180 0 1 {name=l48 sig_type=std_logic lab=nrep}
+N 1760 600 1740 600 {lab=VBPO}
+N 1800 570 1800 540 {lab=VDD}
+N 1800 600 1840 600 {lab=VDD}
+N 1840 600 1840 570 {lab=VDD}
+N 1840 570 1800 570 {lab=VDD}
+N 1800 630 1800 770 {lab=ncas}
+N 1760 800 1760 720 {lab=ncas}
+N 1760 720 1800 720 {lab=ncas}
+N 1800 800 1880 800 {lab=VSS}
+N 1800 830 1800 970 {lab=nfold}
+N 1800 1000 1880 1000 {lab=VSS}
+N 1800 1030 1800 1060 {lab=VSS}
+N 1760 1000 1740 1000 {lab=VBNO}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 600 0 0 {name=MBF
+L=16
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1740 600 0 0 {name=l49 sig_type=std_logic lab=VBPO}
+C {devices/lab_pin.sym} 1800 540 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 800 0 0 {name=MBA
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 800 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 700 0 1 {name=l52 sig_type=std_logic lab=ncas}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1000 0 0 {name=MBR
+L=4
+W=2
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1740 1000 0 0 {name=l53 sig_type=std_logic lab=VBNO}
+C {devices/lab_pin.sym} 1880 1000 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 900 0 1 {name=l55 sig_type=std_logic lab=nfold}
+C {devices/lab_pin.sym} 1800 1060 0 1 {name=l56 sig_type=std_logic lab=VSS}
+N 1760 -140 1740 -140 {lab=VBPO}
+N 1800 -140 1880 -140 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 -140 0 0 {name=MB1B
+L=16
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1740 -140 0 0 {name=l57 sig_type=std_logic lab=VBPO}
+C {devices/lab_pin.sym} 1880 -140 0 1 {name=l58 sig_type=std_logic lab=VDD}
 T {6 I_O, sets the rising slew
 (3 V/us into 2 pF)} 140 -325 0 0 0.2 0.2 {layer=8}
 T {4.8 uA in moderate inversion,
 L=0.75 for low DIBL} 140 -125 0 0 0.2 0.2 {layer=8}
-T {6 I_O, carries M1 plus the Y branch} 140 290 0 0 0.2 0.2 {layer=8}
+T {6 I_O in 48 units, carries M1 plus the Y branch.
+Vdsat 0.055 to 0.072 V at 85 C, so X can sit low} 140 290 0 0 0.2 0.2 {layer=8}
 T {small gate load on Y, near
 weak inversion at 1.2 uA} -400 85 0 1 0.2 0.2 {layer=8}
-T {wide for gm at I_O,
-low impedance at X} 720 85 0 0 0.2 0.2 {layer=8}
+T {50 units of MBA's size at about 1/15 of
+its density, so X sits a few UT above nfold} 720 85 0 0 0.2 0.2 {layer=8}
 T {I_O into Y} 720 -318 0 0 0.2 0.2 {layer=8}
 T {holds Y near nrep while M1 is off,
 50 to 70 nA idle} 1020 -125 0 0 0.2 0.2 {layer=8}
-T {0.30 pF, puts the scan-mode
-crossing at 8 to 10 MHz} 1000 190 0 0 0.2 0.2 {layer=8}
+T {about 0.5 pF, for 60 degrees with the wide
+sink and M3 on X. Scan-mode crossing 6 to 7 MHz} 1000 190 0 0 0.2 0.2 {layer=8}
 T {half of I_O into the zero diode} 1250 -318 0 1 0.2 0.2 {layer=8}
 T {M2 density, so its 1/gm tracks
 M2 in both modes} 1300 285 0 1 0.2 0.2 {layer=8}
@@ -557,11 +640,18 @@ T {as CCP} 2600 190 0 1 0.2 0.2 {layer=8}
 T {as MZSP} 2350 -318 0 0 0.2 0.2 {layer=8}
 T {as MZP} 2300 285 0 0 0.2 0.2 {layer=8}
 T {N half} 3720 -520 0 1 0.4 0.4 {}
-T {half of I_O, twice the
-diode length} 1920 -325 0 0 0.2 0.2 {layer=8}
-T {sets ncas, X at 0.11 to
-0.34 V over corners
-and modes} 1960 60 0 0 0.2 0.2 {layer=8}
+T {MB1 and MB1B in series,
+1/8 of I_O} 1920 -325 0 0 0.2 0.2 {layer=8}
+T {sets nclamp for the
+clamps alone} 1960 60 0 0 0.2 0.2 {layer=8}
 T {M2 replica at 1/8 density,
 70 to 110 mV below Y} 1920 285 0 0 0.2 0.2 {layer=8}
-T {cascode and clamp bias} 1600 -520 0 0 0.4 0.4 {}
+T {clamp bias} 1600 -520 0 0 0.4 0.4 {}
+T {fold bias} 1600 480 0 0 0.4 0.4 {}
+T {0.3 I_O} 1920 575 0 0 0.2 0.2 {layer=8}
+T {one unit of M3 at its own current,
+sets ncas} 1920 775 0 0 0.2 0.2 {layer=8}
+T {sink unit in triode at VBNO. Lifts MBA's
+source 25 to 40 mV, so X = nfold + Vgs(MBA)
+- Vgs(M3) follows the sink's Vdsat at
+every process} 1920 975 0 0 0.2 0.2 {layer=8}

@@ -622,7 +622,7 @@ T {50 units of MBA's size at about 1/15 of
 its density, so X sits a few UT above nfold} 720 85 0 0 0.2 0.2 {layer=8}
 T {I_O into Y} 720 -318 0 0 0.2 0.2 {layer=8}
 T {holds Y near nrep while M1 is off,
-50 to 70 nA idle} 1020 -125 0 0 0.2 0.2 {layer=8}
+60 to 75 nA idle in scan mode at 85 C} 1020 -125 0 0 0.2 0.2 {layer=8}
 T {about 0.5 pF, for 60 degrees with the wide
 sink and M3 on X. Scan-mode crossing 6 to 7 MHz} 1000 190 0 0 0.2 0.2 {layer=8}
 T {half of I_O into the zero diode} 1250 -318 0 1 0.2 0.2 {layer=8}
@@ -641,7 +641,7 @@ T {as MZSP} 2350 -318 0 0 0.2 0.2 {layer=8}
 T {as MZP} 2300 285 0 0 0.2 0.2 {layer=8}
 T {N half} 3720 -520 0 1 0.4 0.4 {}
 T {MB1 and MB1B in series,
-1/8 of I_O} 1920 -325 0 0 0.2 0.2 {layer=8}
+about 1/8 of I_O} 1920 -325 0 0 0.2 0.2 {layer=8}
 T {sets nclamp for the
 clamps alone} 1960 60 0 0 0.2 0.2 {layer=8}
 T {M2 replica at 1/8 density,

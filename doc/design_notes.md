@@ -513,3 +513,146 @@ commit 9b58315). The record the model is judged on is still not the one it is fi
 With the tail-bias fault planted, the same fit reads 48.5 dB against 36.6 dB on the
 transistors, and the model's SNDR falls to 48.1 dB, so the fault now fails
 sndr_model_scan as well as model_agreement.
+
+## The fold bias follows the output sink
+
+M1's margin is OUT - X - Vdsat(M1), so at fs, 1.71 V, 85 C, where OUT is lowest, it is
+set by how low the fold node X can sit. X is the source of the fold device M3, so X =
+ncas - Vgs(M3). With ncas taken from two stacked lvt diodes, X followed the NMOS
+threshold and spread by 71 mV between fs and sf, and it could not come down at fs
+without starving the output sink (MSKP, MSKN) at sf and ff, where the sink had 36 to 44
+mV of Vds - Vdsat at 85 C. M1 had 0.122 V at fs, 1.71 V, 85 C.
+
+The fold bias now puts X a fixed few UT above the sink's own saturation voltage at every
+process. MBF feeds about 0.3 I_O into a stack of two devices. MBA is one unit of M3
+(nfet_01v8, W = 1, L = 0.5), diode-connected, and it sits on MBR, four sink units (L =
+4, W = 2) with their gates on VBNO. MBR would carry about 1.7 times MBF's current in
+saturation, so it runs in triode and lifts MBA's source (nfold) by 25 to 40 mV. M3 is
+built from 50 of MBA's units and carries I_O, so its density is about 1/15 of MBA's, and
+
+    X = nfold + Vgs(MBA) - Vgs(M3) = nfold + n UT ln(15) (weak inversion)
+
+Both terms grow with absolute temperature, as the sink's Vdsat does in weak inversion,
+and neither depends on the threshold. M3 and MBA must be made of units of the same
+width, because the kit scales each corner's threshold shift by a factor with a term in
+1/W (1.21 at W = 1 against 0.98 at W = 20), which is what spread X over the processes in
+the first try below. The sinks and the VBNO diode are eight times wider at the same
+currents (48 and 8 units), so the sink's Vdsat is 0.055 to 0.072 V at 85 C instead of
+0.090 to 0.147 V.
+
+The clamps MCLP and MCLN keep their own bias on nclamp, from MB2 and MB3 at the old
+densities, fed by MB1 and MB1B in series (about 1/8 I_O, which keeps the clamps at 60 to
+75 nA idle in scan mode at 85 C). MB1 alone drew about half of I_O before, so MBF's
+current comes out of the clamp bias. The compensation capacitor CCP, CCN went from 12.1
+to 16 um square (about 0.5 pF), because the wide sink and the 50 units of M3 load X and
+Y and the loop lost 16 degrees (see below).
+
+| Device | Size | Role |
+|---|---|---|
+| MSKP, MSKN | L = 4, W = 2, 48 units | output sink, 6 I_O |
+| MDNO (bias block) | L = 4, W = 2, 8 units | VBNO diode at the sinks' density |
+| M3P, M3N | L = 0.5, W = 1, 50 units | fold device, I_O |
+| MBF | pfet_01v8, L = 16, W = 3 | about 0.3 I_O into ncas |
+| MBA | L = 0.5, W = 1, 1 unit | sets ncas one unit Vgs above nfold |
+| MBR | L = 4, W = 2, 4 units, gate VBNO | sink units in triode under MBA |
+| MB1, MB1B | pfet_01v8, L = 16, W = 2, in series | about 1/8 I_O into the clamp bias |
+| MB2, MB3 | lvt, W = 2 and 3 | nclamp, at the old densities |
+
+The scratch levels deck (a copy of the levels bench that also reads M1N, MSKN, X and
+ncas) gave the figures below at the 20 points of process, supply and temperature, on
+commit bb1083f with the core extracted. Each figure is the least over -FS, 0 and +FS in
+both modes. M1P is worst at -FS and M1N at +FS, and both halves read the same without
+mismatch.
+
+| Process, supply, temperature | M1P margin | M1N margin | Sink P margin | Sink N margin | X | Boost into VBPI |
+|---|---|---|---|---|---|---|
+| tt, 1.71 V, -20 C | 0.623 | 0.623 | 0.057 | 0.057 | 0.097 to 0.117 | 0.00 uA |
+| tt, 1.89 V, -20 C | 0.636 | 0.636 | 0.057 | 0.057 | 0.096 to 0.117 | 0.00 uA |
+| tt, 1.71 V, 85 C | 0.309 | 0.309 | 0.072 | 0.072 | 0.127 to 0.149 | 0.00 uA |
+| tt, 1.89 V, 85 C | 0.322 | 0.322 | 0.071 | 0.071 | 0.126 to 0.149 | 0.00 uA |
+| ss, 1.71 V, -20 C | 0.729 | 0.729 | 0.059 | 0.059 | 0.098 to 0.119 | 0.00 uA |
+| ss, 1.89 V, -20 C | 0.740 | 0.740 | 0.058 | 0.058 | 0.097 to 0.119 | 0.00 uA |
+| ss, 1.71 V, 85 C | 0.410 | 0.410 | 0.073 | 0.073 | 0.128 to 0.151 | 0.00 uA |
+| ss, 1.89 V, 85 C | 0.421 | 0.421 | 0.072 | 0.072 | 0.128 to 0.151 | 0.00 uA |
+| ff, 1.71 V, -20 C | 0.540 | 0.540 | 0.056 | 0.056 | 0.095 to 0.115 | 0.00 uA |
+| ff, 1.89 V, -20 C | 0.559 | 0.559 | 0.056 | 0.056 | 0.095 to 0.115 | 0.00 uA |
+| ff, 1.71 V, 85 C | 0.232 | 0.232 | 0.070 | 0.070 | 0.125 to 0.147 | 0.00 uA |
+| ff, 1.89 V, 85 C | 0.251 | 0.251 | 0.070 | 0.070 | 0.125 to 0.147 | 0.01 uA |
+| sf, 1.71 V, -20 C | 0.945 | 0.945 | 0.060 | 0.060 | 0.099 to 0.119 | 0.00 uA |
+| sf, 1.89 V, -20 C | 0.959 | 0.959 | 0.059 | 0.059 | 0.099 to 0.119 | 0.00 uA |
+| sf, 1.71 V, 85 C | 0.629 | 0.629 | 0.074 | 0.074 | 0.129 to 0.151 | 0.00 uA |
+| sf, 1.89 V, 85 C | 0.642 | 0.642 | 0.073 | 0.073 | 0.128 to 0.151 | 0.00 uA |
+| fs, 1.71 V, -20 C | 0.447 | 0.447 | 0.055 | 0.055 | 0.094 to 0.115 | 1.51 uA |
+| fs, 1.89 V, -20 C | 0.465 | 0.465 | 0.054 | 0.054 | 0.094 to 0.115 | 1.60 uA |
+| fs, 1.71 V, 85 C | 0.210 | 0.210 | 0.069 | 0.069 | 0.124 to 0.147 | 2.05 uA |
+| fs, 1.89 V, 85 C | 0.228 | 0.228 | 0.068 | 0.068 | 0.124 to 0.147 | 2.13 uA |
+
+The crossings with low or high passives (ss, 1.71 V, -20 C, low; ff, 1.71 V, 85 C, low;
+ff, 1.89 V, 85 C, high) read the same as the nominal points to the last digit shown. At
+ff, 1.89 V, 85 C the boost stays off (0.01 uA into VBPI, as before), because the bias
+block's boost is untouched. X is the range over both halves, levels and modes.
+
+At the locked corners and the skews the sign-off benches read the figures below on
+commit bb1083f (`signoff sim` of each bench and corner, `-j 1 --samples 0`, core
+extracted; power at fs, 1.71 V, 85 C from a scratch configuration with that corner).
+
+| Figure | tt | ss_cold | ff_hot | fs, 1.71 V, 85 C | sf, 1.71 V, -20 C |
+|---|---|---|---|---|---|
+| M1P margin, least (levels) | 0.492 V | 0.729 V | 0.251 V (0.24 V) | 0.210 V (0.122 V) | 0.945 V (0.814 V) |
+| Sink P margin, least (levels) | 0.063 V | 0.059 V | 0.070 V | 0.069 V | 0.060 V |
+| sfdr_scan | 85.9 dB (85.3 dB) | 68.7 dB (68.2 dB) | 71.8 dB | 67.9 dB (60.2 dB) | 67.8 dB (66.4 dB) |
+| sfdr_lp | 77.9 dB (76.8 dB) | 73.8 dB | 69.7 dB | 67.4 dB (61.8 dB) | 76.0 dB (76.1 dB) |
+| Phase margin, least (stability) | 67.9 deg (71.0 deg) | 65.8 deg | 70.9 deg | | |
+| acq_scan | 0.0007 mV | 0.0010 mV | 0.0024 mV | 0.0083 mV (0.0001 mV) | 0.0020 mV (0.0030 mV) |
+| Power, scan and low power (power) | 102.36 and 37.93 uW (102.43 and 37.94 uW) | | | 181.77 and 120.74 uW (181.79 and 120.74 uW) | |
+
+The earlier figures in parentheses come from the README's results, except power, which
+is from the power bench on commit 1aeac49 at the same corners. On that commit the
+scratch deck gave the sink 0.043 V at ff, 1.89 V, 85 C and 0.036 V at sf, 1.89 V, 85 C.
+At the seven crossings of make crossings the stability bench reads 61.5 degrees at ss,
+1.71 V, -20 C with low passives (67.1 degrees before), 64.2 degrees at fs, -20 C and
+65.8 degrees at sf, -20 C, and 70.0 degrees or more at the others.
+
+Under mismatch at fs_skew (the scratch levels deck in a scratch configuration on the
+skew configuration, 10 fixed-seed samples, commit bb1083f) M1's margin falls to 0.1495 V
+in sample 2 (M1P, 0.159 V for M1N) and 0.151 V in sample 3, both in low-power mode at
+-FS. The spread comes mostly from H (0.22 to 0.33 V at that point over the samples, with
+the boost between 1.40 and 2.42 uA), and X moves by about 5 mV rms. sfdr_scan, run on
+samples 1 to 3 the same way, reads 63.2 dB in sample 2 and 64.0 dB in sample 3 (third
+harmonic -63.2 and -64.0 dBc) and 67.1 dB in sample 1, against 67.9 dB without mismatch.
+The samples are picked by their index, which is the seed in both decks, and the two
+decks place the top level first, but we did not check that their draws match device for
+device. Sample 2 misses 0.15 V by 0.5 mV. Lowering X further would take the sink below
+0.05 V at -20 C, where it has 0.054 V at fs and 1.89 V, because the fold bias grows with
+absolute temperature as the sink's Vdsat does.
+
+### A narrow bias device against a wide M3 spread X over the processes
+
+The first stack put MBA (W = 1) under a single M3 of W = 20. The sink's margin came out
+at 29 to 48 mV over tt, ss, ff, sf and fs, lowest at sf and highest at fs, which is the
+spread we set out to remove. The kit multiplies each corner's threshold shift by (0.035
+* 7 / W + 0.965), so a 1 um device moves 24 % more than a 20 um one. Building M3 from
+MBA's own units (W = 1, 50 units) left the margin within 6 mV over the five processes at
+each temperature.
+
+### Too small a density ratio left the sink 28 mV
+
+With M3 in 20 units and MBF at 1/4 I_O the spread was gone, but the sink had only 27 to
+30 mV at the six points we ran and M1 0.245 V at fs, 1.71 V, 85 C. The density ratio
+went from about 4.5 to about 15 (50 units and MBF at about 0.3 I_O) and MBR from three
+units to four, which lifted the sink's margin by about 42 mV at 85 C and 30 mV at -20 C.
+A long PMOS for the smaller clamp current (L = 32) is outside the kit's model bins and
+ngspice stopped on it, and L = 16, W = 1 raised M3's current by 9 % (1.105 against 1.014
+uA at fs, 1.71 V, 85 C), which we take to be the clamps' idle current. MB1 and MB1B are
+therefore two L = 16, W = 2 devices in series.
+
+### The wide sink and M3 cost the loop 16 degrees
+
+With CC at 0.30 pF the stability bench read 55.2, 53.9 and 57.5 degrees at tt, ss_cold
+and ff_hot, all in scan mode, against 71.0 degrees before. Narrower sink units helped a
+little and moved the crossing up (48 units of W = 1, L = 2: 60.2 degrees at tt; 24 units
+of W = 1, L = 1: 53.9 degrees; two fingers a unit: 56.3 degrees), and a single M3 of W =
+10 made it worse (49.6 degrees). A larger CC recovers it with the crossing almost where
+it was: 62.1 degrees at 14 um square and 67.9 degrees at 16 um square at tt, with the
+scan-mode crossing at 6.6 and 6.4 MHz against 7.0 MHz. The trials of units and CC ran at
+tt alone. The levels do not move with CC, which carries no DC current.

@@ -758,7 +758,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -300 0 0 {name=MBN
 L=0.15
 W=0.42
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -792,7 +792,7 @@ C {devices/lab_pin.sym} 2320 -70 0 1 {name=l2007 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 -100 0 1 {name=l2008 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -300 0 0 {name=MBP
 L=1
-W=0.42
+W=0.64
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -862,10 +862,12 @@ C {devices/lab_pin.sym} 3480 -100 0 0 {name=l2021 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} 3520 -130 0 1 {name=l2022 sig_type=std_logic lab=VBPI}
 C {devices/lab_pin.sym} 3520 -70 0 1 {name=l2023 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3520 -100 0 1 {name=l2024 sig_type=std_logic lab=VSS}
-T {copy of the sampler, lvt at its
-density in low-power mode, body on
+T {copy of the sampler, lvt, body on
 source as in the core (needs its own
-p-well in deep n-well when drawn)} 2360 -400 0 0 0.2 0.2 {layer=8}
+p-well in deep n-well when drawn).
+4 units for matching: one unit spread
+the boost 1.40 to 2.42 uA over 10
+mismatch samples at fs hot} 2360 -400 0 0 0.2 0.2 {layer=8}
 T {1 unit, 0.25 uA} 2360 -60 0 0 0.2 0.2 {layer=8}
 T {copy of the input follower, lvt, body on
 source. Its Vsg is the sampler copy's Vgs,
@@ -874,7 +876,8 @@ Vsg exceeds the sampler's Vgs (tt, ss, sf)
 and several times more where a fast PMOS
 meets a slow NMOS (fs). L=1 halves the
 current at tt against L=0.5 and widens
-the ratio between tt and fs} 2760 -480 0 0 0.2 0.2 {layer=8}
+the ratio between tt and fs. W=0.64 gives
+2.1 uA at fs hot over MBN's 4 units} 2760 -480 0 0 0.2 0.2 {layer=8}
 T {threshold, 3 units (0.75 uA). It takes
 all of MBP's current at tt, ss, sf and ff,
 85 C included, so MBD is off there} 2760 -40 0 0 0.2 0.2 {layer=8}

@@ -741,3 +741,44 @@ of W = 1, L = 1: 53.9 degrees; two fingers a unit: 56.3 degrees), and a single M
 it was: 62.1 degrees at 14 um square and 67.9 degrees at 16 um square at tt, with the
 scan-mode crossing at 6.6 and 6.4 MHz against 7.0 MHz. The trials of units and CC ran at
 tt alone. The levels do not move with CC, which carries no DC current.
+
+## The boost's own mismatch set M1's worst sample at fs
+
+With the fold bias in place M1 kept 0.210 V at fs, 1.71 V, 85 C, but the levels bench
+under mismatch at fs_skew (10 fixed-seed samples, both halves, scratch configuration
+with a row on levels.m1_margin_v) read 0.1495 V in sample 2, in low-power mode at -FS.
+The boost into VBPI spread from 1.40 to 2.42 uA over the samples, and each 0.1 uA of boost
+moves H by about 7 mV at fs hot, so most of the spread in H came from the boost. Its
+sensor is a minimum-size lvt NMOS copy of the sampler (MBN, W = 0.42, L = 0.15) that sets
+the Vsg of a small lvt PMOS copy of the follower (MBP, W = 0.42, L = 1), and in weak
+inversion a few millivolts of threshold on either move the sensor's current by tens of
+percent. The boost is 1.5 times the sensor's excess over a fixed threshold, so a
+sensor that carries little more than its threshold at fs magnifies its own spread.
+
+Three sizings were run, each with levels at tt, ff_hot and fs_skew and then the 10
+samples at fs_skew (circuit of commit 342bd0c with the bias block changed, core
+extracted).
+
+| MBN | MBP | Threshold | Sensor at tt / ff_hot / fs_skew | Boost at fs_skew | Worst M1, 10 samples | Boost over the samples |
+|---|---|---|---|---|---|---|
+| 1 unit | W = 0.42 | 0.75 uA | 0.37 / 0.73 / 2.10 uA | 2.04 uA | 0.1495 V (sample 2) | 1.40 to 2.42 uA |
+| 4 units | W = 0.42, 4 units | 0.75 uA | 0.73 / 1.65 / 6.10 uA | 7.95 uA | | |
+| 4 units | W = 0.42, 2 units | 1.75 uA | 0.39 / 0.88 / 3.08 uA | 1.99 uA | 0.1492 V (sample 3) | 1.40 to 2.41 uA |
+| 4 units | W = 0.64 | 0.75 uA | 0.30 / 0.62 / 2.09 uA | 2.02 uA | 0.1612 V (sample 2) | 1.60 to 2.32 uA |
+
+Four units of MBN at the same 0.25 uA lower its Vgs, and four units of MBP more than
+make up for it, so the boost came on at ff_hot (1.4 uA) and reached 8 uA at fs. Halving
+MBP and raising the threshold to seven reference units put the boost back at 2 uA, but
+the sensor then carried only 1.8 times its threshold at fs, and the subtraction gave
+back what the larger devices had won. A single MBP of W = 0.64 keeps the sensor near its
+old current at fs with the old threshold, so only the smaller spread of MBN's four units
+remains. M1's least margin over the samples rose to 0.161 V and the boost's spread
+narrowed by about a third. At ff, 1.89 V, 85 C the sensor now carries 0.62 uA against
+the 0.75 uA threshold (0.73 uA before), so the boost is further from switching on at
+ff_hot, and at tt the sensor draws 0.30 uA instead of 0.37 uA.
+
+A sweep of the levels bench over tt, ss, ff, sf and fs at -20 and 85 C and at 1.71 and
+1.89 V on commit e71af78 (scratch configuration, core extracted) gives M1 at least
+0.208 V (fs, 1.71 V, 85 C) and the sink at least 0.054 V (fs, 1.89 V, -20 C), and the
+boost is on at fs alone (1.57 to 2.11 uA). Power at fs, 1.71 V, 85 C is 180.9 uW in scan
+mode and 119.9 uW in low-power mode (power, skew configuration).

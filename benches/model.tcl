@@ -157,9 +157,9 @@ proc static_held {result x} {
         set tracked [expr {$offset + $gain * $x + $second * $x ** 2 + $third * $x ** 3}]
         set slope [expr {$gain + 2 * $second * $x + 3 * $third * $x ** 2}]
         set step [expr {$pedestal + $pedestal_gain * $tracked + $pedestal_second * $tracked ** 2
-            + $pedestal_third * $tracked ** 3}]
+            + $pedestal_third * $tracked ** 3 + $pedestal_fifth * $tracked ** 5}]
         set step_slope [expr {$pedestal_gain + 2 * $pedestal_second * $tracked
-            + 3 * $pedestal_third * $tracked ** 2}]
+            + 3 * $pedestal_third * $tracked ** 2 + 5 * $pedestal_fifth * $tracked ** 4}]
     }
     return [list [expr {$tracked + $step}] [expr {$slope * (1 + $step_slope)}]]
 }
@@ -191,6 +191,7 @@ proc mode_parameters {mode level period} {
 
     set result [fits::transfer $levels $tracked]
     set result [dict merge $result [fits::pedestal $tracked $early]]
+    dict set result pedestal_fifth 0.0
     set rates {}
     foreach first $early last $late {
         lappend rates [expr {($last - $first) / ($period / 4 - 10e-9)}]
@@ -232,16 +233,29 @@ proc mode_parameters {mode level period} {
     set delay [fits::level_delay $inputs $slopes [meas::sample $time $output $ends] \
         $predicted $gains]
     dict set result delay [dict get $delay delay]
-    dict set result tau_first [expr {-[dict get $delay first]}]
-    dict set result tau_second [expr {-[dict get $delay second]}]
-    # The held samples of a moving input carry a cubic that the staircase does not show
-    # (in scan mode at tt it nearly cancels the static one), so it joins the pedestal's.
-    dict set result dynamic_third [expr {[dict get $delay third] / [dict get $result gain] ** 3}]
-    dict set result pedestal_third [expr {[dict get $result pedestal_third]
-        + [dict get $result dynamic_third]}]
-    foreach x {-0.4 0.0 0.4} {
-        set tau [expr {[dict get $result tau] + [dict get $result tau_first] * $x
-            + [dict get $result tau_second] * $x * $x}]
+    dict set result delay_residual [dict get $delay residual_rms]
+    foreach order {first second fourth sixth} {
+        dict set result tau_$order [expr {-[dict get $delay $order]}]
+    }
+
+    # The held samples of a moving input carry level terms that the staircase does not
+    # show, so they join the pedestal's, in the tracked value. In scan mode at tt the
+    # cubic nearly cancels the static one, and the fifth-order term bends it back near
+    # full scale.
+    set gain [dict get $result gain]
+    foreach {name order field} {square 2 second third 3 third fifth 5 fifth} {
+        dict set result dynamic_$field [expr {[dict get $delay $name] / $gain ** $order}]
+        dict set result pedestal_$field [expr {[dict get $result pedestal_$field]
+            + [dict get $result dynamic_$field]}]
+    }
+
+    # The even terms of the time constant must not take it through zero anywhere in range.
+    for {set step -8} {$step <= 8} {incr step} {
+        set x [expr {0.05 * $step}]
+        set tau [dict get $result tau]
+        foreach {order power} {first 1 second 2 fourth 4 sixth 6} {
+            set tau [expr {$tau + [dict get $result tau_$order] * $x ** $power}]
+        }
         if {$tau <= 0.0} {
             error "model: the time constant at $x V is [format %.3g $tau] s ($mode)"
         }
@@ -303,8 +317,9 @@ proc mode_parameters {mode level period} {
 set model_names {
     OFFSET offset GAIN gain SECOND second THIRD third PEDESTAL pedestal
     PEDESTAL_GAIN pedestal_gain PEDESTAL_SECOND pedestal_second
-    PEDESTAL_THIRD pedestal_third FEEDTHROUGH feedthrough DROOP droop TAU tau
-    TAU_FIRST tau_first TAU_SECOND tau_second NOISE noise COMMON common
+    PEDESTAL_THIRD pedestal_third PEDESTAL_FIFTH pedestal_fifth FEEDTHROUGH feedthrough
+    DROOP droop TAU tau TAU_FIRST tau_first TAU_SECOND tau_second TAU_FOURTH tau_fourth
+    TAU_SIXTH tau_sixth NOISE noise COMMON common
 }
 
 proc write_model_parameters {name fits noise_on} {
@@ -343,7 +358,7 @@ proc run_model {name parameters record} {
     if {[llength $rows] != $count} {
         error "model: $name wrote [llength $rows] of $count samples"
     }
-    return [meas::spectrum [meas::column $rows 1] [dict get $record BIN]]
+    return [meas::column $rows 1]
 }
 
 # Parameters of both modes
@@ -356,7 +371,8 @@ dict for {mode setting} $modes {
 
 puts "parameter        scan           low-power"
 foreach field {offset gain second third residual_rms pedestal pedestal_gain pedestal_second
-        pedestal_third dynamic_third departure droop tau delay tau_first tau_second feedthrough common
+        pedestal_third pedestal_fifth dynamic_second dynamic_third dynamic_fifth departure droop
+        tau delay tau_first tau_second tau_fourth tau_sixth delay_residual feedthrough common
         buffer_gain noise} {
     puts [format "%-16s %-14.6g %-14.6g" $field \
         [dict get $fits scan $field] [dict get $fits low $field]]
@@ -368,20 +384,22 @@ foreach part {ktc core sampler tail input_buffer gate output_buffer capacitance}
 
 # model SNDR, 1024 points
 write_model_parameters wacsf_parameters.svh $fits 1
-set scan [run_model record_scan wacsf_parameters.svh \
-    {SCAN 1 PERIOD 1e-6 STEP 1e-9 SAMPLES 1024 BIN 461}]
-set low [run_model record_low wacsf_parameters.svh \
-    {SCAN 0 PERIOD 8e-6 STEP 8e-9 SAMPLES 1024 BIN 461}]
+set scan [meas::spectrum [run_model record_scan wacsf_parameters.svh \
+    {SCAN 1 PERIOD 1e-6 STEP 1e-9 SAMPLES 1024 BIN 461}] 461]
+set low [meas::spectrum [run_model record_low wacsf_parameters.svh \
+    {SCAN 0 PERIOD 8e-6 STEP 8e-9 SAMPLES 1024 BIN 461}] 461]
 
 # The transistors' 64-point record in scan mode against the model on the same record.
 # ngspice's devices make no noise in a transient, so the model runs without its noise
 # term here.
 run_spice record record_transistors {period 1e-6 scan 1}
 lassign [waveform sfdr.txt 1] time output
-set transistors [meas::spectrum [meas::sample $time $output [meas::hold_ends 1e-6 3 64]] 29]
+set transistor_samples [meas::sample $time $output [meas::hold_ends 1e-6 3 64]]
+set transistors [meas::spectrum $transistor_samples 29]
 write_model_parameters wacsf_parameters_quiet.svh $fits 0
-set model [run_model record_compare wacsf_parameters_quiet.svh \
+set model_samples [run_model record_compare wacsf_parameters_quiet.svh \
     {SCAN 1 PERIOD 1e-6 STEP 1e-9 SAMPLES 64 BIN 29}]
+set model [meas::spectrum $model_samples 29]
 
 meas::report noise_scan_uv [expr {1e6 * [dict get $fits scan noise]}]
 meas::report noise_lp_uv [expr {1e6 * [dict get $fits low noise]}]
@@ -390,3 +408,17 @@ meas::report sndr_lp_db [dict get $low sndr_db]
 meas::report sfdr_transistors_db [dict get $transistors sfdr_db]
 meas::report sfdr_model_db [dict get $model sfdr_db]
 meas::report sfdr_delta_db [expr {abs([dict get $model sfdr_db] - [dict get $transistors sfdr_db])}]
+
+# Each harmonic apart, because the two records can have different largest spurs. The
+# differences are signed, model minus transistors, in dB.
+foreach {order bin level} [meas::harmonics $model_samples 29 3] {
+    set model_hd($order) $level
+}
+foreach {order bin level} [meas::harmonics $transistor_samples 29 3] {
+    set transistor_hd($order) $level
+}
+foreach order {2 3} {
+    meas::report hd${order}_model_dbc $model_hd($order)
+    meas::report hd${order}_transistors_dbc $transistor_hd($order)
+    meas::report hd${order}_delta_db [expr {$model_hd($order) - $transistor_hd($order)}]
+}

@@ -69,18 +69,21 @@ proc fits::pedestal {tracked held} {
         departure [dict get $line max_residual]]
 }
 
-# Delay of the held samples as a quadratic in the level
+# Delay of the held samples as a polynomial in the level, and the level terms that
+# held samples of a moving input carry beyond the static curve
 #
 # A held sample taken while the input moves at slope s reads F(x) + F'(x) s delay(x),
-# with F the static transfer. The fit also takes a constant and a gain term, so a small
-# error of F does not land in the delay.
+# with F the static transfer. The delay takes even powers up to the sixth beside the
+# first, because it bends near both ends of the range. The in-phase part takes x^2,
+# x^3 and x^5. A constant and a gain term are fitted too, so a small error of F does
+# not land in the delay.
 
 proc fits::level_delay {levels slopes held predicted gains} {
     foreach {list name} [list $slopes slopes $held held $predicted predicted $gains gains] {
         meas::same_length $levels $list "level_delay: levels and $name"
     }
-    if {[llength $levels] < 8} {
-        error "level_delay: need at least 8 samples, got [llength $levels]"
+    if {[llength $levels] < 12} {
+        error "level_delay: need at least 12 samples, got [llength $levels]"
     }
     set levels [meas::numbers $levels "level_delay: level"]
     set slopes [meas::numbers $slopes "level_delay: slope"]
@@ -88,29 +91,56 @@ proc fits::level_delay {levels slopes held predicted gains} {
     set predicted [meas::numbers $predicted "level_delay: predicted"]
     set gains [meas::numbers $gains "level_delay: gain"]
 
-    set columns {{} {} {} {} {} {}}
+    # Scaled level and slope keep the columns alike in size.
+    set span 0.0
+    set rate 0.0
+    foreach x $levels s $slopes g $gains {
+        set span [expr {max($span, abs($x))}]
+        set rate [expr {max($rate, abs($g * $s))}]
+    }
+    if {$span == 0.0 || $rate == 0.0} {
+        error "level_delay: singular fit"
+    }
+    set in_phase {0 1 2 3 5}
+    set delay_powers {0 1 2 4 6}
+    set columns [lrepeat [expr {[llength $in_phase] + [llength $delay_powers]}] {}]
     set errors {}
     foreach x $levels s $slopes h $held f $predicted g $gains {
-        lset columns 0 end+1 1.0
-        lset columns 1 end+1 $x
-        lset columns 2 end+1 [expr {$g * $s}]
-        lset columns 3 end+1 [expr {$g * $s * $x}]
-        lset columns 4 end+1 [expr {$g * $s * $x * $x}]
-        lset columns 5 end+1 [expr {$x * $x * $x}]
+        set u [expr {$x / $span}]
+        set v [expr {$g * $s / $rate}]
+        set index 0
+        foreach power $in_phase {
+            lset columns $index end+1 [expr {$u ** $power}]
+            incr index
+        }
+        foreach power $delay_powers {
+            lset columns $index end+1 [expr {$v * $u ** $power}]
+            incr index
+        }
         lappend errors [expr {$h - $f}]
     }
-    lassign [meas::least_squares $columns $errors level_delay] \
-        constant gain delay first second third
+    set coefficients [meas::least_squares $columns $errors level_delay]
 
     set sum 0.0
-    foreach e $errors a [lindex $columns 1] b [lindex $columns 2] \
-            c [lindex $columns 3] d [lindex $columns 4] t [lindex $columns 5] {
-        set fitted [expr {$constant + $gain * $a + $delay * $b + $first * $c + $second * $d
-            + $third * $t}]
+    foreach e $errors row [lsearch -all $errors *] {
+        set fitted 0.0
+        foreach column $columns c $coefficients {
+            set fitted [expr {$fitted + $c * [lindex $column $row]}]
+        }
         set sum [expr {$sum + ($e - $fitted) ** 2}]
     }
-    return [dict create delay $delay first $first second $second third $third \
-        residual_rms [expr {sqrt($sum / [llength $errors])}]]
+
+    set result [dict create]
+    foreach power $in_phase c [lrange $coefficients 0 4] \
+            name {constant gain square third fifth} {
+        dict set result $name [expr {$c / $span ** $power}]
+    }
+    foreach power $delay_powers c [lrange $coefficients 5 end] \
+            name {delay first second fourth sixth} {
+        dict set result $name [expr {$c / $rate / $span ** $power}]
+    }
+    dict set result residual_rms [expr {sqrt($sum / [llength $errors])}]
+    return $result
 }
 
 # Tail time constant of a step

@@ -1,7 +1,7 @@
 // Real-number model of the wacsf track-and-hold, with one set of parameters for each mode.
 // In track the differential output follows a cubic of the input through one pole whose
 // time constant moves with the level. The falling edge of CLK samples it and adds the
-// pedestal and a noise draw, and in hold the output drifts and takes the feed-through.
+// pedestal (a polynomial in the tracked value) and a noise draw, and in hold the output drifts and takes the feed-through.
 // IBIAS has no port, because every parameter is taken with the benches' 1 uA.
 `timescale 1ns / 1ps
 
@@ -15,11 +15,14 @@ module wacsf #(
     parameter real SCAN_PEDESTAL_GAIN = 0.0,
     parameter real SCAN_PEDESTAL_SECOND = 0.0,
     parameter real SCAN_PEDESTAL_THIRD = 0.0,
+    parameter real SCAN_PEDESTAL_FIFTH = 0.0,
     parameter real SCAN_FEEDTHROUGH = 0.0,
     parameter real SCAN_DROOP = 0.0,
     parameter real SCAN_TAU = 10e-9,
     parameter real SCAN_TAU_FIRST = 0.0,
     parameter real SCAN_TAU_SECOND = 0.0,
+    parameter real SCAN_TAU_FOURTH = 0.0,
+    parameter real SCAN_TAU_SIXTH = 0.0,
     parameter real SCAN_NOISE = 0.0,
     parameter real SCAN_COMMON = 1.0,
 
@@ -32,11 +35,14 @@ module wacsf #(
     parameter real LOW_PEDESTAL_GAIN = 0.0,
     parameter real LOW_PEDESTAL_SECOND = 0.0,
     parameter real LOW_PEDESTAL_THIRD = 0.0,
+    parameter real LOW_PEDESTAL_FIFTH = 0.0,
     parameter real LOW_FEEDTHROUGH = 0.0,
     parameter real LOW_DROOP = 0.0,
     parameter real LOW_TAU = 10e-9,
     parameter real LOW_TAU_FIRST = 0.0,
     parameter real LOW_TAU_SECOND = 0.0,
+    parameter real LOW_TAU_FOURTH = 0.0,
+    parameter real LOW_TAU_SIXTH = 0.0,
     parameter real LOW_NOISE = 0.0,
     parameter real LOW_COMMON = 1.0,
 
@@ -71,6 +77,8 @@ module wacsf #(
     assign pedestal_second = scan ? SCAN_PEDESTAL_SECOND : LOW_PEDESTAL_SECOND;
     real pedestal_third;
     assign pedestal_third = scan ? SCAN_PEDESTAL_THIRD : LOW_PEDESTAL_THIRD;
+    real pedestal_fifth;
+    assign pedestal_fifth = scan ? SCAN_PEDESTAL_FIFTH : LOW_PEDESTAL_FIFTH;
     real feedthrough;
     assign feedthrough = scan ? SCAN_FEEDTHROUGH : LOW_FEEDTHROUGH;
     real droop;
@@ -81,6 +89,10 @@ module wacsf #(
     assign tau_first = scan ? SCAN_TAU_FIRST : LOW_TAU_FIRST;
     real tau_second;
     assign tau_second = scan ? SCAN_TAU_SECOND : LOW_TAU_SECOND;
+    real tau_fourth;
+    assign tau_fourth = scan ? SCAN_TAU_FOURTH : LOW_TAU_FOURTH;
+    real tau_sixth;
+    assign tau_sixth = scan ? SCAN_TAU_SIXTH : LOW_TAU_SIXTH;
     real noise;
     assign noise = scan ? SCAN_NOISE : LOW_NOISE;
     real common;
@@ -112,12 +124,18 @@ module wacsf #(
         return radius * $cos(6.283185307179586 * uniform());
     endfunction
 
+    // The fifth-order term is what held samples of a moving input show near full scale.
     function automatic real pedestal_step(input real v);
-        return pedestal + pedestal_gain * v + pedestal_second * v * v + pedestal_third * v * v * v;
+        return pedestal + pedestal_gain * v + pedestal_second * v * v + pedestal_third * v * v * v
+            + pedestal_fifth * v * v * v * v * v;
     endfunction
 
+    // The time constant bends near both ends of the range, hence the fourth and sixth powers.
     function automatic real time_constant(input real x);
-        return tau + tau_first * x + tau_second * x * x;
+        real square;
+        square = x * x;
+        return tau + tau_first * x + tau_second * square + tau_fourth * square * square
+            + tau_sixth * square * square * square;
     endfunction
 
     // one pole in track, droop and feed-through in hold

@@ -135,9 +135,10 @@ test pedestal-4 {a curved pedestal comes back as a cubic, with its departure fro
 # level_delay
 
 # 24 held samples of a sine at 0.31 of the rate through F(x) = 0.87 x - 0.008 x^3,
-# with a delay quadratic in x, a small offset, a gain error and a cubic that the
-# static curve lacks
-proc delayed_samples {delay first second {cubic 0.0}} {
+# with a delay polynomial in x, a small offset, a gain error and in-phase terms that
+# the static curve lacks
+proc delayed_samples {delay first second {cubic 0.0} {fourth 0.0} {sixth 0.0} {fifth 0.0}
+        {square 0.0}} {
     set omega [expr {2 * acos(-1) * 0.31e6}]
     set result {{} {} {} {} {}}
     for {set k 3} {$k < 27} {incr k} {
@@ -146,8 +147,9 @@ proc delayed_samples {delay first second {cubic 0.0}} {
         set s [expr {0.4 * $omega * cos($omega * $t)}]
         set f [expr {0.87 * $x - 0.008 * $x ** 3}]
         set g [expr {0.87 - 0.024 * $x ** 2}]
-        set h [expr {$f + $g * $s * ($delay + $first * $x + $second * $x ** 2) + 1e-5 + 1e-3 * $x
-            + $cubic * $x ** 3}]
+        set h [expr {$f + $g * $s * ($delay + $first * $x + $second * $x ** 2
+            + $fourth * $x ** 4 + $sixth * $x ** 6) + 1e-5 + 1e-3 * $x
+            + $square * $x ** 2 + $cubic * $x ** 3 + $fifth * $x ** 5}]
         foreach index {0 1 2 3 4} value [list $x $s $h $f $g] {
             lset result $index end+1 $value
         }
@@ -177,10 +179,22 @@ test delay-9 {no cubic reads as none} -body {
         < 1e-12}
 } -result 1
 
-test delay-3 {seven samples are too few} -body {
-    fits::level_delay {1 2 3 4 5 6 7} {1 2 3 4 5 6 7} {1 2 3 4 5 6 7} {1 2 3 4 5 6 7} \
-        {1 2 3 4 5 6 7}
-} -returnCodes error -result {level_delay: need at least 8 samples, got 7}
+test delay-10 {a delay that bends near full scale, and fifth- and second-order terms} -body {
+    pick [fits::level_delay {*}[delayed_samples -8.6e-9 7e-11 -2.2e-9 3.4e-3 2.7e-8 -8e-8 \
+        -9.8e-3 -1.7e-4]] delay first second fourth sixth square third fifth
+} -match relative -result {-8.6e-9 7e-11 -2.2e-9 2.7e-8 -8e-8 -1.7e-4 3.4e-3 -9.8e-3}
+
+test delay-11 {none of the higher terms reads as some} -body {
+    set fit [fits::level_delay {*}[delayed_samples -9e-9 2e-11 -1.5e-9 2.2e-3]]
+    list [expr {abs([dict get $fit fourth]) < 1e-15}] [expr {abs([dict get $fit sixth]) < 1e-14}] \
+        [expr {abs([dict get $fit fifth]) < 1e-10}] [expr {abs([dict get $fit square]) < 1e-12}] \
+        [expr {[dict get $fit residual_rms] < 1e-12}]
+} -result {1 1 1 1 1}
+
+test delay-3 {eleven samples are too few} -body {
+    set values {1 2 3 4 5 6 7 8 9 10 11}
+    fits::level_delay $values $values $values $values $values
+} -returnCodes error -result {level_delay: need at least 12 samples, got 11}
 
 test delay-4 {a missing held sample fails} -body {
     lassign [delayed_samples -9e-9 0 0] levels slopes held predicted gains

@@ -83,6 +83,23 @@ test model-3 {a third-order term gives the third harmonic of the equations} -bod
     list [dict get $spectrum spur_bin] [expr {abs([dict get $spectrum sfdr_db] - $expected) < 0.2}]
 } -result {23 1}
 
+test model-8 {a fifth-order pedestal term gives the fifth harmonic of the equations} -body {
+    set samples [held icarus fifth [dict merge $quiet {SCAN_PEDESTAL_FIFTH -0.5}] $record]
+    # 5 x 29 folds to bin 17: fifth v^5 / 16 on a held amplitude v near 0.9 x 0.4
+    set levels [meas::harmonics $samples 29 5]
+    set amplitude [expr {0.9 * 0.4 / hypot(1, 2 * acos(-1) * 29 / 64.0 * 5e-3)}]
+    set expected [expr {20 * log10(0.5 * $amplitude ** 4 / 16)}]
+    list [lindex $levels 10] [expr {abs([lindex $levels 11] - $expected) < 0.2}]
+} -result {17 1}
+
+test model-9 {even terms of the time constant give odd harmonics in quadrature} -body {
+    set plain [held icarus bend_none $quiet $record]
+    set bent [held icarus bend [dict merge $quiet {SCAN_TAU_FOURTH 2e-6}] $record]
+    set third_plain [lindex [meas::harmonics $plain 29 3] 5]
+    set third_bent [lindex [meas::harmonics $bent 29 3] 5]
+    expr {$third_bent > $third_plain + 40}
+} -result 1
+
 test model-4 {the pedestal adds to every held sample} -body {
     set plain [held icarus plain $quiet $record]
     set stepped [held icarus pedestal [dict merge $quiet {SCAN_PEDESTAL 2e-3}] $record]
@@ -110,7 +127,8 @@ test model-5 {the noise estimate is the rms of the draws, and a seed repeats the
 
 test model-6 {Verilator gives the samples that Icarus gives} -body {
     set parameters [dict merge $quiet {SCAN_THIRD -0.008 SCAN_PEDESTAL 1e-4 SCAN_NOISE 3e-4
-        SCAN_TAU_SECOND -2e-9}]
+        SCAN_TAU_SECOND -2e-9 SCAN_TAU_FOURTH 2.7e-8 SCAN_TAU_SIXTH -8e-8
+        SCAN_PEDESTAL_FIFTH -0.014}]
     set icarus [held icarus both $parameters $record]
     set verilator [held verilator both $parameters $record]
     set worst 0.0

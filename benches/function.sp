@@ -12,7 +12,7 @@ VSP sp 0 sin(0.45 0.2 57.3k 0 0 0)
 VSN sn 0 sin(0.45 -0.2 57.3k 0 0 0)
 
 .options reltol=1e-4 interp
-.tran 5n 146u 0 5n
+.tran 20n 146u 0 20n
 .control
 save v(sp) v(sn) v(outp) v(outn)
 run

@@ -513,3 +513,60 @@ commit 9b58315). The record the model is judged on is still not the one it is fi
 With the tail-bias fault planted, the same fit reads 48.5 dB against 36.6 dB on the
 transistors, and the model's SNDR falls to 48.1 dB, so the fault now fails
 sndr_model_scan as well as model_agreement.
+
+## The model's third harmonic fell too fast below full scale
+
+At tt the model bench read 0.67 dB between the two SFDRs on sfdr_scan's record, but the
+model's largest spur was HD2 (-85.9 dBc) and the transistors' HD3 (-85.3 dBc). Below full
+scale the two parted. We ran the transistors' record at five amplitudes (copies of the
+sfdr_scan deck with the sine scaled, reltol = 1e-6, tt, extracted core, circuit of commit
+1aeac49) and the model on the same records in Icarus, with the parameters of that
+commit's model run at tt and no noise.
+
+| Amplitude | Transistors, HD2 / HD3 / HD5 | Model before, HD2 / HD3 | Model now, HD2 / HD3 |
+|---|---|---|---|
+| 0 dBFS | -88.4 / -85.3 / -85.7 dBc | -85.9 / -86.8 dBc | -87.5 / -87.1 dBc |
+| -3 dBFS | -90.6 / -87.4 / -93.1 dBc | -88.9 / -92.8 dBc | -90.5 / -86.3 dBc |
+| -6 dBFS | -93.0 / -87.5 / -104.7 dBc | -91.9 / -98.8 dBc | -93.5 / -87.6 dBc |
+| -9 dBFS | -95.6 / -91.2 / -117.6 dBc | -94.9 / -104.8 dBc | -96.5 / -91.7 dBc |
+| -12 dBFS | -98.4 / -96.3 / -129.6 dBc | -97.9 / -110.8 dBc | -99.5 / -96.8 dBc |
+
+The transistors' HD2 falls 3 dB for every 3 dB, as a square law does, but their HD3 stays
+near -87 dBc down to -6 dBFS and falls 2 dB per dB only below that. At full scale their
+HD5 is as large as HD3, and HD7 reads -95.9 dBc, so the held samples near full scale bend
+away from any cubic. Below -6 dBFS the held samples carry a cubic about four times the
+one that is left at full scale. Near full scale a fifth-order term, in phase with the
+input, and a time constant that bends at both ends of the range add third harmonic of the
+opposite sign, so they cancel most of the cubic there. Both grow faster than the cubic
+and fade below -6 dBFS, which is why the transistors' HD3 falls so slowly from full scale
+and then fast. The old model had only a cubic and a quadratic time constant, fitted at
+full scale, so its HD3 fell 18 dB from full scale to -9 dBFS where the transistors' fell
+6 dB.
+
+The full-scale sine at 0.31 of the rate already sweeps every level, so its 24 held
+samples carry the bend. The fit of those samples (fits::level_delay) now takes the delay
+as a polynomial with the first, second, fourth and sixth powers of the level, and the
+in-phase part with the second, third and fifth. The model's time constant takes the same
+powers (tau_fourth and tau_sixth), and the in-phase terms join the pedestal's polynomial
+in the tracked value as before, the fifth as pedestal_fifth. The second-order term moves
+the model's HD2 from mostly the quadrature to the in-phase side, where the transistors'
+is. In scan mode at tt the fit now leaves 0.75 uV rms against 12.4 uV with the old terms
+(offline fit of the same samples). No transistor run was added, and the judged record
+is still not the one the model is fitted to.
+
+With these terms the model bench reads at tt (`signoff sim signoff/wacsf.toml model
+--corner tt` on commit 2d6eac6, extracted core):
+
+| Figure | Model | Transistors | Model minus transistors |
+|---|---|---|---|
+| HD2, full scale | -87.47 dBc | -88.45 dBc | +0.98 dB |
+| HD3, full scale | -87.10 dBc | -85.25 dBc | -1.85 dB |
+| SFDR, full scale | 85.25 dB (HD5) | 85.25 dB (HD3) | 0.0002 dB |
+| HD2, -9 dBFS | -96.47 dBc | -95.59 dBc | -0.88 dB |
+| HD3, -9 dBFS | -91.65 dBc | -91.20 dBc | +0.45 dB |
+
+The -9 dBFS row runs the model of that bench run on the record with AMPLITUDE = 0.142 V
+(Icarus, no noise) against the scaled sfdr_scan deck above. hd2_delta_db and
+hd3_delta_db are printed signed, model minus transistors. The model's HD2 still sits
+about 27 ppm too far in quadrature (tau_first), which the magnitudes hide, and HD3 at
+full scale is the closest to its 2 dB.

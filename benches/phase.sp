@@ -36,13 +36,14 @@ foreach mode 1 0
   save @m.xtrackp.msky130_fd_pr__nfet_01v8[id] @m.xholdp.msky130_fd_pr__nfet_01v8[id]
   save @m.xtrackn.msky130_fd_pr__nfet_01v8[id] @m.xholdn.msky130_fd_pr__nfet_01v8[id]
 
-  * First sampling edge
+  * First sampling edge. Steps of up to 5 ns lead up to it, because the edge takes far
+  * finer steps of its own and the measures read the raw points.
   if $mode = 1
     let edge = 1u
-    tran 0.2n 1.02u 0.9u
+    tran 0.2n 1.02u 0.9u 5n
   else
     let edge = 8u
-    tran 0.2n 8.02u 7.9u
+    tran 0.2n 8.02u 7.9u 5n
   end
   let stop = edge + 20n
   let half = v(vdd)[0]/2

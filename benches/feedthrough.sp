@@ -11,7 +11,7 @@ VSP sp 0 sin(0.45 0.2 200k 0 0 0)
 VSN sn 0 sin(0.45 -0.2 200k 0 0 0)
 
 .options reltol=1e-4 interp
-.tran 5n 41u 0 5n
+.tran 20n 41u 0 20n
 .control
 save v(outp) v(outn)
 foreach mode 1 0

@@ -22,7 +22,7 @@ foreach mode 1 0
     if $mode = 1
       tran 1n 3.3u 0 1n
     else
-      tran 5n 26.4u 0 5n
+      tran 20n 26.4u 0 20n
     end
     let hold_diff = v(xdut.hp)-v(xdut.hn)
     let out_diff = v(outp)-v(outn)

@@ -418,13 +418,65 @@ at the end of hold from the same run. m1_margin_v and buf_room_v are unchanged t
 last printed digit at tt, ss_cold and ff_hot, the hold levels move by at most 2 uV, and
 the run takes 43, 31 and 37 s instead of 65, 65 and 66 s.
 
-Longer steps were also tried in function and droop, and both keep 5 ns. A 20 ns step
-limit under the 5 ns print step broke the function bench's held samples (a tracking
-error of 63 %) and ended the droop bench's low-power waveforms at 12 us of 28 us without
-an error. With the print step at 20 ns as well, function read 0.0266 % at tt and
-0.0285 % at ss_cold against 0.0263 % and 0.0292 %, and took 43 s instead of 75 s at tt,
-but single held samples moved by up to 0.067 mV. That is about the error that reltol =
-1e-4 leaves in them, but it is still a move of the held values.
+Longer steps were also tried in function and droop. A 20 ns step limit under the 5 ns
+print step broke the function bench's held samples (a tracking error of 63 %) and ended
+the droop bench's low-power waveforms at 12 us of 28 us without an error, so a step
+limit is only ever changed together with the print step. With both at 20 ns, function
+read 0.0266 % at tt and 0.0285 % at ss_cold against 0.0263 % and 0.0292 %, but single
+held samples moved by up to 0.067 mV, and it kept 5 ns at first. A run ten times tighter
+later showed that move to be the error of reltol = 1e-4 itself (below).
+
+About half of CI's CPU time then went to the 64-point SFDR records (sfdr_scan, sfdr_lp,
+their skew runs and the model bench's record), and those could not be made cheaper. Of
+the roughly 1000 time points in a scan-mode period, about 800 fall in the 5 ns after the
+two clock edges, where the phase block switches at steps of 4 to 6 ps, so the step limit
+does not bind. On a 10-period copy of sfdr_scan at tt (ngspice alone), the held samples
+lie within 0.8 uV of reltol = 1e-7. Every cheaper setting we tried moved them further or
+saved nothing:
+
+| Setting, reltol = 1e-6 | Held samples against reltol = 1e-7 | CPU, 10 periods |
+|---|---|---|
+| As the deck runs (period/200, trapezoidal) | 0.80 uV | 16.4 s |
+| KLU | 0.71 uV | 15.3 s |
+| Step limit period/50, period/100 or period/400 | 2.27, 0.96 uV, not read | 19.8, 21.8, 19.4 s |
+| Gear integration | 1.54 uV | 24.7 s |
+| trtol = 20 | 1.72 uV | 18.7 s (22 % fewer iterations) |
+| chgtol = 1e-13 or 1e-12 | 6.3, 18.3 uV | 16.3, 8.6 s |
+| Device bypass | 2.58 uV | 15.2 s |
+
+The CPU times of these short runs scatter by about 20 % with the load that other runs
+put on the machine, so the iteration counts in the run logs were read beside them. KLU
+would save about 6 %, too little to repeat the record's checks for, and the SFDR decks
+and the model bench's record keep their settings.
+
+Five other decks now take longer steps where their figures don't move. Each was held to
+a run at a reltol ten times smaller, as its own note asks, at tt, ss_cold and ff_hot
+(scratch configurations with copies of the decks, extracted core, `signoff sim ... -j 1
+--samples 0` under load). A step limit only changes together with its print step, except
+in phase, which reads the raw points.
+
+| Deck | Change | Against the tighter run (tt, ss_cold, ff_hot) | CPU before | CPU now |
+|---|---|---|---|---|
+| function | 5 to 20 ns | largest move of a held sample from reltol = 1e-5: 0.050, 0.116, 0.038 mV before, 0.054, 0.116, 0.041 mV now | 49.4, 46.9, 53.1 s | 28.5, 26.0, 31.5 s |
+| phase | step limit 0.2 to 5 ns, print step kept | gap and break within 11, 5, 5 ps of reltol = 1e-6 before, 6, 11, 7 ps now | 47.8, 47.7, 40.3 s | 7.1, 8.2, 6.0 s |
+| acq_lp (acq_scan keeps 5 ns) | 5 ns to period/200, 40 ns | acq_error_mv 0.043, 0.531, 0.078 uV before, 0.098, 0.120, 0.0003 uV now, against 0.048, 0.020, 0.009 uV at reltol = 1e-6 | 60.5, 51.6, 58.5 s | 29.1, 20.9, 26.7 s |
+| feedthrough | 5 to 20 ns | within 0.001, 0.000, 0.001 dB of reltol = 1e-5 before, 0.001, 0.005, 0.005 dB now | 22.2, 19.4, 18.4 s | 10.9, 8.4, 8.3 s |
+| pedestal, low-power runs | 5 to 20 ns | low-power departure within 2.1, 0.35, 0.21 uV of reltol = 1e-6 before, 2.1, 2.5, 0.23 uV now (the note holds it to 0.01 mV) | 69.9, 87.7, 78.2 s | 57.9, 57.0, 67.1 s |
+
+In function the 20 ns step itself costs nothing: at reltol = 1e-5 it moves the held
+samples by at most 2 uV against 5 ns (tt). The move that kept function at 5 ns is the
+error of reltol = 1e-4, which the 5 ns deck has too. The tracking error reads 0.0105 and
+0.0085 % at tt against 0.0106 and 0.0078 % before (scan and low power). With the bypass
+fault planted, feedthrough still reads -20.3 dB at tt. droop was tried at 10 ns as well.
+It stayed within 0.2 uV of reltol = 1e-6 at tt, but droop_mux's smaller step case read
+0.18405 mV against 0.18607 mV at ss_cold, 2.0 uV off, so droop keeps 5 ns.
+
+A CI run has function 13 times (with its mismatch samples), feedthrough 16 times (with
+its mismatch samples and the bypass fault), acq_lp 5 times (with the skews), and phase
+and pedestal 3 times each, so at these times it saves about 770 s of CPU. The model
+bench's own changes (see the model's harmonics below) add no transistor run, and it took
+284, 335 and 295 s of CPU at tt, ss_cold and ff_hot. The tail-bias fault reruns the
+model bench at tt alone, not at every corner.
 ## L's current moved the signal follower's in track
 
 R_L hung from BUF, so in track the signal follower also carried L's current, and L sits

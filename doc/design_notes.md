@@ -460,7 +460,7 @@ in phase, which reads the raw points.
 | function | 5 to 20 ns | largest move of a held sample from reltol = 1e-5: 0.050, 0.116, 0.038 mV before, 0.054, 0.116, 0.041 mV now | 49.4, 46.9, 53.1 s | 28.5, 26.0, 31.5 s |
 | phase | step limit 0.2 to 5 ns, print step kept | gap and break within 11, 5, 5 ps of reltol = 1e-6 before, 6, 11, 7 ps now | 47.8, 47.7, 40.3 s | 7.1, 8.2, 6.0 s |
 | acq_lp (acq_scan keeps 5 ns) | 5 ns to period/200, 40 ns | acq_error_mv 0.043, 0.531, 0.078 uV before, 0.098, 0.120, 0.0003 uV now, against 0.048, 0.020, 0.009 uV at reltol = 1e-6 | 60.5, 51.6, 58.5 s | 29.1, 20.9, 26.7 s |
-| feedthrough | 5 to 20 ns | within 0.001, 0.000, 0.001 dB of reltol = 1e-5 before, 0.001, 0.005, 0.005 dB now | 22.2, 19.4, 18.4 s | 10.9, 8.4, 8.3 s |
+| feedthrough | 5 to 20 ns | within 0.000, 0.000, 0.001 dB of reltol = 1e-5 before, 0.001, 0.005, 0.005 dB now | 22.2, 19.4, 18.4 s | 10.9, 8.4, 8.3 s |
 | pedestal, low-power runs | 5 to 20 ns | low-power departure within 2.1, 0.35, 0.21 uV of reltol = 1e-6 before, 2.1, 2.5, 0.23 uV now (the note holds it to 0.01 mV) | 69.9, 87.7, 78.2 s | 57.9, 57.0, 67.1 s |
 
 In function the 20 ns step itself costs nothing: at reltol = 1e-5 it moves the held
@@ -473,10 +473,12 @@ It stayed within 0.2 uV of reltol = 1e-6 at tt, but droop_mux's smaller step cas
 
 A CI run has function 13 times (with its mismatch samples), feedthrough 16 times (with
 its mismatch samples and the bypass fault), acq_lp 5 times (with the skews), and phase
-and pedestal 3 times each, so at these times it saves about 770 s of CPU. The model
-bench's own changes (see the model's harmonics below) add no transistor run, and it took
-284, 335 and 295 s of CPU at tt, ss_cold and ff_hot. The tail-bias fault reruns the
-model bench at tt alone, not at every corner.
+and pedestal 3 times each, so at these times it saves about 770 s of CPU, if the skews'
+acq_lp runs save as much as the locked corners'. The model bench's own changes (see the
+model's harmonics below) add no transistor run, and it took 285, 336 and 296 s of CPU at
+tt, ss_cold and ff_hot. The tail-bias fault reruns the model bench at tt alone, not at
+every corner.
+
 ## L's current moved the signal follower's in track
 
 R_L hung from BUF, so in track the signal follower also carried L's current, and L sits

@@ -619,6 +619,8 @@ With these terms the model bench reads at tt (`signoff sim signoff/wacsf.toml mo
 | HD2, -9 dBFS | -96.47 dBc | -95.59 dBc | -0.88 dB |
 | HD3, -9 dBFS | -91.65 dBc | -91.20 dBc | +0.45 dB |
 
+At ss_cold and ff_hot the same bench reads 1.62 and 0.10 dB between the SFDRs, HD2
+-1.94 and +0.66 dB and HD3 -1.62 and -0.10 dB apart, and sndr_scan_db 60.1 and 57.6 dB.
 The -9 dBFS row runs the model of that bench run on the record with AMPLITUDE = 0.142 V
 (Icarus, no noise) against the scaled sfdr_scan deck above. hd2_delta_db and
 hd3_delta_db are printed signed, model minus transistors. The model's HD2 still sits

@@ -622,7 +622,10 @@ With these terms the model bench reads at tt (`signoff sim signoff/wacsf.toml mo
 At ss_cold and ff_hot the same bench reads 1.62 and 0.10 dB between the SFDRs, HD2
 -1.94 and +0.66 dB and HD3 -1.62 and -0.10 dB apart, and sndr_scan_db 60.1 and 57.6 dB.
 The -9 dBFS row runs the model of that bench run on the record with AMPLITUDE = 0.142 V
-(Icarus, no noise) against the scaled sfdr_scan deck above. hd2_delta_db and
+(Icarus, no noise) against the scaled sfdr_scan deck above. With the tail-bias fault
+planted in a copy of commit 2d6eac6, the bench at tt reads 48.68 dB on the model against
+36.55 dB on the transistors (sfdr_delta_db 12.13 dB, HD3 -48.68 against -36.55 dBc) and
+sndr_scan_db 48.25 dB, so model_agreement and sndr_model_scan still fail. hd2_delta_db and
 hd3_delta_db are printed signed, model minus transistors. The model's HD2 still sits
 about 27 ppm too far in quadrature (tau_first), which the magnitudes hide, and HD3 at
 full scale is the closest to its 2 dB.

@@ -8,9 +8,8 @@ VSP sp 0 pulse(0.25 0.65 {8.5*period} 1n 1n {8*period-1n} {100*period})
 VSN sn 0 pulse(0.65 0.25 {8.5*period} 1n 1n {8*period-1n} {100*period})
 
 * Run at reltol = 1e-5, because at 1e-4 a settled chain held 0.03 mV off.
-* It agrees with 1e-6 within 1 uV. The step follows the period, as in the sfdr benches.
+* It agrees with 1e-6 within 1 uV. Each deck gives its own .tran.
 .options reltol=1e-5 interp
-.tran {period/200} {22*period} 0 {period/200}
 .control
 save v(outp) v(outn)
 run

@@ -3,4 +3,6 @@
 .include benches/fixture.spice
 .param period=8u scan=0
 .include benches/acq_body.spice
+* The step follows the period, as in sfdr_lp.
+.tran {period/200} {22*period} 0 {period/200}
 .end

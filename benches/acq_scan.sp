@@ -3,4 +3,5 @@
 .include benches/fixture.spice
 .param period=1u scan=1
 .include benches/acq_body.spice
+.tran 5n {22*period} 0 5n
 .end

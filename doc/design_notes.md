@@ -469,7 +469,10 @@ error of reltol = 1e-4, which the 5 ns deck has too. The tracking error reads 0.
 0.0085 % at tt against 0.0106 and 0.0078 % before (scan and low power). With the bypass
 fault planted, feedthrough still reads -20.3 dB at tt. droop was tried at 10 ns as well.
 It stayed within 0.2 uV of reltol = 1e-6 at tt, but droop_mux's smaller step case read
-0.18405 mV against 0.18607 mV at ss_cold, 2.0 uV off, so droop keeps 5 ns.
+0.18405 mV against 0.18607 mV at ss_cold, 2.0 uV off, so droop keeps 5 ns. acq_scan keeps
+its literal 5 ns, and each acq deck now gives its own .tran. Written as period/200, the
+same step differs in its last bit, and that alone moved acq_scan from 0.88 to 1.63 uV at
+ss_cold, against 0.27 uV at reltol = 1e-6. acq_scan reads 0.00086347 mV at tt as before.
 
 A CI run has function 13 times (with its mismatch samples), feedthrough 16 times (with
 its mismatch samples and the bypass fault), acq_lp 5 times (with the skews), and phase

@@ -577,8 +577,8 @@ At tt the model bench read 0.67 dB between the two SFDRs on sfdr_scan's record, 
 model's largest spur was HD2 (-85.9 dBc) and the transistors' HD3 (-85.3 dBc). Below full
 scale the two parted. We ran the transistors' record at five amplitudes (copies of the
 sfdr_scan deck with the sine scaled, reltol = 1e-6, tt, extracted core, circuit of commit
-1aeac49) and the model on the same records in Icarus, with the parameters of that
-commit's model run at tt and no noise.
+1aeac49) and the model on the same records in Icarus without noise, before with the
+parameters of that commit's model run at tt and now with those of the bench run below.
 
 | Amplitude | Transistors, HD2 / HD3 / HD5 | Model before, HD2 / HD3 | Model now, HD2 / HD3 |
 |---|---|---|---|
@@ -605,11 +605,12 @@ samples carry the bend. The fit of those samples (fits::level_delay) now takes t
 as a polynomial with the first, second, fourth and sixth powers of the level, and the
 in-phase part with the second, third and fifth. The model's time constant takes the same
 powers (tau_fourth and tau_sixth), and the in-phase terms join the pedestal's polynomial
-in the tracked value as before, the fifth as pedestal_fifth. The second-order term moves
-the model's HD2 from mostly the quadrature to the in-phase side, where the transistors'
-is. In scan mode at tt the fit now leaves 0.75 uV rms against 12.4 uV with the old terms
-(offline fit of the same samples). No transistor run was added, and the judged record
-is still not the one the model is fitted to.
+in the tracked value as before, the fifth as pedestal_fifth. The second-order term turns
+the in-phase part of the model's HD2 to the transistors' sign (-13 against -35 ppm of
+the fundamental, where it read +25 ppm). In scan mode at tt the fit now leaves 0.75 uV
+rms (delay_residual) against 12.4 uV with the old terms (offline fit of the same
+samples). No transistor run was added, and the judged record is still not the one the
+model is fitted to.
 
 With these terms the model bench reads at tt (`signoff sim signoff/wacsf.toml model
 --corner tt` on commit 2d6eac6, extracted core):

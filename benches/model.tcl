@@ -240,8 +240,8 @@ proc mode_parameters {mode level period} {
 
     # The held samples of a moving input carry level terms that the staircase does not
     # show, so they join the pedestal's, in the tracked value. In scan mode at tt the
-    # cubic nearly cancels the static one, and the fifth-order term bends it back near
-    # full scale.
+    # cubic outweighs the static one, and the fifth-order term takes most of it back
+    # near full scale.
     set gain [dict get $result gain]
     foreach {name order field} {square 2 second third 3 third fifth 5 fifth} {
         dict set result dynamic_$field [expr {[dict get $delay $name] / $gain ** $order}]

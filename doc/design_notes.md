@@ -472,8 +472,8 @@ It stayed within 0.2 uV of reltol = 1e-6 at tt, but droop_mux's smaller step cas
 0.18405 mV against 0.18607 mV at ss_cold, 2.0 uV off, so droop keeps 5 ns. acq_scan keeps
 its literal 5 ns, and each acq deck now gives its own .tran. Written as period/200, the
 same step differs in its last bit, and that alone moved acq_scan from 0.88 to 1.63 uV at
-ss_cold, against 0.27 uV at reltol = 1e-6. acq_scan reads 0.00086347 mV at tt as before. Two more
-were tried and dropped. At 40 ns function's scan gain moved from 0.8819 to 0.8788 at tt
+ss_cold, against 0.27 uV at reltol = 1e-6. acq_scan reads 0.00086347 mV at tt as before.
+Two more were tried and dropped. At 40 ns function's scan gain moved from 0.8819 to 0.8788 at tt
 and its tracking error reached 0.043 % at ff_hot, for no less CPU. The model bench's
 staircase deck written as raw points with a period/50 step limit took 28 % fewer
 iterations, but its full-scale step then left fewer than three points between 2 % and

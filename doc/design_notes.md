@@ -418,13 +418,75 @@ at the end of hold from the same run. m1_margin_v and buf_room_v are unchanged t
 last printed digit at tt, ss_cold and ff_hot, the hold levels move by at most 2 uV, and
 the run takes 43, 31 and 37 s instead of 65, 65 and 66 s.
 
-Longer steps were also tried in function and droop, and both keep 5 ns. A 20 ns step
-limit under the 5 ns print step broke the function bench's held samples (a tracking
-error of 63 %) and ended the droop bench's low-power waveforms at 12 us of 28 us without
-an error. With the print step at 20 ns as well, function read 0.0266 % at tt and
-0.0285 % at ss_cold against 0.0263 % and 0.0292 %, and took 43 s instead of 75 s at tt,
-but single held samples moved by up to 0.067 mV. That is about the error that reltol =
-1e-4 leaves in them, but it is still a move of the held values.
+Longer steps were also tried in function and droop. A 20 ns step limit under the 5 ns
+print step broke the function bench's held samples (a tracking error of 63 %) and ended
+the droop bench's low-power waveforms at 12 us of 28 us without an error, so a step
+limit is only ever changed together with the print step. With both at 20 ns, function
+read 0.0266 % at tt and 0.0285 % at ss_cold against 0.0263 % and 0.0292 %, but single
+held samples moved by up to 0.067 mV, and it kept 5 ns at first. A run ten times tighter
+later showed that move to be the error of reltol = 1e-4 itself (below).
+
+About half of CI's CPU time then went to the 64-point SFDR records (sfdr_scan, sfdr_lp,
+their skew runs and the model bench's record), and those could not be made cheaper. Of
+the roughly 1000 time points in a scan-mode period, about 800 fall in the 5 ns after the
+two clock edges, where the phase block switches at steps of 4 to 6 ps, so the step limit
+does not bind. On a 10-period copy of sfdr_scan at tt (ngspice alone), the held samples
+lie within 0.8 uV of reltol = 1e-7. Every cheaper setting we tried moved them further or
+saved nothing:
+
+| Setting, reltol = 1e-6 | Held samples against reltol = 1e-7 | CPU, 10 periods |
+|---|---|---|
+| As the deck runs (period/200, trapezoidal) | 0.80 uV | 16.4 s |
+| KLU | 0.71 uV | 15.3 s |
+| Step limit period/50, period/100 or period/400 | 2.27, 0.96 uV, not read | 19.8, 21.8, 19.4 s |
+| Gear integration | 1.54 uV | 24.7 s |
+| trtol = 20 | 1.72 uV | 18.7 s (22 % fewer iterations) |
+| chgtol = 1e-13 or 1e-12 | 6.3, 18.3 uV | 16.3, 8.6 s |
+| Device bypass | 2.58 uV | 15.2 s |
+
+The CPU times of these short runs scatter by about 20 % with the load that other runs
+put on the machine, so the iteration counts in the run logs were read beside them. KLU
+would save about 6 %, too little to repeat the record's checks for, and the SFDR decks
+and the model bench's record keep their settings.
+
+Five other decks now take longer steps where their figures don't move. Each was held to
+a run at a reltol ten times smaller, as its own note asks, at tt, ss_cold and ff_hot
+(scratch configurations with copies of the decks, extracted core, `signoff sim ... -j 1
+--samples 0` under load). A step limit only changes together with its print step, except
+in phase, which reads the raw points.
+
+| Deck | Change | Against the tighter run (tt, ss_cold, ff_hot) | CPU before | CPU now |
+|---|---|---|---|---|
+| function | 5 to 20 ns | largest move of a held sample from reltol = 1e-5: 0.050, 0.116, 0.038 mV before, 0.054, 0.116, 0.041 mV now | 49.4, 46.9, 53.1 s | 28.5, 26.0, 31.5 s |
+| phase | step limit 0.2 to 5 ns, print step kept | gap and break within 11, 5, 5 ps of reltol = 1e-6 before, 6, 11, 7 ps now | 47.8, 47.7, 40.3 s | 7.1, 8.2, 6.0 s |
+| acq_lp (acq_scan keeps 5 ns) | 5 ns to period/200, 40 ns | acq_error_mv 0.043, 0.531, 0.078 uV before, 0.098, 0.120, 0.0003 uV now, against 0.048, 0.020, 0.009 uV at reltol = 1e-6 | 60.5, 51.6, 58.5 s | 29.1, 20.9, 26.7 s |
+| feedthrough | 5 to 20 ns | within 0.000, 0.000, 0.001 dB of reltol = 1e-5 before, 0.001, 0.005, 0.005 dB now | 22.2, 19.4, 18.4 s | 10.9, 8.4, 8.3 s |
+| pedestal, low-power runs | 5 to 20 ns | low-power departure within 2.1, 0.35, 0.21 uV of reltol = 1e-6 before, 2.1, 2.5, 0.23 uV now (the note holds it to 0.01 mV) | 69.9, 87.7, 78.2 s | 57.9, 57.0, 67.1 s |
+
+In function the 20 ns step itself costs nothing: at reltol = 1e-5 it moves the held
+samples by at most 2 uV against 5 ns (tt). The move that kept function at 5 ns is the
+error of reltol = 1e-4, which the 5 ns deck has too. The tracking error reads 0.0105 and
+0.0085 % at tt against 0.0106 and 0.0078 % before (scan and low power). With the bypass
+fault planted, feedthrough still reads -20.3 dB at tt. droop was tried at 10 ns as well.
+It stayed within 0.2 uV of reltol = 1e-6 at tt, but droop_mux's smaller step case read
+0.18405 mV against 0.18607 mV at ss_cold, 2.0 uV off, so droop keeps 5 ns. acq_scan keeps
+its literal 5 ns, and each acq deck now gives its own .tran. Written as period/200, the
+same step differs in its last bit, and that alone moved acq_scan from 0.88 to 1.63 uV at
+ss_cold, against 0.27 uV at reltol = 1e-6. acq_scan reads 0.00086347 mV at tt as before.
+Two more were tried and dropped. At 40 ns function's scan gain moved from 0.8819 to 0.8788 at tt
+and its tracking error reached 0.043 % at ff_hot, for no less CPU. The model bench's
+staircase deck written as raw points with a period/50 step limit took 28 % fewer
+iterations, but its full-scale step then left fewer than three points between 2 % and
+0.2 % for the time constant, and the bench stopped.
+
+A CI run has function 13 times (with its mismatch samples), feedthrough 16 times (with
+its mismatch samples and the bypass fault), acq_lp 5 times (with the skews), and phase
+and pedestal 3 times each, so at these times it saves about 770 s of CPU, if the skews'
+acq_lp runs save as much as the locked corners'. The model bench's own changes (see the
+model's harmonics below) add no transistor run, and it took 285, 336 and 296 s of CPU at
+tt, ss_cold and ff_hot. The tail-bias fault reruns the model bench at tt alone, not at
+every corner.
+
 ## L's current moved the signal follower's in track
 
 R_L hung from BUF, so in track the signal follower also carried L's current, and L sits
@@ -782,3 +844,66 @@ A sweep of the levels bench over tt, ss, ff, sf and fs at -20 and 85 C and at 1.
 0.208 V (fs, 1.71 V, 85 C) and the sink at least 0.054 V (fs, 1.89 V, -20 C), and the
 boost is on at fs alone (1.57 to 2.11 uA). Power at fs, 1.71 V, 85 C is 180.9 uW in scan
 mode and 119.9 uW in low-power mode (power, skew configuration).
+
+## The model's third harmonic fell too fast below full scale
+
+At tt the model bench read 0.67 dB between the two SFDRs on sfdr_scan's record, but the
+model's largest spur was HD2 (-85.9 dBc) and the transistors' HD3 (-85.3 dBc). Below full
+scale the two parted. We ran the transistors' record at five amplitudes (copies of the
+sfdr_scan deck with the sine scaled, reltol = 1e-6, tt, extracted core, circuit of commit
+1aeac49) and the model on the same records in Icarus without noise, before with the
+parameters of that commit's model run at tt and now with those of the bench run below.
+
+| Amplitude | Transistors, HD2 / HD3 / HD5 | Model before, HD2 / HD3 | Model now, HD2 / HD3 |
+|---|---|---|---|
+| 0 dBFS | -88.4 / -85.3 / -85.7 dBc | -85.9 / -86.8 dBc | -87.5 / -87.1 dBc |
+| -3 dBFS | -90.6 / -87.4 / -93.1 dBc | -88.9 / -92.8 dBc | -90.5 / -86.3 dBc |
+| -6 dBFS | -93.0 / -87.5 / -104.7 dBc | -91.9 / -98.8 dBc | -93.5 / -87.6 dBc |
+| -9 dBFS | -95.6 / -91.2 / -117.6 dBc | -94.9 / -104.8 dBc | -96.5 / -91.7 dBc |
+| -12 dBFS | -98.4 / -96.3 / -129.6 dBc | -97.9 / -110.8 dBc | -99.5 / -96.8 dBc |
+
+The transistors' HD2 falls 3 dB for every 3 dB, as a square law does, but their HD3 stays
+near -87 dBc down to -6 dBFS and falls 2 dB per dB only below that. At full scale their
+HD5 is as large as HD3, and HD7 reads -95.9 dBc, so the held samples near full scale bend
+away from any cubic. Below -6 dBFS the held samples carry a cubic about four times the
+one that is left at full scale. Near full scale a fifth-order term, in phase with the
+input, and a time constant that bends at both ends of the range add third harmonic of the
+opposite sign, so they cancel most of the cubic there. Both grow faster than the cubic
+and fade below -6 dBFS, which is why the transistors' HD3 falls so slowly from full scale
+and then fast. The old model had only a cubic and a quadratic time constant, fitted at
+full scale, so its HD3 fell 18 dB from full scale to -9 dBFS where the transistors' fell
+6 dB.
+
+The full-scale sine at 0.31 of the rate already sweeps every level, so its 24 held
+samples carry the bend. The fit of those samples (fits::level_delay) now takes the delay
+as a polynomial with the first, second, fourth and sixth powers of the level, and the
+in-phase part with the second, third and fifth. The model's time constant takes the same
+powers (tau_fourth and tau_sixth), and the in-phase terms join the pedestal's polynomial
+in the tracked value as before, the fifth as pedestal_fifth. The second-order term turns
+the in-phase part of the model's HD2 to the transistors' sign (-13 against -35 ppm of
+the fundamental, where it read +25 ppm). In scan mode at tt the fit now leaves 0.75 uV
+rms (delay_residual) against 12.4 uV with the old terms (offline fit of the same
+samples). No transistor run was added, and the judged record is still not the one the
+model is fitted to.
+
+With these terms the model bench reads at tt (`signoff sim signoff/wacsf.toml model
+--corner tt` on commit 2d6eac6, extracted core):
+
+| Figure | Model | Transistors | Model minus transistors |
+|---|---|---|---|
+| HD2, full scale | -87.47 dBc | -88.45 dBc | +0.98 dB |
+| HD3, full scale | -87.10 dBc | -85.25 dBc | -1.85 dB |
+| SFDR, full scale | 85.25 dB (HD5) | 85.25 dB (HD3) | 0.0002 dB |
+| HD2, -9 dBFS | -96.47 dBc | -95.59 dBc | -0.88 dB |
+| HD3, -9 dBFS | -91.65 dBc | -91.20 dBc | +0.45 dB |
+
+At ss_cold and ff_hot the same bench reads 1.62 and 0.10 dB between the SFDRs, HD2
+-1.94 and +0.66 dB and HD3 -1.62 and -0.10 dB apart, and sndr_scan_db 60.1 and 57.6 dB.
+The -9 dBFS row runs the model of that bench run on the record with AMPLITUDE = 0.142 V
+(Icarus, no noise) against the scaled sfdr_scan deck above. With the tail-bias fault
+planted in a copy of commit 2d6eac6, the bench at tt reads 48.68 dB on the model against
+36.55 dB on the transistors (sfdr_delta_db 12.13 dB, HD3 -48.68 against -36.55 dBc) and
+sndr_scan_db 48.25 dB, so model_agreement and sndr_model_scan still fail. hd2_delta_db and
+hd3_delta_db are printed signed, model minus transistors. The model's HD2 still sits
+about 27 ppm too far in quadrature (tau_first), which the magnitudes hide, and HD3 at
+full scale is the closest to its 2 dB.

@@ -156,20 +156,29 @@ proc fits::settling_tau {times values final upper lower} {
         error "settling_tau: need 0 < lower < upper, got $lower and $upper"
     }
 
-    # Only the first pass through the window counts, so noise on a settled tail
-    # can't add points.
+    # The window opens after the error's last excursion above it, because an output
+    # that overshoots passes through it on the way, and closes at the first point
+    # below it, so noise on a settled tail can't add points.
+    set errors {}
+    set last_above -1
+    foreach value $values {
+        set error [expr {abs($value - $final)}]
+        if {$error > $upper} {
+            set last_above [llength $errors]
+        }
+        lappend errors $error
+    }
+    if {$last_above == [llength $errors] - 1} {
+        error "settling_tau: the error is still above the window at the end"
+    }
     set window_times {}
     set logs {}
-    set entered 0
-    foreach time $times value $values {
-        set error [expr {abs($value - $final)}]
-        if {$error <= $upper && $error >= $lower} {
-            set entered 1
-            lappend window_times $time
-            lappend logs [expr {log($error)}]
-        } elseif {$entered && $error < $lower} {
+    foreach time [lrange $times $last_above+1 end] error [lrange $errors $last_above+1 end] {
+        if {$error < $lower} {
             break
         }
+        lappend window_times $time
+        lappend logs [expr {log($error)}]
     }
     if {[llength $window_times] < 3} {
         error "settling_tau: [llength $window_times] points between\

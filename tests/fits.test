@@ -256,10 +256,52 @@ test settling-6 {an error that grows fails} -body {
     set values {}
     for {set i 0} {$i < 20} {incr i} {
         lappend times [expr {$i * 1e-9}]
-        lappend values [expr {0.002 * exp($i * 0.1)}]
+        lappend values [expr {0.002 * exp($i * 0.05)}]
     }
     fits::settling_tau $times $values 0.0 0.01 0.001
 } -returnCodes error -result {settling_tau: the error grows in the window}
+
+test settling-6b {an error that leaves the window upwards fails} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i < 20} {incr i} {
+        lappend times [expr {$i * 1e-9}]
+        lappend values [expr {0.002 * exp($i * 0.1)}]
+    }
+    fits::settling_tau $times $values 0.0 0.01 0.001
+} -returnCodes error -result {settling_tau: the error is still above the window at the end}
+
+# A falling step that overshoots by 0.2 V, passing through the window on the way down,
+# and then settles back with a 15 ns time constant.
+test settling-8 {an overshoot's pass through the window is not counted} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i < 400} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        if {$t < 60e-9} {
+            lappend values [expr {0.35 - 0.9 * $t / 60e-9}]
+        } else {
+            lappend values [expr {-0.35 - 0.2 * exp(-($t - 60e-9) / 15e-9)}]
+        }
+    }
+    fits::settling_tau $times $values -0.35 0.014 0.0014
+} -match near -result 15e-9
+
+test settling-9 {a step in the other direction with the same overshoot} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i < 400} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        if {$t < 60e-9} {
+            lappend values [expr {-0.35 + 0.9 * $t / 60e-9}]
+        } else {
+            lappend values [expr {0.35 + 0.2 * exp(-($t - 60e-9) / 40e-9)}]
+        }
+    }
+    fits::settling_tau $times $values 0.35 0.014 0.0014
+} -match near -result 40e-9
 
 test settling-7 {a garbled value fails} -body {
     fits::settling_tau {0 1 2} {0 inf 2} 0.0 0.1 0.01

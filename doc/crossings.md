@@ -19,6 +19,7 @@ the chain and sf the highest.
 | ff_hot_rc_high | ff | 1.89 V | 85 C | high |
 | sf_cold | sf | 1.71 V | -20 C | nominal |
 | sf_hot | sf | 1.71 V | 85 C | nominal |
+| sf_hot_1v89 | sf | 1.89 V | 85 C | nominal |
 | fs_cold | fs | 1.71 V | -20 C | nominal |
 | fs_hot | fs | 1.71 V | 85 C | nominal |
 
@@ -28,189 +29,262 @@ Each row's worst value and verdict, as `signoff sim` printed them.
 
 | Row | Crossing | Worst | Limit | Status |
 |---|---|---|---|---|
-| acq_scan | ff_hot_1v71 | 0.0001823 mV | at most 0.4 | met on the schematic |
-| acq_scan | ff_hot_rc_high | 0.0001739 mV | at most 0.4 | met on the schematic |
-| acq_scan | fs_cold | 0.001228 mV | at most 0.4 | met on the schematic |
-| acq_scan | fs_hot | 0.0001162 mV | at most 0.4 | met on the schematic |
-| acq_scan | sf_cold | 0.003048 mV | at most 0.4 | met on the schematic |
-| acq_scan | sf_hot | 0.0001583 mV | at most 0.4 | met on the schematic |
-| acq_scan | ss_cold_rc_low | 0.002667 mV | at most 0.4 | met on the schematic |
-| m1_headroom | ff_hot_1v71 | 0.2213 V | at least 0.05 | met on the schematic |
-| m1_headroom | ff_hot_rc_high | 0.2393 V | at least 0.05 | met on the schematic |
-| m1_headroom | fs_cold | 0.2433 V | at least 0.05 | met on the schematic |
-| m1_headroom | fs_hot | 0.1221 V | at least 0.05 | met on the schematic |
-| m1_headroom | sf_cold | 0.8142 V | at least 0.05 | met on the schematic |
-| m1_headroom | sf_hot | 0.6267 V | at least 0.05 | met on the schematic |
-| m1_headroom | ss_cold_rc_low | 0.5354 V | at least 0.05 | met on the schematic |
-| phase_break | ff_hot_1v71 | 0.071 ns | at least 0.02 | met on the schematic |
-| phase_break | ff_hot_rc_high | 0.049 ns | at least 0.02 | met on the schematic |
-| phase_break | fs_cold | 0.116 ns | at least 0.02 | met on the schematic |
-| phase_break | fs_hot | 0.1 ns | at least 0.02 | met on the schematic |
+| acq_scan | ff_hot_1v71 | 0.002094 mV | at most 0.4 | met on the schematic |
+| acq_scan | ff_hot_rc_high | 0.01816 mV | at most 0.4 | met on the schematic |
+| acq_scan | fs_cold | 0.002547 mV | at most 0.4 | met on the schematic |
+| acq_scan | fs_hot | 0.00832 mV | at most 0.4 | met on the schematic |
+| acq_scan | sf_cold | 0.006601 mV | at most 0.4 | met on the schematic |
+| acq_scan | sf_hot | 0.008277 mV | at most 0.4 | met on the schematic |
+| acq_scan | sf_hot_1v89 | 0.007171 mV | at most 0.4 | met on the schematic |
+| acq_scan | ss_cold_rc_low | 0.0007256 mV | at most 0.4 | met on the schematic |
+| m1_headroom | ff_hot_1v71 | 0.2321 V | at least 0.15 | met on the schematic |
+| m1_headroom | ff_hot_rc_high | 0.2498 V | at least 0.15 | met on the schematic |
+| m1_headroom | fs_cold | 0.4509 V | at least 0.15 | met on the schematic |
+| m1_headroom | fs_hot | 0.2082 V | at least 0.15 | met on the schematic |
+| m1_headroom | sf_cold | 0.945 V | at least 0.15 | met on the schematic |
+| m1_headroom | sf_hot | 0.6287 V | at least 0.15 | met on the schematic |
+| m1_headroom | sf_hot_1v89 | 0.6419 V | at least 0.15 | met on the schematic |
+| m1_headroom | ss_cold_rc_low | 0.7294 V | at least 0.15 | met on the schematic |
+| phase_break | ff_hot_1v71 | 0.072 ns | at least 0.02 | met on the schematic |
+| phase_break | ff_hot_rc_high | 0.053 ns | at least 0.02 | met on the schematic |
+| phase_break | fs_cold | 0.118 ns | at least 0.02 | met on the schematic |
+| phase_break | fs_hot | 0.097 ns | at least 0.02 | met on the schematic |
 | phase_break | sf_cold | 0.201 ns | at least 0.02 | met on the schematic |
 | phase_break | sf_hot | 0.143 ns | at least 0.02 | met on the schematic |
+| phase_break | sf_hot_1v89 | 0.103 ns | at least 0.02 | met on the schematic |
 | phase_break | ss_cold_rc_low | 0.171 ns | at least 0.02 | met on the schematic |
-| phase_gap | ff_hot_1v71 | 3.712 ns | at least 1 | met on the schematic |
-| phase_gap | ff_hot_rc_high | 3.027 ns | at least 1 | met on the schematic |
+| phase_gap | ff_hot_1v71 | 3.714 ns | at least 1 | met on the schematic |
+| phase_gap | ff_hot_rc_high | 3.028 ns | at least 1 | met on the schematic |
 | phase_gap | fs_cold | 3.6 ns | at least 1 | met on the schematic |
-| phase_gap | fs_hot | 4.086 ns | at least 1 | met on the schematic |
-| phase_gap | sf_cold | 4.166 ns | at least 1 | met on the schematic |
-| phase_gap | sf_hot | 4.311 ns | at least 1 | met on the schematic |
-| phase_gap | ss_cold_rc_low | 4.415 ns | at least 1 | met on the schematic |
-| stability | ff_hot_1v71 | 71.44 deg | at least 60 | met on the schematic |
-| stability | ff_hot_rc_high | 73.65 deg | at least 60 | met on the schematic |
-| stability | fs_cold | 69.29 deg | at least 60 | met on the schematic |
-| stability | fs_hot | 68.82 deg | at least 60 | met on the schematic |
-| stability | sf_cold | 70.81 deg | at least 60 | met on the schematic |
-| stability | sf_hot | 72.87 deg | at least 60 | met on the schematic |
-| stability | ss_cold_rc_low | 67.09 deg | at least 60 | met on the schematic |
+| phase_gap | fs_hot | 4.085 ns | at least 1 | met on the schematic |
+| phase_gap | sf_cold | 4.164 ns | at least 1 | met on the schematic |
+| phase_gap | sf_hot | 4.31 ns | at least 1 | met on the schematic |
+| phase_gap | sf_hot_1v89 | 3.418 ns | at least 1 | met on the schematic |
+| phase_gap | ss_cold_rc_low | 4.414 ns | at least 1 | met on the schematic |
+| sink_headroom | ff_hot_1v71 | 0.07028 V | at least 0.05 | met on the schematic |
+| sink_headroom | ff_hot_rc_high | 0.06969 V | at least 0.05 | met on the schematic |
+| sink_headroom | fs_cold | 0.0549 V | at least 0.05 | met on the schematic |
+| sink_headroom | fs_hot | 0.06903 V | at least 0.05 | met on the schematic |
+| sink_headroom | sf_cold | 0.05995 V | at least 0.05 | met on the schematic |
+| sink_headroom | sf_hot | 0.07374 V | at least 0.05 | met on the schematic |
+| sink_headroom | sf_hot_1v89 | 0.07309 V | at least 0.05 | met on the schematic |
+| sink_headroom | ss_cold_rc_low | 0.05862 V | at least 0.05 | met on the schematic |
+| stability | ff_hot_1v71 | 70.38 deg | at least 60 | met on the schematic |
+| stability | ff_hot_rc_high | 74.68 deg | at least 60 | met on the schematic |
+| stability | fs_cold | 64.18 deg | at least 60 | met on the schematic |
+| stability | fs_hot | 70.04 deg | at least 60 | met on the schematic |
+| stability | sf_cold | 65.78 deg | at least 60 | met on the schematic |
+| stability | sf_hot | 71.61 deg | at least 60 | met on the schematic |
+| stability | sf_hot_1v89 | 72.34 deg | at least 60 | met on the schematic |
+| stability | ss_cold_rc_low | 61.54 deg | at least 60 | met on the schematic |
 
 ## Figures
 
 Every figure the benches print, least to greatest over the cases each bench runs
 (both modes, and -FS, 0 and +FS or the input levels of the stability bench).
-sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exists.
+sink_margin_v is Vds - Vdsat of the output buffer's sink (row sink_headroom), and both halves are read.
 
 | Bench | Figure | Crossing | Values |
 |---|---|---|---|
-| acq_scan | acq_error_mv | ff_hot_1v71 | 0.0001823 |
-| acq_scan | acq_error_mv | ff_hot_rc_high | 0.0001739 |
-| acq_scan | acq_error_mv | fs_cold | 0.001228 |
-| acq_scan | acq_error_mv | fs_hot | 0.0001162 |
-| acq_scan | acq_error_mv | sf_cold | 0.003048 |
-| acq_scan | acq_error_mv | sf_hot | 0.0001583 |
-| acq_scan | acq_error_mv | ss_cold_rc_low | 0.002667 |
-| acq_scan | acq_swing_v | ff_hot_1v71 | 0.6815 |
-| acq_scan | acq_swing_v | ff_hot_rc_high | 0.6794 |
-| acq_scan | acq_swing_v | fs_cold | 0.702 |
-| acq_scan | acq_swing_v | fs_hot | 0.695 |
-| acq_scan | acq_swing_v | sf_cold | 0.71 |
-| acq_scan | acq_swing_v | sf_hot | 0.709 |
-| acq_scan | acq_swing_v | ss_cold_rc_low | 0.7218 |
-| levels | boost_ua | ff_hot_1v71 | 0.001319 to 0.001332 |
-| levels | boost_ua | ff_hot_rc_high | 0.005969 to 0.006026 |
-| levels | boost_ua | fs_cold | 1.507 to 1.51 |
-| levels | boost_ua | fs_hot | 2.041 to 2.046 |
+| acq_scan | acq_error_mv | ff_hot_1v71 | 0.002094 |
+| acq_scan | acq_error_mv | ff_hot_rc_high | 0.01816 |
+| acq_scan | acq_error_mv | fs_cold | 0.002547 |
+| acq_scan | acq_error_mv | fs_hot | 0.00832 |
+| acq_scan | acq_error_mv | sf_cold | 0.006601 |
+| acq_scan | acq_error_mv | sf_hot | 0.008277 |
+| acq_scan | acq_error_mv | sf_hot_1v89 | 0.007171 |
+| acq_scan | acq_error_mv | ss_cold_rc_low | 0.0007256 |
+| acq_scan | acq_swing_v | ff_hot_1v71 | 0.6819 |
+| acq_scan | acq_swing_v | ff_hot_rc_high | 0.6799 |
+| acq_scan | acq_swing_v | fs_cold | 0.7041 |
+| acq_scan | acq_swing_v | fs_hot | 0.6984 |
+| acq_scan | acq_swing_v | sf_cold | 0.711 |
+| acq_scan | acq_swing_v | sf_hot | 0.7091 |
+| acq_scan | acq_swing_v | sf_hot_1v89 | 0.7088 |
+| acq_scan | acq_swing_v | ss_cold_rc_low | 0.7231 |
+| levels | boost_sensor_ua | ff_hot_1v71 | 0.6057 |
+| levels | boost_sensor_ua | ff_hot_rc_high | 0.6221 |
+| levels | boost_sensor_ua | fs_cold | 1.809 |
+| levels | boost_sensor_ua | fs_hot | 2.087 |
+| levels | boost_sensor_ua | sf_cold | 0.001627 |
+| levels | boost_sensor_ua | sf_hot | 0.01825 |
+| levels | boost_sensor_ua | sf_hot_1v89 | 0.01945 |
+| levels | boost_sensor_ua | ss_cold_rc_low | 0.1444 |
+| levels | boost_threshold_ua | ff_hot_1v71 | 0.75 |
+| levels | boost_threshold_ua | ff_hot_rc_high | 0.75 |
+| levels | boost_threshold_ua | fs_cold | 0.75 |
+| levels | boost_threshold_ua | fs_hot | 0.75 |
+| levels | boost_threshold_ua | sf_cold | 0.75 |
+| levels | boost_threshold_ua | sf_hot | 0.75 |
+| levels | boost_threshold_ua | sf_hot_1v89 | 0.75 |
+| levels | boost_threshold_ua | ss_cold_rc_low | 0.75 |
+| levels | boost_ua | ff_hot_1v71 | 6.092e-05 to 6.153e-05 |
+| levels | boost_ua | ff_hot_rc_high | 7.009e-05 to 7.076e-05 |
+| levels | boost_ua | fs_cold | 1.566 to 1.57 |
+| levels | boost_ua | fs_hot | 2.019 to 2.024 |
 | levels | boost_ua | sf_cold | 1.707e-08 to 1.725e-08 |
-| levels | boost_ua | sf_hot | 2.011e-05 to 2.031e-05 |
-| levels | boost_ua | ss_cold_rc_low | 4.424e-09 to 4.471e-09 |
-| levels | buf_room_v | ff_hot_1v71 | 0.6164 to 0.7311 |
-| levels | buf_room_v | ff_hot_rc_high | 0.7921 to 0.9076 |
-| levels | buf_room_v | fs_cold | 0.4016 to 0.4512 |
-| levels | buf_room_v | fs_hot | 0.4767 to 0.5321 |
+| levels | boost_ua | sf_hot | 1.998e-05 to 2.019e-05 |
+| levels | boost_ua | sf_hot_1v89 | 2.058e-05 to 2.078e-05 |
+| levels | boost_ua | ss_cold_rc_low | 4.581e-09 to 4.629e-09 |
+| levels | buf_room_v | ff_hot_1v71 | 0.6165 to 0.7314 |
+| levels | buf_room_v | ff_hot_rc_high | 0.7928 to 0.9089 |
+| levels | buf_room_v | fs_cold | 0.3979 to 0.4467 |
+| levels | buf_room_v | fs_hot | 0.4783 to 0.5339 |
 | levels | buf_room_v | sf_cold | 0.2521 to 0.3362 |
 | levels | buf_room_v | sf_hot | 0.3982 to 0.5025 |
+| levels | buf_room_v | sf_hot_1v89 | 0.5746 to 0.6801 |
 | levels | buf_room_v | ss_cold_rc_low | 0.2996 to 0.3862 |
-| levels | buffer_hold | ff_hot_1v71 | 0.5697 to 0.9928 |
-| levels | buffer_hold | ff_hot_rc_high | 0.5795 to 1.019 |
-| levels | buffer_hold | fs_cold | 0.8619 to 1.262 |
-| levels | buffer_hold | fs_hot | 0.7839 to 1.181 |
-| levels | buffer_hold | sf_cold | 0.9564 to 1.38 |
-| levels | buffer_hold | sf_hot | 0.7926 to 1.217 |
-| levels | buffer_hold | ss_cold_rc_low | 0.9039 to 1.329 |
-| levels | follower_current_ua | ff_hot_1v71 | 4.108 to 10.03 |
-| levels | follower_current_ua | ff_hot_rc_high | 4.225 to 10.3 |
-| levels | follower_current_ua | fs_cold | 15.84 to 21.55 |
-| levels | follower_current_ua | fs_hot | 20.25 to 26.13 |
-| levels | follower_current_ua | sf_cold | 3.904 to 9.576 |
-| levels | follower_current_ua | sf_hot | 4.059 to 9.916 |
-| levels | follower_current_ua | ss_cold_rc_low | 3.89 to 9.519 |
-| levels | gate_hold | ff_hot_1v71 | 0.02664 to 0.1334 |
-| levels | gate_hold | ff_hot_rc_high | 0.01837 to 0.05799 |
-| levels | gate_hold | fs_cold | 0.05207 to 0.3558 |
-| levels | gate_hold | fs_hot | 0.03711 to 0.1911 |
-| levels | gate_hold | sf_cold | 0.08241 to 0.4654 |
-| levels | gate_hold | sf_hot | 0.03783 to 0.228 |
-| levels | gate_hold | ss_cold_rc_low | 0.1587 to 0.5598 |
-| levels | gate_slope_lower | ff_hot_1v71 | 0.0826 to 0.1412 |
-| levels | gate_slope_lower | ff_hot_rc_high | 0.04368 to 0.0653 |
-| levels | gate_slope_lower | fs_cold | 0.4904 to 0.6227 |
-| levels | gate_slope_lower | fs_hot | 0.1169 to 0.1944 |
+| levels | buffer_hold_n | ff_hot_1v71 | 0.5694 to 0.9925 |
+| levels | buffer_hold_n | ff_hot_rc_high | 0.5781 to 1.018 |
+| levels | buffer_hold_n | fs_cold | 0.8667 to 1.266 |
+| levels | buffer_hold_n | fs_hot | 0.7821 to 1.179 |
+| levels | buffer_hold_n | sf_cold | 0.9564 to 1.38 |
+| levels | buffer_hold_n | sf_hot | 0.7926 to 1.217 |
+| levels | buffer_hold_n | sf_hot_1v89 | 0.7953 to 1.22 |
+| levels | buffer_hold_n | ss_cold_rc_low | 0.9039 to 1.329 |
+| levels | buffer_hold_p | ff_hot_1v71 | 0.5694 to 0.9925 |
+| levels | buffer_hold_p | ff_hot_rc_high | 0.5781 to 1.018 |
+| levels | buffer_hold_p | fs_cold | 0.8667 to 1.266 |
+| levels | buffer_hold_p | fs_hot | 0.7821 to 1.179 |
+| levels | buffer_hold_p | sf_cold | 0.9564 to 1.38 |
+| levels | buffer_hold_p | sf_hot | 0.7926 to 1.217 |
+| levels | buffer_hold_p | sf_hot_1v89 | 0.7953 to 1.22 |
+| levels | buffer_hold_p | ss_cold_rc_low | 0.9039 to 1.329 |
+| levels | follower_current_ua | ff_hot_1v71 | 4.098 to 10.02 |
+| levels | follower_current_ua | ff_hot_rc_high | 4.193 to 10.26 |
+| levels | follower_current_ua | fs_cold | 16.3 to 22.01 |
+| levels | follower_current_ua | fs_hot | 20.08 to 25.96 |
+| levels | follower_current_ua | sf_cold | 3.901 to 9.579 |
+| levels | follower_current_ua | sf_hot | 4.053 to 9.916 |
+| levels | follower_current_ua | sf_hot_1v89 | 4.151 to 10.16 |
+| levels | follower_current_ua | ss_cold_rc_low | 3.891 to 9.521 |
+| levels | gate_hold_n | ff_hot_1v71 | 0.02662 to 0.1331 |
+| levels | gate_hold_n | ff_hot_rc_high | 0.01831 to 0.05787 |
+| levels | gate_hold_n | fs_cold | 0.0531 to 0.3595 |
+| levels | gate_hold_n | fs_hot | 0.03696 to 0.1897 |
+| levels | gate_hold_n | sf_cold | 0.08241 to 0.4654 |
+| levels | gate_hold_n | sf_hot | 0.03783 to 0.2278 |
+| levels | gate_hold_n | sf_hot_1v89 | 0.03665 to 0.2093 |
+| levels | gate_hold_n | ss_cold_rc_low | 0.1587 to 0.5598 |
+| levels | gate_hold_p | ff_hot_1v71 | 0.02662 to 0.1332 |
+| levels | gate_hold_p | ff_hot_rc_high | 0.01831 to 0.05788 |
+| levels | gate_hold_p | fs_cold | 0.0531 to 0.3595 |
+| levels | gate_hold_p | fs_hot | 0.03696 to 0.1898 |
+| levels | gate_hold_p | sf_cold | 0.08241 to 0.4654 |
+| levels | gate_hold_p | sf_hot | 0.03783 to 0.2279 |
+| levels | gate_hold_p | sf_hot_1v89 | 0.03665 to 0.2094 |
+| levels | gate_hold_p | ss_cold_rc_low | 0.1587 to 0.5598 |
+| levels | gate_slope_lower | ff_hot_1v71 | 0.08252 to 0.141 |
+| levels | gate_slope_lower | ff_hot_rc_high | 0.0436 to 0.06523 |
+| levels | gate_slope_lower | fs_cold | 0.5035 to 0.6328 |
+| levels | gate_slope_lower | fs_hot | 0.1159 to 0.1926 |
 | levels | gate_slope_lower | sf_cold | 0.7039 to 0.8129 |
-| levels | gate_slope_lower | sf_hot | 0.1223 to 0.2641 |
+| levels | gate_slope_lower | sf_hot | 0.1223 to 0.2639 |
+| levels | gate_slope_lower | sf_hot_1v89 | 0.1114 to 0.231 |
 | levels | gate_slope_lower | ss_cold_rc_low | 0.8335 to 0.8684 |
-| levels | gate_slope_upper | ff_hot_1v71 | 0.1816 to 0.3706 |
-| levels | gate_slope_upper | ff_hot_rc_high | 0.05751 to 0.09106 |
-| levels | gate_slope_upper | fs_cold | 0.796 to 0.8502 |
-| levels | gate_slope_upper | fs_hot | 0.3924 to 0.5408 |
-| levels | gate_slope_upper | sf_cold | 0.8186 to 0.8625 |
+| levels | gate_slope_upper | ff_hot_1v71 | 0.1812 to 0.3699 |
+| levels | gate_slope_upper | ff_hot_rc_high | 0.05736 to 0.09085 |
+| levels | gate_slope_upper | fs_cold | 0.798 to 0.8515 |
+| levels | gate_slope_upper | fs_hot | 0.3875 to 0.5366 |
+| levels | gate_slope_upper | sf_cold | 0.8186 to 0.8626 |
 | levels | gate_slope_upper | sf_hot | 0.4145 to 0.6539 |
+| levels | gate_slope_upper | sf_hot_1v89 | 0.3577 to 0.6007 |
 | levels | gate_slope_upper | ss_cold_rc_low | 0.8579 to 0.8671 |
-| levels | l_current_ua | ff_hot_1v71 | 0.4738 to 0.8853 |
-| levels | l_current_ua | ff_hot_rc_high | 0.3707 to 0.7129 |
-| levels | l_current_ua | fs_cold | 0.6777 to 0.8673 |
-| levels | l_current_ua | fs_hot | 0.5443 to 0.8699 |
-| levels | l_current_ua | sf_cold | 0.7569 to 0.8819 |
-| levels | l_current_ua | sf_hot | 0.6134 to 0.908 |
-| levels | l_current_ua | ss_cold_rc_low | 0.7736 to 0.8903 |
-| levels | m1_margin_v | ff_hot_1v71 | 0.2213 to 0.6028 |
-| levels | m1_margin_v | ff_hot_rc_high | 0.2393 to 0.6213 |
-| levels | m1_margin_v | fs_cold | 0.2433 to 0.6 |
-| levels | m1_margin_v | fs_hot | 0.1221 to 0.4824 |
-| levels | m1_margin_v | sf_cold | 0.8142 to 1.215 |
-| levels | m1_margin_v | sf_hot | 0.6267 to 1.019 |
-| levels | m1_margin_v | ss_cold_rc_low | 0.5354 to 0.9401 |
-| levels | replica_hold | ff_hot_1v71 | 0.02565 to 0.1064 |
-| levels | replica_hold | ff_hot_rc_high | 0.01799 to 0.04951 |
-| levels | replica_hold | fs_cold | 0.04906 to 0.2984 |
-| levels | replica_hold | fs_hot | 0.03241 to 0.1133 |
-| levels | replica_hold | sf_cold | 0.1012 to 0.446 |
-| levels | replica_hold | sf_hot | 0.03924 to 0.1965 |
-| levels | replica_hold | ss_cold_rc_low | 0.1706 to 0.5485 |
-| levels | replica_sink | ff_hot_1v71 | 0.02431 to 0.1038 |
-| levels | replica_sink | ff_hot_rc_high | 0.01701 to 0.04759 |
-| levels | replica_sink | fs_cold | 0.04703 to 0.2951 |
-| levels | replica_sink | fs_hot | 0.03038 to 0.11 |
-| levels | replica_sink | sf_cold | 0.09935 to 0.443 |
-| levels | replica_sink | sf_hot | 0.0374 to 0.1935 |
-| levels | replica_sink | ss_cold_rc_low | 0.1678 to 0.5409 |
-| levels | replica_slope_lower | ff_hot_1v71 | 0.08914 to 0.1194 |
-| levels | replica_slope_lower | ff_hot_rc_high | 0.04931 to 0.06095 |
-| levels | replica_slope_lower | fs_cold | 0.3728 to 0.4848 |
-| levels | replica_slope_lower | fs_hot | 0.1057 to 0.1063 |
+| levels | l_current_ua | ff_hot_1v71 | 0.4749 to 0.8845 |
+| levels | l_current_ua | ff_hot_rc_high | 0.3687 to 0.7135 |
+| levels | l_current_ua | fs_cold | 0.6789 to 0.8669 |
+| levels | l_current_ua | fs_hot | 0.5441 to 0.868 |
+| levels | l_current_ua | sf_cold | 0.7584 to 0.8838 |
+| levels | l_current_ua | sf_hot | 0.6142 to 0.9096 |
+| levels | l_current_ua | sf_hot_1v89 | 0.6175 to 0.929 |
+| levels | l_current_ua | ss_cold_rc_low | 0.7738 to 0.8899 |
+| levels | m1_margin_v | ff_hot_1v71 | 0.2321 to 0.6446 |
+| levels | m1_margin_v | ff_hot_rc_high | 0.2498 to 0.6633 |
+| levels | m1_margin_v | fs_cold | 0.4509 to 0.8305 |
+| levels | m1_margin_v | fs_hot | 0.2082 to 0.5748 |
+| levels | m1_margin_v | sf_cold | 0.945 to 1.366 |
+| levels | m1_margin_v | sf_hot | 0.6287 to 1.05 |
+| levels | m1_margin_v | sf_hot_1v89 | 0.6419 to 1.064 |
+| levels | m1_margin_v | ss_cold_rc_low | 0.7294 to 1.155 |
+| levels | replica_hold_n | ff_hot_1v71 | 0.02563 to 0.1064 |
+| levels | replica_hold_n | ff_hot_rc_high | 0.01795 to 0.04945 |
+| levels | replica_hold_n | fs_cold | 0.04976 to 0.3013 |
+| levels | replica_hold_n | fs_hot | 0.03231 to 0.1125 |
+| levels | replica_hold_n | sf_cold | 0.1012 to 0.446 |
+| levels | replica_hold_n | sf_hot | 0.03924 to 0.1965 |
+| levels | replica_hold_n | sf_hot_1v89 | 0.03803 to 0.1779 |
+| levels | replica_hold_n | ss_cold_rc_low | 0.1706 to 0.5485 |
+| levels | replica_hold_p | ff_hot_1v71 | 0.02563 to 0.1064 |
+| levels | replica_hold_p | ff_hot_rc_high | 0.01795 to 0.04945 |
+| levels | replica_hold_p | fs_cold | 0.04976 to 0.3013 |
+| levels | replica_hold_p | fs_hot | 0.03231 to 0.1125 |
+| levels | replica_hold_p | sf_cold | 0.1012 to 0.446 |
+| levels | replica_hold_p | sf_hot | 0.03924 to 0.1965 |
+| levels | replica_hold_p | sf_hot_1v89 | 0.03803 to 0.1779 |
+| levels | replica_hold_p | ss_cold_rc_low | 0.1706 to 0.5485 |
+| levels | replica_sink_n | ff_hot_1v71 | 0.02429 to 0.1038 |
+| levels | replica_sink_n | ff_hot_rc_high | 0.01697 to 0.04754 |
+| levels | replica_sink_n | fs_cold | 0.04772 to 0.298 |
+| levels | replica_sink_n | fs_hot | 0.03028 to 0.1092 |
+| levels | replica_sink_n | sf_cold | 0.09935 to 0.443 |
+| levels | replica_sink_n | sf_hot | 0.0374 to 0.1935 |
+| levels | replica_sink_n | sf_hot_1v89 | 0.03629 to 0.1751 |
+| levels | replica_sink_n | ss_cold_rc_low | 0.1678 to 0.5409 |
+| levels | replica_sink_p | ff_hot_1v71 | 0.02429 to 0.1038 |
+| levels | replica_sink_p | ff_hot_rc_high | 0.01697 to 0.04754 |
+| levels | replica_sink_p | fs_cold | 0.04772 to 0.298 |
+| levels | replica_sink_p | fs_hot | 0.03028 to 0.1092 |
+| levels | replica_sink_p | sf_cold | 0.09935 to 0.443 |
+| levels | replica_sink_p | sf_hot | 0.0374 to 0.1935 |
+| levels | replica_sink_p | sf_hot_1v89 | 0.03629 to 0.1751 |
+| levels | replica_sink_p | ss_cold_rc_low | 0.1678 to 0.5409 |
+| levels | replica_slope_lower | ff_hot_1v71 | 0.08906 to 0.1194 |
+| levels | replica_slope_lower | ff_hot_rc_high | 0.04922 to 0.06092 |
+| levels | replica_slope_lower | fs_cold | 0.3803 to 0.4948 |
+| levels | replica_slope_lower | fs_hot | 0.1052 to 0.1061 |
 | levels | replica_slope_lower | sf_cold | 0.7701 to 0.8188 |
 | levels | replica_slope_lower | sf_hot | 0.1464 to 0.1909 |
+| levels | replica_slope_lower | sf_hot_1v89 | 0.133 to 0.169 |
 | levels | replica_slope_lower | ss_cold_rc_low | 0.8492 to 0.8876 |
-| levels | replica_slope_upper | ff_hot_1v71 | 0.2028 to 0.2873 |
-| levels | replica_slope_upper | ff_hot_rc_high | 0.06644 to 0.08149 |
-| levels | replica_slope_upper | fs_cold | 0.8039 to 0.8165 |
-| levels | replica_slope_upper | fs_hot | 0.2392 to 0.3206 |
-| levels | replica_slope_upper | sf_cold | 0.838 to 0.8738 |
+| levels | replica_slope_upper | ff_hot_1v71 | 0.2023 to 0.2872 |
+| levels | replica_slope_upper | ff_hot_rc_high | 0.06623 to 0.08143 |
+| levels | replica_slope_upper | fs_cold | 0.8063 to 0.8181 |
+| levels | replica_slope_upper | fs_hot | 0.2375 to 0.3174 |
+| levels | replica_slope_upper | sf_cold | 0.838 to 0.8739 |
 | levels | replica_slope_upper | sf_hot | 0.5185 to 0.6049 |
+| levels | replica_slope_upper | sf_hot_1v89 | 0.4635 to 0.5374 |
 | levels | replica_slope_upper | ss_cold_rc_low | 0.8702 to 0.9048 |
-| levels | sink_margin_v | ff_hot_1v71 | 0.04409 to 0.04768 |
-| levels | sink_margin_v | ff_hot_rc_high | 0.04339 to 0.04734 |
-| levels | sink_margin_v | fs_cold | 0.2421 to 0.2436 |
-| levels | sink_margin_v | fs_hot | 0.1078 to 0.1117 |
-| levels | sink_margin_v | sf_cold | 0.1696 to 0.1722 |
-| levels | sink_margin_v | sf_hot | 0.03702 to 0.04129 |
-| levels | sink_margin_v | ss_cold_rc_low | 0.2347 to 0.2365 |
-| levels | tail_hold | ff_hot_1v71 | 8.53e-07 to 5.357e-06 |
-| levels | tail_hold | ff_hot_rc_high | 6.598e-07 to 4.491e-06 |
-| levels | tail_hold | fs_cold | 1.185e-06 to 5.248e-06 |
-| levels | tail_hold | fs_hot | 1.035e-06 to 5.437e-06 |
-| levels | tail_hold | sf_cold | 1.278e-06 to 5.297e-06 |
-| levels | tail_hold | sf_hot | 1.046e-06 to 5.438e-06 |
-| levels | tail_hold | ss_cold_rc_low | 1.322e-06 to 5.339e-06 |
-| phase | break_ns | ff_hot_1v71 | 0.071 to 0.195 |
-| phase | break_ns | ff_hot_rc_high | 0.049 to 0.148 |
-| phase | break_ns | fs_cold | 0.116 to 0.24 |
-| phase | break_ns | fs_hot | 0.1 to 0.221 |
-| phase | break_ns | sf_cold | 0.201 to 0.337 |
-| phase | break_ns | sf_hot | 0.143 to 0.283 |
-| phase | break_ns | ss_cold_rc_low | 0.171 to 0.332 |
-| phase | gap_ns | ff_hot_1v71 | 3.712 |
-| phase | gap_ns | ff_hot_rc_high | 3.027 |
+| levels | sink_margin_v | ff_hot_1v71 | 0.07028 to 0.07581 |
+| levels | sink_margin_v | ff_hot_rc_high | 0.06969 to 0.07546 |
+| levels | sink_margin_v | fs_cold | 0.0549 to 0.06339 |
+| levels | sink_margin_v | fs_hot | 0.06903 to 0.07534 |
+| levels | sink_margin_v | sf_cold | 0.05995 to 0.06838 |
+| levels | sink_margin_v | sf_hot | 0.07374 to 0.07963 |
+| levels | sink_margin_v | sf_hot_1v89 | 0.07309 to 0.07921 |
+| levels | sink_margin_v | ss_cold_rc_low | 0.05862 to 0.06774 |
+| phase | break_ns | ff_hot_1v71 | 0.072 to 0.191 |
+| phase | break_ns | ff_hot_rc_high | 0.053 to 0.147 |
+| phase | break_ns | fs_cold | 0.118 to 0.244 |
+| phase | break_ns | fs_hot | 0.097 to 0.222 |
+| phase | break_ns | sf_cold | 0.201 to 0.346 |
+| phase | break_ns | sf_hot | 0.143 to 0.284 |
+| phase | break_ns | sf_hot_1v89 | 0.103 to 0.222 |
+| phase | break_ns | ss_cold_rc_low | 0.171 to 0.32 |
+| phase | gap_ns | ff_hot_1v71 | 3.714 |
+| phase | gap_ns | ff_hot_rc_high | 3.028 |
 | phase | gap_ns | fs_cold | 3.6 |
-| phase | gap_ns | fs_hot | 4.086 |
-| phase | gap_ns | sf_cold | 4.166 |
-| phase | gap_ns | sf_hot | 4.311 |
-| phase | gap_ns | ss_cold_rc_low | 4.415 |
+| phase | gap_ns | fs_hot | 4.085 to 4.086 |
+| phase | gap_ns | sf_cold | 4.164 |
+| phase | gap_ns | sf_hot | 4.31 |
+| phase | gap_ns | sf_hot_1v89 | 3.418 to 3.419 |
+| phase | gap_ns | ss_cold_rc_low | 4.414 |
 | phase | hld_rise | ff_hot_1v71 | 1.005e-06 to 8.005e-06 |
 | phase | hld_rise | ff_hot_rc_high | 1.004e-06 to 8.004e-06 |
 | phase | hld_rise | fs_cold | 1.005e-06 to 8.005e-06 |
 | phase | hld_rise | fs_hot | 1.005e-06 to 8.005e-06 |
 | phase | hld_rise | sf_cold | 1.005e-06 to 8.005e-06 |
 | phase | hld_rise | sf_hot | 1.005e-06 to 8.005e-06 |
+| phase | hld_rise | sf_hot_1v89 | 1.004e-06 to 8.004e-06 |
 | phase | hld_rise | ss_cold_rc_low | 1.005e-06 to 8.005e-06 |
 | phase | hldb_fall | ff_hot_1v71 | 1.004e-06 to 8.004e-06 |
 | phase | hldb_fall | ff_hot_rc_high | 1.004e-06 to 8.004e-06 |
@@ -218,6 +292,7 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 | phase | hldb_fall | fs_hot | 1.005e-06 to 8.005e-06 |
 | phase | hldb_fall | sf_cold | 1.005e-06 to 8.005e-06 |
 | phase | hldb_fall | sf_hot | 1.005e-06 to 8.005e-06 |
+| phase | hldb_fall | sf_hot_1v89 | 1.004e-06 to 8.004e-06 |
 | phase | hldb_fall | ss_cold_rc_low | 1.005e-06 to 8.005e-06 |
 | phase | hold_on | ff_hot_1v71 | 1.005e-06 to 8.005e-06 |
 | phase | hold_on | ff_hot_rc_high | 1.004e-06 to 8.004e-06 |
@@ -225,20 +300,23 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 | phase | hold_on | fs_hot | 1.005e-06 to 8.005e-06 |
 | phase | hold_on | sf_cold | 1.005e-06 to 8.005e-06 |
 | phase | hold_on | sf_hot | 1.005e-06 to 8.005e-06 |
+| phase | hold_on | sf_hot_1v89 | 1.004e-06 to 8.004e-06 |
 | phase | hold_on | ss_cold_rc_low | 1.006e-06 to 8.006e-06 |
-| phase | hold_skew_ns | ff_hot_1v71 | 0.115 |
+| phase | hold_skew_ns | ff_hot_1v71 | 0.115 to 0.116 |
 | phase | hold_skew_ns | ff_hot_rc_high | 0.102 to 0.103 |
-| phase | hold_skew_ns | fs_cold | 0.105 to 0.106 |
-| phase | hold_skew_ns | fs_hot | 0.111 |
+| phase | hold_skew_ns | fs_cold | 0.105 |
+| phase | hold_skew_ns | fs_hot | 0.11 to 0.111 |
 | phase | hold_skew_ns | sf_cold | 0.151 |
-| phase | hold_skew_ns | sf_hot | 0.147 |
-| phase | hold_skew_ns | ss_cold_rc_low | 0.145 to 0.146 |
+| phase | hold_skew_ns | sf_hot | 0.146 to 0.147 |
+| phase | hold_skew_ns | sf_hot_1v89 | 0.126 to 0.127 |
+| phase | hold_skew_ns | ss_cold_rc_low | 0.146 |
 | phase | tail | ff_hot_1v71 | 1.299e-06 to 5.542e-06 |
-| phase | tail | ff_hot_rc_high | 1.309e-06 to 5.528e-06 |
-| phase | tail | fs_cold | 1.202e-06 to 5.288e-06 |
-| phase | tail | fs_hot | 1.342e-06 to 5.611e-06 |
+| phase | tail | ff_hot_rc_high | 1.309e-06 to 5.527e-06 |
+| phase | tail | fs_cold | 1.204e-06 to 5.296e-06 |
+| phase | tail | fs_hot | 1.341e-06 to 5.609e-06 |
 | phase | tail | sf_cold | 1.292e-06 to 5.584e-06 |
 | phase | tail | sf_hot | 1.37e-06 to 5.771e-06 |
+| phase | tail | sf_hot_1v89 | 1.375e-06 to 5.76e-06 |
 | phase | tail | ss_cold_rc_low | 1.229e-06 to 5.371e-06 |
 | phase | track_off | ff_hot_1v71 | 1.004e-06 to 8.004e-06 |
 | phase | track_off | ff_hot_rc_high | 1.004e-06 to 8.004e-06 |
@@ -246,6 +324,7 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 | phase | track_off | fs_hot | 1.005e-06 to 8.005e-06 |
 | phase | track_off | sf_cold | 1.005e-06 to 8.005e-06 |
 | phase | track_off | sf_hot | 1.005e-06 to 8.005e-06 |
+| phase | track_off | sf_hot_1v89 | 1.004e-06 to 8.004e-06 |
 | phase | track_off | ss_cold_rc_low | 1.005e-06 to 8.005e-06 |
 | phase | trk_fall | ff_hot_1v71 | 1.001e-06 to 8.001e-06 |
 | phase | trk_fall | ff_hot_rc_high | 1.001e-06 to 8.001e-06 |
@@ -253,21 +332,24 @@ sink_margin_v is Vds - Vdsat of the output buffer's sink, for which no row exist
 | phase | trk_fall | fs_hot | 1.001e-06 to 8.001e-06 |
 | phase | trk_fall | sf_cold | 1.001e-06 to 8.001e-06 |
 | phase | trk_fall | sf_hot | 1.001e-06 to 8.001e-06 |
+| phase | trk_fall | sf_hot_1v89 | 1.001e-06 to 8.001e-06 |
 | phase | trk_fall | ss_cold_rc_low | 1.001e-06 to 8.001e-06 |
-| stability | phase_margin_deg | ff_hot_1v71 | 71.44 to 78.33 |
-| stability | phase_margin_deg | ff_hot_rc_high | 73.65 to 80.12 |
-| stability | phase_margin_deg | fs_cold | 69.29 to 74.53 |
-| stability | phase_margin_deg | fs_hot | 68.82 to 78.16 |
-| stability | phase_margin_deg | sf_cold | 70.81 to 94.14 |
-| stability | phase_margin_deg | sf_hot | 72.87 to 79.34 |
-| stability | phase_margin_deg | ss_cold_rc_low | 67.09 to 76.39 |
-| stability | unity_gain_mhz | ff_hot_1v71 | 2.062 to 8.518 |
-| stability | unity_gain_mhz | ff_hot_rc_high | 1.7 to 7.148 |
-| stability | unity_gain_mhz | fs_cold | 3.233 to 11.97 |
-| stability | unity_gain_mhz | fs_hot | 1.765 to 8.581 |
-| stability | unity_gain_mhz | sf_cold | 3.195 to 12.38 |
-| stability | unity_gain_mhz | sf_hot | 1.893 to 7.927 |
-| stability | unity_gain_mhz | ss_cold_rc_low | 3.61 to 13.8 |
+| stability | phase_margin_deg | ff_hot_1v71 | 70.38 to 80.83 |
+| stability | phase_margin_deg | ff_hot_rc_high | 74.68 to 86.09 |
+| stability | phase_margin_deg | fs_cold | 64.18 to 68.83 |
+| stability | phase_margin_deg | fs_hot | 70.04 to 80.13 |
+| stability | phase_margin_deg | sf_cold | 65.78 to 89.07 |
+| stability | phase_margin_deg | sf_hot | 71.61 to 82.92 |
+| stability | phase_margin_deg | sf_hot_1v89 | 72.34 to 84.64 |
+| stability | phase_margin_deg | ss_cold_rc_low | 61.54 to 71.23 |
+| stability | unity_gain_mhz | ff_hot_1v71 | 1.564 to 5.925 |
+| stability | unity_gain_mhz | ff_hot_rc_high | 1.286 to 5.077 |
+| stability | unity_gain_mhz | fs_cold | 1.945 to 6.908 |
+| stability | unity_gain_mhz | fs_hot | 1.374 to 5.231 |
+| stability | unity_gain_mhz | sf_cold | 2.045 to 7.484 |
+| stability | unity_gain_mhz | sf_hot | 1.509 to 5.807 |
+| stability | unity_gain_mhz | sf_hot_1v89 | 1.478 to 5.851 |
+| stability | unity_gain_mhz | ss_cold_rc_low | 2.164 to 7.782 |
 
 ## Misses
 

@@ -913,3 +913,24 @@ On the same commit, sfdr_scan and sfdr_lp at fs_skew read 67.8 and 67.3 dB (60.2
 66.8, 64.0 and 65.1 dB (scratch configuration with the row's samples set to 3, core
 extracted). Samples 2 and 3 are the two with the least M1 margin in the levels run
 (0.161 and 0.166 V), and their third harmonic sets the SFDR (-64.0 and -65.1 dBc).
+
+## The output overshoots a full-scale step
+
+The fold node X now carries about five times its old capacitance, most of it the gate of
+M3's 50 units, and the compensation capacitor went from 0.3 to 0.5 pF. On a full-scale
+step in scan mode at tt the held output's differential now dips about 0.2 V past its
+final value, about 100 ns after the step, and comes back within 1 mV about 270 ns after
+it, against a monotonic approach within 1 mV in about 260 ns before (the model bench's
+staircase record, static_scan, commits 1aeac49 and cf97c5e, core extracted). We take it
+to be the heavier X delaying the loop's recovery from slewing, but we have not looked at
+X, Y and each output apart. acq_scan still reads 0.0007 mV at tt and at
+most 0.018 mV at the crossings, since the output is settled long before the sampling
+edge.
+
+The model bench fits its acquisition time constant to the step from 2 % to 0.2 % of its
+size, and its fit took the pass through that window on the way down as the start of the
+approach, so it read 274 ns in scan mode at tt instead of about 10 ns, and the model's
+held samples of a 0.45 MHz sine came out far from settled (model_agreement 13.4 dB,
+model SFDR 72.5 dB against 85.9 dB on the transistors, signoff sim model at tt on commit
+cf97c5e). fits::settling_tau now opens its window after the error's last excursion above
+it, with tcltest cases for an overshoot in both directions.

@@ -308,3 +308,126 @@ signoff/pending until those are built.
      - The boost gives 2.04 uA into the VBPI diode at fs, 1.71 V, 85 C, 16 uA more in each
        follower, and nothing at tt, where it costs only its sensing copies' 0.6 uA.
      - signoff/wacsf_skew.toml, power
+
+
+A third review ran the circuit with the boost and L's own follower at ten more process,
+supply and temperature points, with 20 mismatch samples at each skew and on other records
+of the model. A reading of the amended plan then summed lone-device operating points at
+the skews, and a scratch run tried the wider output sink alone. Their cases follow. The
+figures in the last column come from the extracted core at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - At fs, 1.71 V, 85 C over mismatch samples 11 to 30, M1's margin had a worst of
+       0.075 V, and that sample read 54.8 dB of SFDR in scan mode.
+     - blocks the SFDR row at a process skew under mismatch
+     - The fold bias lowers X to a few UT above the output sink's own Vdsat (case 52), and
+       the boost's sampler copy is four units, which narrows the boost's spread under
+       mismatch from 1.40 to 2.42 uA to 1.60 to 2.32 uA.
+     - skew_m1_headroom_mc, 10 samples at fs_skew: least 0.161 V. sfdr_scan on samples 2
+       and 3, the two with the least margin, reads 64.0 and 65.1 dB.
+   * - 40
+     - SFDR follows M1's margin at fs (60.2 dB at 0.122 V, 69.7 dB at 0.189 V), and the
+       row held M1 only to 0.05 V.
+     - a row that admits a near-miss
+     - m1_headroom holds 0.15 V at the locked corners and skew_m1_headroom 0.2 V at the
+       skews, both halves.
+     - m1_headroom (least 0.251 V, ff_hot), skew_m1_headroom (0.208 V, fs_skew),
+       sfdr_scan and sfdr_lp at fs_skew (67.8 and 67.3 dB, against 60.2 and 61.8 dB)
+   * - 41
+     - Power at fs, 1.71 V, 85 C was 181.8 uW in scan mode and 120.7 uW in low-power
+       mode, and power was reported at tt alone.
+     - low-power mode draws three times its typical power on an fs die
+     - The boost keeps its size, and the margin comes from the bottom of the chain, so
+       power at fs does not grow. doc/power.md gives power at every corner and skew at both
+       supplies.
+     - skew_power_scan and skew_power_lp (180.9 and 119.9 uW at fs_skew), make
+       power-table
+   * - 42
+     - The output sink under X had 36 to 48 mV of Vds - Vdsat at the hot corners, and no
+       row covered it.
+     - risks gain and SFDR at hot corners
+     - The sinks and the VBNO diode are eight times wider at the same current, and the fold
+       bias keeps X above the sink's own Vdsat.
+     - sink_headroom and skew_sink_headroom (least 0.054 V at fs, 1.89 V, -20 C in the
+       20-point sweep, 0.0549 V at the fs_cold crossing)
+   * - 43
+     - levels read the P half alone, and its currents came from lone copies that draw
+       their own mismatch.
+     - a figure that misses its worst case
+     - levels reads M1, the sink and BUF in both halves, and takes L's, the tails' and the
+       followers' currents through 0 V sources in its own copy of the top level, which
+       make check compares with spice/wacsf.spice. The boost and its sensor are the bias
+       block's own devices.
+     - levels, skew_m1_headroom_mc (the N half was the worse in 3 of 10 samples on the
+       old circuit)
+   * - 44
+     - The model and the transistors were 0.67 dB apart in SFDR at tt but compared HD2 with
+       HD3, and at -9 dBFS the model's HD3 read 13.6 dB low.
+     - the agreement row compares different spurs and holds at one amplitude
+     - The model bench prints HD2 and HD3 of both records with their signed differences.
+       The model's track time constant has fourth- and sixth-power level terms and its
+       moving samples a fifth-order term, all fitted from the same 24 samples, so each
+       harmonic follows the transistors from full scale to -9 dBFS.
+     - model (HD2_DELTA and HD3_DELTA at tt), design notes (-9 dBFS)
+   * - 45
+     - CI took 33.7 min and 195 CPU-minutes on the review's machine, with the model bench
+       and its fault as the critical path.
+     - CI would not finish on a 2-core machine in 120 min
+     - Shorter time steps where the design notes' tolerance checks allow them (function,
+       phase, acq_lp, feedthrough, pedestal), each checked against a run ten times
+       tighter. The 64-point records keep their settings.
+     - CI_TIMES
+   * - 46
+     - The kit's process Monte Carlo can't run this circuit.
+     - recorded
+     - Process spread is judged at the five process corners and the crossings.
+     - make crossings, the 20-point sweep in the design notes
+   * - 47
+     - 60 uW in low-power mode at fs hot and 0.2 V of M1 margin contradict each other when
+       the margin comes from the boost.
+     - a target that contradicts another
+     - The boost keeps its size, and power at fs may not grow.
+     - skew_power_scan, skew_power_lp
+   * - 48
+     - A boost that grows with temperature has no power to grow into (36 uA more a
+       follower for 78 mV).
+     - a route that can't reach the target
+     - The margin comes from the bottom of the chain.
+     - skew_m1_headroom
+   * - 49
+     - The tail sink's compliance does not enter M1's margin, and the output sink's Vdsat
+       of about 0.15 V let X fall only 57 mV.
+     - the named routes fall short as written
+     - The output sinks are 48 units and the VBNO diode 8 units (eight times wider), so the
+       sink's Vdsat is 0.055 to 0.072 V at 85 C.
+     - sink_headroom, skew_m1_headroom
+   * - 50
+     - A per-mode boost would move BUF by 0.24 V at a mode change at fs hot.
+     - worsens the mode shift
+     - The boost stays the same in both modes.
+     - levels, mode_level_shift in signoff/pending
+   * - 51
+     - Power was judged at 1.71 V only, and the boost's sensor carried 0.73 uA against its
+       0.75 uA threshold at ff, 1.89 V, 85 C.
+     - recorded, a hazard for any change to the boost
+     - doc/power.md gives both supplies. levels prints the sensor's current beside its
+       threshold, and the four-unit sampler copy lowers the sensor to 0.62 uA there.
+     - make power-table, levels (boost_sensor_ua, boost_threshold_ua)
+   * - 52
+     - X follows ncas - Vgs(M3), and ncas was two stacked lvt diodes, so a wider sink
+       alone left M1 at 0.122 V at fs hot.
+     - the named route falls short without the bias
+     - ncas is one unit of M3 (W = 1, L = 0.5) over four sink units in triode, at about
+       15 times M3's density, and M3 is 50 of the same units, so X sits a few UT above the
+       sink's Vdsat at every process.
+     - levels: X from 0.094 to 0.151 V over the 20-point sweep, within 6 mV over the five
+       processes at each temperature. M1 0.208 V at fs_skew.

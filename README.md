@@ -136,11 +136,17 @@ the differential output follows
     y(x) = offset + gain x + second x^2 + third x^3
 
 through one pole whose time constant moves with the level,
-tau(x) = tau + tau_first x + tau_second x^2. The falling edge of CLK samples it and adds
-the pedestal, a cubic in the tracked value, and a noise draw. The pedestal's cubic also
-carries the cubic that held samples of a moving input show beyond the static curve. In
-scan mode at tt that term nearly cancels the tracked cubic, so the held record's third
-harmonic sits near -85 dBc while the static curve alone would give -79 dBc. In hold the output drifts
+
+    tau(x) = tau + tau_first x + tau_second x^2 + tau_fourth x^4 + tau_sixth x^6
+
+The falling edge of CLK samples it and adds the pedestal, a polynomial in the tracked
+value v (pedestal + pedestal_gain v + pedestal_second v^2 + pedestal_third v^3 +
+pedestal_fifth v^5), and a noise draw. The pedestal's second-, third- and fifth-order terms
+also carry what held samples of a moving input show beyond the static curve. In scan mode
+at tt the third-order part nearly cancels the tracked cubic at full scale, and the fifth
+order and the time constant's bend near both ends of the range make the held record's
+third harmonic fall only about 6 dB from full scale to -9 dBFS, as the transistors' does,
+where a pure cubic would fall 18 dB. In hold the output drifts
 at the droop rate and takes feedthrough times the input's change since the edge. OUTP and
 OUTN sit at the output common mode plus and minus half of it. The noise draws come from a
 seeded generator inside the model, so a run repeats and Icarus and Verilator give the
@@ -151,13 +157,16 @@ parameters from transistor runs at the corner it is run at, through $SIGNOFF_HEA
 $SIGNOFF_NETLIST, with the core extracted as in every other bench. In each mode it runs a
 staircase of nine levels and a full-scale step (cubic, pedestal, droop, tau), 24 held
 samples of a full-scale sine at 0.31 of the sampling rate (the level-dependent delay that
-sets tau_first and tau_second, and the held samples' own cubic), the clock stopped in hold under a 200 kHz full-scale input
+sets tau_first to tau_sixth, and the held samples' own second-, third- and fifth-order
+terms), the clock stopped in hold under a 200 kHz full-scale input
 (feed-through), and two .noise runs. The fits are in meas/fits.tcl. Icarus then runs the
 model on 1024-point coherent records at bin 461 (0.450 MHz at 1 MS/s, 56.3 kHz at
 125 kS/s), which give sndr_scan_db and sndr_lp_db. The bench also runs the sfdr_scan record
 on the transistors and the model on the same 64 samples, without its noise term because
 ngspice's transistors make no noise in a transient, and prints the difference of the two
-SFDRs as sfdr_delta_db. A corner takes about 7 minutes.
+SFDRs as sfdr_delta_db. Beside it, it prints the second and third harmonics of both
+records and their signed differences, model minus transistors (hd2_delta_db,
+hd3_delta_db), because the two largest spurs need not be the same harmonic.
 
 The noise term is an estimate. It counts each source once: kT/C of C_H (read from the
 core's netlist and sized by an AC run of the same capacitor) for the samplers' own channel
@@ -188,7 +197,7 @@ leaves out the following:
 | Input common mode | only INP - INN enters, the output common mode is one constant for each mode, and OUTP and OUTN are exactly symmetric |
 | Supply, temperature, IBIAS, source and load | the parameters hold for the corner they were fitted at and the benches' 2 kOhm, 0.5 pF and 2 pF |
 | Inputs beyond full scale | the cubics fitted over ±0.4 V are extrapolated, with no clipping and no bottoming of the level chain |
-| Slewing | one pole, whose time constant is fitted to a full-scale step from 2 % to 0.2 % of its size and moves with the level |
+| Slewing and overshoot | one pole, whose time constant is fitted to the last approach of a full-scale step from 2 % to 0.2 % of its size and moves with the level. The output buffer overshoots a full-scale step by about 0.2 V differential before it settles, which the model does not show |
 | Sampling delay and jitter | the falling edge of CLK samples, with the track pole as the only delay |
 | Droop that follows the level or the temperature | one rate for each mode, the mean over the nine staircase levels at the corner's temperature (25 C at tt, while the droop row runs at 85 C) |
 | Feed-through against frequency and level | one share, taken from a full-scale 200 kHz sine with the clock stopped |

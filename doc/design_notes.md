@@ -845,6 +845,12 @@ A sweep of the levels bench over tt, ss, ff, sf and fs at -20 and 85 C and at 1.
 boost is on at fs alone (1.57 to 2.11 uA). Power at fs, 1.71 V, 85 C is 180.9 uW in scan
 mode and 119.9 uW in low-power mode (power, skew configuration).
 
+On the same commit, sfdr_scan and sfdr_lp at fs_skew read 67.8 and 67.3 dB (60.2 and
+61.8 dB on commit 1aeac49), and sfdr_scan on mismatch samples 1 to 3 at fs_skew reads
+66.8, 64.0 and 65.1 dB (scratch configuration with the row's samples set to 3, core
+extracted). Samples 2 and 3 are the two with the least M1 margin in the levels run
+(0.161 and 0.166 V), and their third harmonic sets the SFDR (-64.0 and -65.1 dBc).
+
 ## The model's third harmonic fell too fast below full scale
 
 At tt the model bench read 0.67 dB between the two SFDRs on sfdr_scan's record, but the
@@ -907,12 +913,6 @@ sndr_scan_db 48.25 dB, so model_agreement and sndr_model_scan still fail. hd2_de
 hd3_delta_db are printed signed, model minus transistors. The model's HD2 still sits
 about 27 ppm too far in quadrature (tau_first), which the magnitudes hide, and HD3 at
 full scale is the closest to its 2 dB.
-
-On the same commit, sfdr_scan and sfdr_lp at fs_skew read 67.8 and 67.3 dB (60.2 and
-61.8 dB on commit 1aeac49), and sfdr_scan on mismatch samples 1 to 3 at fs_skew reads
-66.8, 64.0 and 65.1 dB (scratch configuration with the row's samples set to 3, core
-extracted). Samples 2 and 3 are the two with the least M1 margin in the levels run
-(0.161 and 0.166 V), and their third harmonic sets the SFDR (-64.0 and -65.1 dBc).
 
 ## The output overshoots a full-scale step
 

@@ -377,7 +377,9 @@ figures in the last column come from the extracted core at the corner named.
        The model's track time constant has fourth- and sixth-power level terms and its
        moving samples a fifth-order term, all fitted from the same 24 samples, so each
        harmonic follows the transistors from full scale to -9 dBFS.
-     - model (HD2_DELTA and HD3_DELTA at tt), design notes (-9 dBFS)
+     - model: HD2 +1.2 and HD3 -3.0 dB at tt (the HD3 goal of 2 dB stays open in
+       signoff/pending with three attempts), within 1.5 dB at ss_cold and ff_hot; design
+       notes (-9 dBFS)
    * - 45
      - CI took 33.7 min and 195 CPU-minutes on the review's machine, with the model bench
        and its fault as the critical path.
@@ -385,7 +387,8 @@ figures in the last column come from the extracted core at the corner named.
      - Shorter time steps where the design notes' tolerance checks allow them (function,
        phase, acq_lp, feedthrough, pedestal), each checked against a run ten times
        tighter. The 64-point records keep their settings.
-     - CI_TIMES
+     - the README's CI figures (893 s of wall clock and 77 CPU-minutes on 8 cores, commit
+       27f826c)
    * - 46
      - The kit's process Monte Carlo can't run this circuit.
      - recorded

@@ -36,74 +36,85 @@ inputs come through 2 kOhm with 0.5 pF to ground, and CLK through 50 Ohm with 1 
 
 | Pin | Direction | Range | Function |
 |---|---|---|---|
-| VDD | supply | 1.71 to 1.89 V | 102.4 uW in scan mode and 37.9 uW in low-power mode at tt, reference included |
+| VDD | supply | 1.71 to 1.89 V | 102.3 uW in scan mode and 37.9 uW in low-power mode at tt, reference included |
 | VSS | supply | 0 V | ground and substrate |
 | INP, INN | input | 0.25 to 0.65 V each, 0.45 V common mode | differential input, 0.8 V peak-to-peak at full scale |
 | CLK | input | 0 V or VDD | high is track and the falling edge samples, at 1 MHz in scan mode or 125 kHz in low-power mode, 50 % duty |
 | MODE | input | 0 V or VDD, static | high is scan mode (1 MS/s), low is low-power mode (125 kS/s) |
 | IBIAS | input | 1 uA | reference current into the pin from VDD |
-| OUTP, OUTN | output | 0.66 to 1.12 V each at tt | held differential output, same polarity as INP - INN, 2 pF load per pin |
+| OUTP, OUTN | output | 0.65 to 1.11 V each at tt | held differential output, same polarity as INP - INN, 2 pF load per pin |
 
-The held gain is 0.882 in scan mode and 0.873 in low-power mode, and the output common
-mode is 0.94 V and 0.83 V (function, tt). The output range comes from the levels bench
+The held gain is 0.883 in scan mode and 0.874 in low-power mode, and the output common
+mode is 0.93 V and 0.82 V (function, tt). The output range comes from the levels bench
 at tt (OUT in track at -FS and +FS, both modes).
 
 ## Results
 
-The circuit figures below come from the run `signoff run signoff/wacsf.toml` on the
-circuit of commit 8ded02c: the leaf netlists built from the xschem sources, with the
-sampler core extracted from its layout (capacitance only) and estimated wire loads between
-the other leaves. The model's rows come from `signoff sim signoff/wacsf.toml model` at the
-three corners on commit 9b58315, whose circuit is the same, with the model's parameters
-taken from transistor runs at each corner. The typical column is tt, 1.8 V, 25 C, and the
-worst column names the corner that gave it. The droop rows run at 85 C as the
-specification asks. After a run, build/signoff/wacsf/spec/table.md holds every row.
+The circuit figures below come from the run `signoff run signoff/wacsf.toml` in the CI run
+on commit 27f826c: the leaf netlists built from the xschem sources, with the sampler core
+extracted from its layout (capacitance only) and estimated wire loads between the other
+leaves. The model's rows come from the same run, with the model's parameters taken from
+transistor runs at each corner. The typical column is tt, 1.8 V, 25 C, and the worst
+column names the corner that gave it. The droop rows run at 85 C as the specification
+asks. After a run, build/signoff/wacsf/spec/table.md holds every row.
 
 | Figure | Bench | Scan, tt | Low power, tt | Worst, either mode | Limit |
 |---|---|---|---|---|---|
-| Tracking error of held samples | function | 0.011 % | 0.008 % | 0.019 % (ff_hot, low power) | at most 0.5 % |
-| Tracking error, 10 mismatch samples | function | | | 0.014 % (tt, sample 4) | at most 0.5 % (own row) |
-| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 85.3 dB | 76.8 dB | 68.2 dB (ss_cold, scan) | at least 54 dB |
-| SNDR of the model, 1024 points, bin 461 | model | 59.2 dB | 60.3 dB | 57.6 dB (ff_hot, scan) | at least 51 dB |
-| SFDR of the model against the transistors, sfdr_scan's record | model | 0.7 dB (85.9 against 85.3 dB) | | | at most 2 dB at tt |
-| Noise at the output, rms differential (estimate) | model | 282 uV | 244 uV | 322 uV (ff_hot, scan) | reported |
-| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0009 mV | 0.00004 mV | 0.0009 mV (ss_cold, scan) | at most 0.4 mV |
-| Hold-mode feed-through, 200 kHz | feedthrough | -70.2 dB | -68.2 dB | -64.4 dB (ss_cold, low power) | at most -50 dB |
-| Feed-through, worst of 10 mismatch samples | feedthrough | | | -63.0 dB (tt, sample 2) | at most -50 dB |
-| Droop over 4 us, 85 C | droop | | 0.13 mV | 0.19 mV (ff_hot) | at most 0.4 mV |
-| Held output with a full-scale input step in hold, against no step, 85 C | droop | | 0.25 mV | 0.36 mV (ff_hot) | at most 0.4 mV (own row) |
+| Tracking error of held samples | function | 0.008 % | 0.007 % | 0.019 % (ff_hot, low power) | at most 0.5 % |
+| Tracking error, 10 mismatch samples | function | | | 0.014 % (tt, sample 10) | at most 0.5 % (own row) |
+| SFDR, 64 points, bin 29 | sfdr_scan, sfdr_lp | 85.9 dB | 77.9 dB | 68.7 dB (ss_cold, scan) | at least 54 dB |
+| SNDR of the model, 1024 points, bin 461 | model | 58.9 dB | 60.4 dB | 57.7 dB (ff_hot, scan) | at least 51 dB |
+| SFDR of the model against the transistors, sfdr_scan's record | model | 0.4 dB (85.5 against 85.9 dB) | | | at most 2 dB at tt |
+| HD2 and HD3 of the model against the transistors, same record | model | +1.2 and -3.0 dB | | | goal 2 dB each (open) |
+| Noise at the output, rms differential (estimate) | model | 290 uV | 242 uV | 321 uV (ff_hot, scan) | reported |
+| Acquisition error after a full-scale step | acq_scan, acq_lp | 0.0007 mV | 0.00006 mV | 0.0035 mV (ss_cold, scan) | at most 0.4 mV |
+| Hold-mode feed-through, 200 kHz | feedthrough | -70.2 dB | -68.3 dB | -64.4 dB (ss_cold, low power) | at most -50 dB |
+| Feed-through, worst of 10 mismatch samples | feedthrough | | | -62.9 dB (tt, sample 9) | at most -50 dB |
+| Droop over 4 us, 85 C | droop | | 0.17 mV | 0.23 mV (ff_hot) | at most 0.4 mV |
+| Held output with a full-scale input step in hold, against no step, 85 C | droop | | 0.26 mV | 0.39 mV (ff_hot) | at most 0.4 mV (own row) |
 | Sampling pedestal at full scale | pedestal | 3.8 mV | 1.6 mV | 4.3 mV (ss_cold, scan) | reported |
-| Pedestal, departure from its straight line | pedestal | 0.010 mV | 0.014 mV | 0.062 mV (ss_cold, scan) | at most 0.1 mV (own row) |
-| Supply power, reference included | power | 102.4 uW | 37.9 uW | | 180 uW and 40 uW at tt |
-| Output buffer phase margin, worst of H from 0.15 to 0.9 V | stability | 71.0 deg | 75.0 deg | 71.0 deg (tt, scan) | at least 60 deg |
+| Pedestal, departure from its straight line | pedestal | 0.010 mV | 0.016 mV | 0.063 mV (ss_cold, scan) | at most 0.1 mV (own row) |
+| Supply power, reference included | power | 102.3 uW | 37.9 uW | | 180 uW and 40 uW at tt |
+| Output buffer phase margin, worst of H from 0.15 to 0.9 V | stability | 67.9 deg | 73.3 deg | 65.8 deg (ss_cold, scan) | at least 60 deg |
 | TRK falling to HLD rising | phase | 3.49 ns | 3.49 ns | 3.03 ns (ff_hot) | at least 1 ns (own row) |
-| Break of the tail current at the sampling edge | phase | 0.108 ns | 0.089 ns | 0.049 ns (ff_hot, low power) | at least 0.02 ns (own row) |
-| Output device Vsd - Vdsat, worst of -FS, 0, +FS | levels | 0.42 V | 0.38 V | 0.24 V (ff_hot) | at least 0.05 V (own row) |
+| Break of the tail current at the sampling edge | phase | 0.109 ns | 0.089 ns | 0.053 ns (ff_hot, low power) | at least 0.02 ns (own row) |
+| Output device Vsd - Vdsat, worst of -FS, 0, +FS and both halves | levels | 0.56 V | 0.49 V | 0.25 V (ff_hot, low power) | at least 0.15 V (own row) |
+| Output sink Vds - Vdsat, worst of -FS, 0, +FS and both halves | levels | 0.069 V | 0.063 V | 0.059 V (ss_cold, low power) | at least 0.05 V (own row) |
 | Gate drop BUF - G in hold, least, with the step cases | droop | 0.72 V (both modes) | | 0.55 V (ff_hot) | at least 0.9 V (own row, out of reach) |
 | Sampler Vgs - Vth in hold with a full-scale step, worst | droop | | | -0.37 V (ff_hot, 85 C) | reported |
-| Held gain, output over input | function | 0.882 | 0.873 | 0.841 (ff_hot, low power) | reported |
+| Held gain, output over input | function | 0.883 | 0.874 | 0.842 (ff_hot, low power) | reported |
 | Offset at the output | function | -0.22 mV | -0.21 mV | | reported |
-| Offset, 10 mismatch samples | function | -30.6 to +34.7 mV | -30.1 to +34.7 mV | | reported |
-| Output common mode | function | 0.94 V | 0.83 V | 0.60 to 1.16 V (ff_hot low power, ss_cold scan) | reported |
+| Offset, 10 mismatch samples | function | -30.2 to +34.8 mV | -29.7 to +34.8 mV | | reported |
+| Output common mode | function | 0.93 V | 0.82 V | 0.60 to 1.15 V (ff_hot low power, ss_cold scan) | reported |
 
-At the process skews, `signoff run signoff/wacsf_skew.toml` on commit 9b58315 (core
-extracted) reads the figures below. fs_skew is fs, 1.71 V, 85 C, where the followers'
-boost adds 2.04 uA into the VBPI diode, and sf_skew is sf, 1.71 V, -20 C, where it is off.
+At the process skews, `signoff run signoff/wacsf_skew.toml` in the CI run on commit
+27f826c (core extracted) reads the figures below. fs_skew is fs, 1.71 V, 85 C, where the
+followers' boost adds 2.02 uA into the VBPI diode, and sf_skew is sf, 1.71 V, -20 C,
+where it is off. The mismatch row runs the levels bench on 10 fixed-seed samples at
+fs_skew.
 
 | Row | fs_skew | sf_skew | Limit |
 |---|---|---|---|
-| skew_m1_headroom, output device Vsd - Vdsat, worst | 0.122 V | 0.814 V | at least 0.05 V |
-| skew_buf_room, VDD - BUF at +FS, worst mode | 0.477 V | 0.252 V | at least 0.2 V |
-| skew_sfdr_scan | 60.2 dB | 66.4 dB | at least 54 dB |
-| skew_sfdr_lp | 61.8 dB | 76.1 dB | at least 54 dB |
-| skew_acq_scan | 0.0001 mV | 0.0030 mV | at most 0.4 mV |
-| skew_acq_lp | 0.0001 mV | 0.0002 mV | at most 0.4 mV |
+| skew_m1_headroom, output device Vsd - Vdsat, worst of both halves | 0.208 V | 0.945 V | at least 0.2 V |
+| skew_m1_headroom_mc, the same over 10 mismatch samples | 0.161 V (sample 2) | | at least 0.15 V |
+| skew_sink_headroom, output sink Vds - Vdsat, worst of both halves | 0.069 V | 0.060 V | at least 0.05 V |
+| skew_buf_room, VDD - BUF at the top of the range, worst mode | 0.478 V | 0.252 V | at least 0.2 V |
+| skew_sfdr_scan | 67.8 dB | 67.8 dB | at least 54 dB |
+| skew_sfdr_lp | 67.3 dB | 76.0 dB | at least 54 dB |
+| skew_acq_scan | 0.0083 mV | 0.0066 mV | at most 0.4 mV |
+| skew_acq_lp | 0.00005 mV | 0.00007 mV | at most 0.4 mV |
+| skew_power_scan, skew_power_lp | 180.9 and 119.8 uW | | at most 182 and 121 uW |
+
+Supply power at every locked corner and skew, at both ends of the supply range, is in
+doc/power.md (make power-table).
 
 Only gate_drop is missed: BUF - G in hold can't reach 0.9 V at -FS, because BUF itself
 sits lower, and three attempts are recorded in its row (out_of_reach). The run's last
 line reads SIGNOFF OPEN because that row stands in signoff/pending. Outside the locked
 corners, doc/crossings.md lists the crossings (make crossings on the circuit of commit
-8ded02c), and every row is met there.
+cf97c5e, the same as 27f826c's), and every row is met there. The model's third harmonic
+on sfdr_scan's record is 3.0 dB from the transistors' at tt against a goal of 2 dB, and
+stands in signoff/pending with three recorded attempts.
 
 ## Drawn core
 
@@ -214,14 +225,15 @@ project's own rows in signoff/wacsf.toml name:
 
 | Rows | Where they run |
 |---|---|
-| function, sfdr_scan, sfdr_lp, acq_scan, acq_lp, feedthrough, stability, the stretch rows, and the project's rows pedestal_departure, phase_gap, phase_break, m1_headroom and gate_drop | tt, ss_cold and ff_hot |
+| function, sfdr_scan, sfdr_lp, acq_scan, acq_lp, feedthrough, stability, the stretch rows, and the project's rows pedestal_departure, phase_gap, phase_break, m1_headroom, sink_headroom and gate_drop | tt, ss_cold and ff_hot |
 | droop, droop_mux | tt, ss_cold and ff_hot, each at 85 C |
 | function_tt, power_scan, power_lp | tt alone |
 | feedthrough_mc, function_mc | tt, in 10 fixed-seed mismatch samples |
 | sndr_model_scan, sndr_model_lp | tt, ss_cold and ff_hot, on the model bench |
 | model_agreement | tt alone, the model against the transistors on sfdr_scan's record |
 | core_feedthrough (signoff/wacsf_core.toml) | tt, ss_cold and ff_hot, on the extracted core alone |
-| skew_m1_headroom, skew_buf_room, skew_sfdr_scan, skew_sfdr_lp, skew_acq_scan, skew_acq_lp (signoff/wacsf_skew.toml, the project's own limits) | fs, 1.71 V, 85 C and sf, 1.71 V, -20 C |
+| skew_m1_headroom, skew_sink_headroom, skew_buf_room, skew_sfdr_scan, skew_sfdr_lp, skew_acq_scan, skew_acq_lp (signoff/wacsf_skew.toml, the project's own limits) | fs, 1.71 V, 85 C and sf, 1.71 V, -20 C |
+| skew_m1_headroom_mc, skew_power_scan, skew_power_lp (signoff/wacsf_skew.toml) | fs, 1.71 V, 85 C, the first in 10 fixed-seed mismatch samples |
 
 Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending the
 last line reads SIGNOFF OPEN. Three faults are planted, each in a copy of the project:
@@ -250,21 +262,26 @@ make check
 
 On a fresh clone of commit 05ec22b with an empty HOME, `make function` took 80 s and
 `make levels` 119 s (wall clock, `/usr/bin/time`). `.ci/run`, which calls `make check`,
-took 1443 s of wall clock and 8085 s of user plus system time on 8 cores, on a fresh clone
-of commit 36871f1 with an empty HOME (`/usr/bin/time bash .ci/run`). It ended with wacsf
-SIGNOFF OPEN (gate_drop, out of reach), wacsf_core and wacsf_skew SIGNOFF PASS, and 160
-tcltests passed.
+took 893 s of wall clock and 4597 s of user plus system time (77 CPU-minutes) on 8 cores,
+on a fresh clone of commit 27f826c with an empty HOME (`/usr/bin/time bash .ci/run`, with
+a few scratch runs of one core beside it). It ended with wacsf SIGNOFF OPEN (gate_drop,
+out of reach), wacsf_core and wacsf_skew SIGNOFF PASS, and 167 tcltests passed. On a
+2-core machine the same CPU time comes to about 40 minutes.
 
 `make levels` also builds the netlists and the core's layout, and prints the level table
-of the design notes (BUF, H, OUT, G and L in hold, the stack floors, the output device's
-and sink's margins, I_S R_G, L's follower RBUF, the currents of L and of the signal
-follower in track, the boost into VBPI, and the slopes of G and L in hold) at the three
-corners in both modes. `make layout` draws the core into build/layout, and `make layout-png`
+of the design notes for both halves (BUF, H, OUT, G and L in hold, the stack floors, the
+output device's and sink's margins, I_S R_G, L's follower RBUF, the currents of L and of
+the signal follower in track, and the slopes of G and L in hold) at the three corners in
+both modes, with the boost into VBPI and its sensor's current beside the threshold. The
+currents come from 0 V sources in the bench's own copy of the top level
+(benches/levels_top.spice), which make check compares with spice/wacsf.spice, and from
+the bias block's and input buffer's own devices. `make layout` draws the core into build/layout, and `make layout-png`
 redraws doc/wacsf_core_layout.png. `make crossings`
-runs the levels, phase, acq_scan and stability benches at the seven crossings of process,
-supply, temperature and passives that the locked corners leave out, two at a time (20
-minutes on commit 8ded02c, beside another run), and writes doc/crossings.md from its logs. It fails while a row is missed
-there. `make datasheet` reruns the plotted benches at tt and redraws the datasheet's
+runs the levels, phase, acq_scan and stability benches at the eight crossings of process,
+supply, temperature and passives that the locked corners leave out, two at a time, and
+writes doc/crossings.md from its logs. It fails while a row is missed there. `make
+power-table` runs the power bench at every locked corner and skew at both supplies and
+writes doc/power.md. `make datasheet` reruns the plotted benches at tt and redraws the datasheet's
 plots (doc/datasheet_plots.tcl, which installs Debian's gnuplot-nox if gnuplot is
 missing). `signoff sim signoff/wacsf.toml BENCH --corner tt` runs one bench while
 working. CI runs `.ci/run`, which installs what is missing and calls `make check`.
@@ -281,7 +298,7 @@ working. CI runs `.ci/run`, which installs what is missing and calls `make check
 | meas/ | the Tcl measurement package (spectrum, settling, sine and line fits) and the model's parameter fits |
 | tests/ | tcltest cases of meas/ and of the model, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, their locked limits and the open items |
-| doc/ | datasheet and its plots with their generator, design review, design notes, attempt records, the crossings table and its generator, the core's picture |
+| doc/ | datasheet and its plots with their generator, design review, design notes, attempt records, the crossings and power tables with their generators, the core's picture |
 
 The leaf schematics were first placed from the sized netlists by a throwaway placement
 script and are kept and edited as schematics.

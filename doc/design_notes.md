@@ -922,8 +922,15 @@ step in scan mode at tt the held output's differential now dips about 0.2 V past
 final value, about 100 ns after the step, and comes back within 1 mV about 270 ns after
 it, against a monotonic approach within 1 mV in about 260 ns before (the model bench's
 staircase record, static_scan, commits 1aeac49 and cf97c5e, core extracted). We take it
-to be the heavier X delaying the loop's recovery from slewing, but we have not looked at
-X, Y and each output apart. acq_scan still reads 0.0007 mV at tt and at
+to be the heavier X delaying the loop's recovery from slewing. A scratch deck that saves
+X, Y and each output on the same step at tt (commit 27f826c, core extracted, reltol 1e-4)
+shows it on the falling half: as HN falls 0.36 V in about 30 ns, M1N's Vsg grows and X
+rises from 0.13 to 0.94 V, M3N turns off, Y rises and M2N pulls OUTN down to 0.474 V,
+0.29 V below its final 0.763 V. X then needs about 60 ns to come back through the sink's
+7.5 uA (about 0.7 pF, if the sink alone discharged it), and OUTN climbs back on the pull-
+up's current. A diode-connected nfet_01v8 (W = 2, L = 0.5) from each X to VSS, added to
+the netlist in a scratch run, held X to 0.72 V and the undershoot to 0.22 V. It was not
+kept, because it only trims the overshoot. acq_scan still reads 0.0007 mV at tt and at
 most 0.018 mV at the crossings, since the output is settled long before the sampling
 edge.
 
@@ -934,3 +941,15 @@ held samples of a 0.45 MHz sine came out far from settled (model_agreement 13.4 
 model SFDR 72.5 dB against 85.9 dB on the transistors, signoff sim model at tt on commit
 cf97c5e). fits::settling_tau now opens its window after the error's last excursion above
 it, with tcltest cases for an overshoot in both directions.
+
+## Droop rose with the new output buffer
+
+With the fold bias and the wide sink, the droop bench reads 0.03 to 0.04 mV more at every
+corner at 85 C: droop 0.227 mV against 0.192 mV at ff_hot, and droop_mux 0.387 mV
+against 0.363 mV there, 13 uV inside its 0.4 mV row (CI run on commit 27f826c against
+the baseline run of commit 1aeac49, both with the core extracted). Two scratch runs of
+droop at ff_hot and 85 C on commit 27f826c did not bring it back. With the compensation
+capacitors at their old 12.1 um square, droop read 0.216 mV and droop_mux 0.403 mV. With
+a 1 pF cap_mim_m3_1 from ncas to VSS, against a kick from X through the 50 units of M3,
+they read 0.227 and 0.387 mV as before. The cause is not found yet, and the thin margin
+of droop_mux at ff_hot is listed with the core's turn-off, whose leakage sets most of it.

@@ -228,7 +228,7 @@ core), and every row is met there.
 ### Supply power
 
 Power at every locked corner and skew, at both ends of the supply range and in both
-modes, is in doc/power.md (`make power-table` on the circuit of commit 27f826c, extracted
+modes, is in doc/power.md (`make power-table` on commit 41ef0c0, whose circuit is 27f826c's, extracted
 core). At 1.89 V it is 112.8 and 42.0 uW at ff, 85 C, and 206.8 and 137.4 uW at fs, 85 C,
 where the boost is on. Low-power mode at fs draws about three times its typical power,
 because the boost adds the same current in both modes (a boost that followed the mode

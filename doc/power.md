@@ -8,7 +8,7 @@ full-scale input, at each locked corner and process skew and at both ends of the
 supply range. The core is extracted from its layout and the other blocks are
 schematics. The specification bounds power at tt alone (180 uW at 1 MS/s and
 40 uW at 125 kS/s), and the skew configuration holds fs_skew at 1.71 V to the
-project's own bounds. These runs were made on commit ad1f62b-dirty.
+project's own bounds. These runs were made on commit 41ef0c0.
 
 | Corner | Process | Supply | Temperature | Scan mode (uW) | Low-power mode (uW) |
 |---|---|---|---|---|---|

@@ -951,5 +951,11 @@ the baseline run of commit 1aeac49, both with the core extracted). Two scratch r
 droop at ff_hot and 85 C on commit 27f826c did not bring it back. With the compensation
 capacitors at their old 12.1 um square, droop read 0.216 mV and droop_mux 0.403 mV. With
 a 1 pF cap_mim_m3_1 from ncas to VSS, against a kick from X through the 50 units of M3,
-they read 0.227 and 0.387 mV as before. The cause is not found yet, and the thin margin
-of droop_mux at ff_hot is listed with the core's turn-off, whose leakage sets most of it.
+they read 0.227 and 0.387 mV as before. The held output of the +FS case in low-power mode
+at ff_hot and 85 C (the droop bench's waveform, both runs) shows where the extra comes
+from. From 2 to 3.75 us after the edge both fall by the same 20 uV/us, so the droop of
+the held node is unchanged, but from 0.5 to 1 us the output falls 119 uV where it fell
+90 uV before. The output buffer's settling from the sampling pedestal now has a slower
+tail in low-power mode, and the droop window, which opens 0.5 us after the edge, takes
+the rest of it in. Its cause in the buffer is not found yet. The thin margin of
+droop_mux at ff_hot is listed with the core's turn-off, whose leakage sets most of it.

@@ -957,5 +957,6 @@ from. From 2 to 3.75 us after the edge both fall by the same 20 uV/us, so the dr
 the held node is unchanged, but from 0.5 to 1 us the output falls 119 uV where it fell
 90 uV before. The output buffer's settling from the sampling pedestal now has a slower
 tail in low-power mode, and the droop window, which opens 0.5 us after the edge, takes
-the rest of it in. Its cause in the buffer is not found yet. The thin margin of
+the rest of it in. A third scratch run with 1 pF from the clamps' bias node nclamp to VSS
+read 0.227 and 0.387 mV too, so the cause in the buffer is not found yet. The thin margin of
 droop_mux at ff_hot is listed with the core's turn-off, whose leakage sets most of it.

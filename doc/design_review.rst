@@ -387,8 +387,8 @@ figures in the last column come from the extracted core at the corner named.
      - Shorter time steps where the design notes' tolerance checks allow them (function,
        phase, acq_lp, feedthrough, pedestal), each checked against a run ten times
        tighter. The 64-point records keep their settings.
-     - the README's CI figures (893 s of wall clock and 77 CPU-minutes on 8 cores, commit
-       27f826c)
+     - the README's CI figures (1037 s of wall clock and 95 CPU-minutes on 8 cores,
+       commit 69dbc42, with 77 and 106 CPU-minutes in two earlier runs)
    * - 46
      - The kit's process Monte Carlo can't run this circuit.
      - recorded

@@ -314,7 +314,9 @@ A third review ran the circuit with the boost and L's own follower at ten more p
 supply and temperature points, with 20 mismatch samples at each skew and on other records
 of the model. A reading of the amended plan then summed lone-device operating points at
 the skews, and a scratch run tried the wider output sink alone. Their cases follow. The
-figures in the last column come from the extracted core at the corner named.
+figures in the last column come from the extracted core at the corner named, in the CI
+run on commit 27f826c, or from make crossings, the 20-point sweep and the scratch runs
+that the design notes name.
 
 .. list-table::
    :header-rows: 1

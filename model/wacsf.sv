@@ -1,7 +1,8 @@
 // Real-number model of the wacsf track-and-hold, with one set of parameters for each mode.
 // In track the differential output follows a cubic of the input through one pole whose
 // time constant moves with the level. The falling edge of CLK samples it and adds the
-// pedestal (a polynomial in the tracked value) and a noise draw, and in hold the output drifts and takes the feed-through.
+// pedestal (a polynomial in the tracked value) and a noise draw, and in hold the output
+// drifts and takes the feed-through.
 // IBIAS has no port, because every parameter is taken with the benches' 1 uA.
 `timescale 1ns / 1ps
 

@@ -157,7 +157,8 @@ also carry what held samples of a moving input show beyond the static curve. In 
 at tt the third-order part nearly cancels the tracked cubic at full scale, and the fifth
 order and the time constant's bend near both ends of the range make the held record's
 third harmonic fall only about 6 dB from full scale to -9 dBFS, as the transistors' does,
-where a pure cubic would fall 18 dB. In hold the output drifts
+where a pure cubic would fall 18 dB (records at five amplitudes in the design notes, on
+the circuit of commit 1aeac49). In hold the output drifts
 at the droop rate and takes feedthrough times the input's change since the edge. OUTP and
 OUTN sit at the output common mode plus and minus half of it. The noise draws come from a
 seeded generator inside the model, so a run repeats and Icarus and Verilator give the

@@ -389,8 +389,8 @@ that the design notes name.
      - Shorter time steps where the design notes' tolerance checks allow them (function,
        phase, acq_lp, feedthrough, pedestal), each checked against a run ten times
        tighter. The 64-point records keep their settings.
-     - the README's CI figures (1037 s of wall clock and 95 CPU-minutes on 8 cores,
-       commit 69dbc42, with 77 and 106 CPU-minutes in two earlier runs)
+     - the README's CI figures (854 s of wall clock and 78 CPU-minutes on 8 cores,
+       commit 0f30f41, with 77 to 106 CPU-minutes in three earlier runs)
    * - 46
      - The kit's process Monte Carlo can't run this circuit.
      - recorded

@@ -263,15 +263,15 @@ make check
 
 On a fresh clone of commit 05ec22b with an empty HOME, `make function` took 80 s and
 `make levels` 119 s (wall clock, `/usr/bin/time`). `.ci/run`, which calls `make check`,
-took 1037 s of wall clock and 5714 s of user plus system time (95 CPU-minutes) on 8
-cores, on a fresh clone of commit 69dbc42 with an empty HOME and nothing else running
-(`/usr/bin/time bash .ci/run`). It ended with wacsf SIGNOFF OPEN (gate_drop, out of
-reach), wacsf_core and wacsf_skew SIGNOFF PASS, and 167 tcltests passed. Two earlier
-runs of the same circuit took 893 s and 77 CPU-minutes (commit 27f826c, with a one-core
-scratch run beside it for part of the time) and 1178 s and 106 CPU-minutes (commit
-aa58800, with a one-core scratch run beside it for about a quarter of the time), so the
-CPU time moves by 15 % or more from run to run on this machine. On a 2-core machine
-95 CPU-minutes come to about 50 minutes.
+took 854 s of wall clock and 4682 s of user plus system time (78 CPU-minutes) on 8
+cores, on a fresh clone of commit 0f30f41 with shared/ beside it, an empty HOME and
+nothing else running (`/usr/bin/time bash .ci/run`). It ended with wacsf SIGNOFF OPEN
+(gate_drop, out of reach), wacsf_core and wacsf_skew SIGNOFF PASS, and 167 tcltests
+passed. Three earlier runs of the same circuit took 1037 s and 95 CPU-minutes (commit
+69dbc42, nothing beside it), 893 s and 77 CPU-minutes (commit 27f826c) and 1178 s and
+106 CPU-minutes (commit aa58800), the last two with a one-core scratch run beside them
+for part of the time, so the CPU time moves by 20 % or more from run to run on this
+machine. On a 2-core machine 95 CPU-minutes come to about 50 minutes.
 
 `make levels` also builds the netlists and the core's layout, and prints the level table
 of the design notes for both halves (BUF, H, OUT, G and L in hold, the stack floors, the

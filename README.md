@@ -38,7 +38,7 @@ inputs come through 2 kOhm with 0.5 pF to ground, and CLK through 50 Ohm with 1 
 |---|---|---|---|
 | VDD | supply | 1.71 to 1.89 V | 102.3 uW in scan mode and 37.9 uW in low-power mode at tt, reference included |
 | VSS | supply | 0 V | ground and substrate |
-| INP, INN | input | 0.25 to 0.65 V each, 0.45 V common mode | differential input, 0.8 V peak-to-peak at full scale |
+| INP, INN | input | 0.25 to 0.65 V each, 0.45 V common mode | differential input, 0.8 V peak-to-peak at full scale, still until 20 ns after CLK falls |
 | CLK | input | 0 V or VDD | high is track and the falling edge samples, at 1 MHz in scan mode or 125 kHz in low-power mode, 50 % duty |
 | MODE | input | 0 V or VDD, static | high is scan mode (1 MS/s), low is low-power mode (125 kS/s) |
 | IBIAS | input | 1 uA | reference current into the pin from VDD |
@@ -71,7 +71,7 @@ asks. After a run, build/signoff/wacsf/spec/table.md holds every row.
 | Hold-mode feed-through, 200 kHz | feedthrough | -70.2 dB | -68.3 dB | -64.4 dB (ss_cold, low power) | at most -50 dB |
 | Feed-through, worst of 10 mismatch samples | feedthrough | | | -62.9 dB (tt, sample 9) | at most -50 dB |
 | Droop over 4 us, 85 C | droop | | 0.17 mV | 0.23 mV (ff_hot) | at most 0.4 mV |
-| Held output with a full-scale input step in hold, against no step, 85 C | droop | | 0.26 mV | 0.39 mV (ff_hot) | at most 0.4 mV (own row) |
+| Held output with a full-scale input step in hold, 20 ns after CLK falls, against no step, 85 C | droop | | 0.26 mV | 0.39 mV (ff_hot) | at most 0.4 mV (own row) |
 | Sampling pedestal at full scale | pedestal | 3.8 mV | 1.6 mV | 4.3 mV (ss_cold, scan) | reported |
 | Pedestal, departure from its straight line | pedestal | 0.010 mV | 0.016 mV | 0.063 mV (ss_cold, scan) | at most 0.1 mV (own row) |
 | Supply power, reference included | power | 102.3 uW | 37.9 uW | | 180 uW and 40 uW at tt |
@@ -210,7 +210,7 @@ leaves out the following:
 | Supply, temperature, IBIAS, source and load | the parameters hold for the corner they were fitted at and the benches' 2 kOhm, 0.5 pF and 2 pF |
 | Inputs beyond full scale | the cubics fitted over ±0.4 V are extrapolated, with no clipping and no bottoming of the level chain |
 | Slewing and overshoot | one pole, whose time constant is fitted to the last approach of a full-scale step from 2 % to 0.2 % of its size and moves with the level. The output buffer overshoots a full-scale step by about 0.2 V differential before it settles, which the model does not show |
-| Sampling delay and jitter | the falling edge of CLK samples, with the track pole as the only delay |
+| Sampling delay and jitter | the falling edge of CLK samples, with the track pole as the only delay, so the model does not show an input that changes within the 20 ns after CLK falls in which the input must stay still |
 | Droop that follows the level or the temperature | one rate for each mode, the mean over the nine staircase levels at the corner's temperature (25 C at tt, while the droop row runs at 85 C) |
 | Feed-through against frequency and level | one share, taken from a full-scale 200 kHz sine with the clock stopped |
 | Noise in track, and flicker noise correlated from sample to sample | one white Gaussian draw for each held sample, from the estimate |

@@ -33,6 +33,10 @@ falls through half the supply, the same in both modes:
 | HLDB falls | 3.8 ns |
 | HLD rises (sampling instant) | 3.9 ns |
 
+The input must stay still until the sampler is off. The multiplexer may move to the next
+channel from 20 ns after CLK falls, as in the droop bench's step case; an input that
+changes earlier is partly sampled.
+
 The gap from TRK to HLD is 3.49 ns, and the tail current breaks for 0.089 to 0.215 ns
 (neither steering device above 1 % of the tail) before it reaches G. The order at the
 rising edge is read from the phase generator's netlist and is not measured by a bench.
@@ -165,7 +169,7 @@ in low-power mode alone, whose hold is the longer.
 | Hold-mode feed-through, 200 kHz full scale | feedthrough | -70.2 dB | -68.3 dB | -65.4 dB | -64.4 dB | -77.1 dB | -77.1 dB | at most -50 dB | sign-off, extracted core |
 | Feed-through, worst of 10 mismatch samples | feedthrough | -64.2 dB | -62.9 dB | | | | | at most -50 dB | sign-off, extracted core |
 | Droop over the 4 us hold, 85 C | droop | | 0.17 mV | | 0.17 mV | | 0.23 mV | at most 0.4 mV | sign-off, extracted core |
-| Held output after a full-scale input step in hold, 85 C | droop | | 0.26 mV | | 0.23 mV | | 0.39 mV | at most 0.4 mV (project's own row) | sign-off, extracted core |
+| Held output after a full-scale input step in hold, 20 ns after CLK falls, 85 C | droop | | 0.26 mV | | 0.23 mV | | 0.39 mV | at most 0.4 mV (project's own row) | sign-off, extracted core |
 | Sampling pedestal at full scale | pedestal | 3.8 mV | 1.6 mV | 4.3 mV | 2.0 mV | 3.6 mV | 1.2 mV | reported | sign-off, extracted core |
 | Pedestal, departure from its straight line | pedestal | 0.010 mV | 0.016 mV | 0.063 mV | 0.018 mV | 0.009 mV | 0.002 mV | at most 0.1 mV (project's own row) | sign-off, extracted core |
 | Supply power, reference included | power | 102.3 uW | 37.9 uW | | | | | at most 180 uW and 40 uW at tt | sign-off, extracted core |

@@ -437,8 +437,8 @@ that the design notes name.
      - levels: X from 0.094 to 0.151 V over the 20-point sweep, within 6 mV over the five
        processes at each temperature. M1 0.208 V at fs_skew.
    * - 53
-     - No user document said how long the input must stay still after CLK falls; a
-       multiplexer that moves on the edge is partly sampled.
-     - a wrong held value for a user
+     - Read against the phase table, no document said how long the input must stay still
+       after CLK falls; a multiplexer moving then is partly sampled.
+     - a wrong held value
      - README and datasheet: still until 20 ns after CLK falls.
      - droop_mux
